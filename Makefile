@@ -1,0 +1,47 @@
+# Fanrise: make runs the main job (the whole modulator at the typical corner);
+# make test runs the unit tests and the sign-off, as CI does.
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all conversion test unit signoff pending speed switch-ron crossings clean
+
+all: conversion
+
+# The typical-corner conversion (vin = +0.2 V and -0.3 V), printing its figures
+conversion:
+	$(SIGNOFF) sim signoff/fanrise.toml conversion --corner tt
+
+test: unit signoff pending
+
+unit:
+	python3 -m pytest -q tests
+
+# signoff run on each configuration in signoff/; SIGNOFF FAIL or ERROR fails the target
+signoff:
+	@mkdir -p build; set -e; for c in $(RUNNABLE); do \
+	  echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending (open items)"; cat signoff/pending
+
+# DR7: seconds a cycle from a 20-cycle whole-modulator run at tt
+speed:
+	FANRISE_CYCLES=20 $(SIGNOFF) sim signoff/fanrise.toml conversion --corner tt
+
+# DR5 and review case R2.1: T-gate Ron over 0 to VDD at ss_cold, 1.62 V and at the
+# crossing ff, 85 C, 1.62 V (outside CI; the result is recorded in doc/datasheet.md)
+switch-ron:
+	$(SIGNOFF) sim crossings/crossings.toml switch_ron --corner ss_cold_lv
+	$(SIGNOFF) sim crossings/crossings.toml switch_ron --corner ff_hot_lv
+
+# Each block's shortest bench at the crossings of the ranges (outside CI)
+crossings: switch-ron
+	$(SIGNOFF) sim crossings/crossings.toml sum --corner ss_cold_lv
+	$(SIGNOFF) sim crossings/crossings.toml sum --corner ff_hot_lv
+
+clean:
+	rm -rf build

@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""conversion: the whole modulator on transistors for N cycles from EN, at one corner.
+
+A command bench of signoff (signoff/fanrise.toml): it writes an ngspice deck that
+includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the top spice/fanrise.spice, feeds
+the row's DC input (SIGNOFF_VIN, differential) through 10 kohm a pin, keeps the trim
+at mid-code 64, starts with EN low (the reset with the bias on, DR4), runs the
+transient and prints:
+  error_pct          |mean(y) x 0.8 V - vin| / 0.8 V x 100, over the N cycles
+  power_uw           mean power from VDD (IBIAS's 1 uA included) over the N cycles
+  cm1_settle_cycles  cycles after EN until OTA1's output CM stays inside vcm +- 20 mV
+  cm2_settle_cycles  the same for OTA2
+  ota1_tail_vsd_mv   OTA1 tail device Vsd in the first p2 (DR4)
+  ota1_exc_p2_mv     OTA1's largest output excursion from vcm during p2 (DR9)
+  y_cycle_K, v1_cycle_K_mv, v2_cycle_K_mv   the first 10 cycles (DR6)
+  ref_charge_pc      charge from VREFP per cycle (reported apart from power)
+  sec_per_cycle      wall time of the one-thread transient per cycle (DR7)
+Exits non-zero when the simulation fails, its output can't be read, or the
+operating point with EN low needed gmin/source stepping or a transient fallback.
+Environment: SIGNOFF_* from signoff; FANRISE_CYCLES (default 300) for shorter runs.
+"""
+import os
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fanrise_meas as fm  # noqa: E402
+import numpy as np  # noqa: E402
+
+T = 7.8125e-6           # clock period, 128 kHz
+N_RESET = 2             # whole clock periods with EN low before EN rises
+T_EN = (N_RESET + 0.25) * T   # EN rises in CLK's high half
+TOL_CM = 0.020          # the CM rows' band
+
+
+def env(name):
+    v = os.environ.get(name)
+    if v is None or v == "":
+        raise fm.MeasError(f"{name} is not set")
+    return v
+
+
+def deck(p, cycles):
+    """The ngspice deck for parameters p (dict of floats and paths)."""
+    vdd, vcm, vin = p["vdd"], p["vcm"], p["vin"]
+    t_stop = (N_RESET + 1 + cycles) * T + 20e-9
+    trim = [1, 0, 0, 0, 0, 0, 0]  # TRIM6..TRIM0 = 1000000, mid-code 64
+    lines = [
+        f"* fanrise conversion bench, {p['corner']}, vin = {vin} V",
+        f".include {p['header']}",
+        f".include {p['netlist']}",
+        f".include {p['root']}/spice/fanrise.spice",
+        "* supplies and references from the host, each with a source resistance",
+        f"VVDD vddh 0 DC {vdd}",
+        "RVDD vddh vdd 1",
+        f"VVCM vcmh 0 DC {vcm}",
+        "RVCM vcmh vcm 100",
+        f"VVREFP vrefph 0 DC {p['vrefp']}",
+        "RVREFP vrefph vrefp 100",
+        f"VVREFN vrefnh 0 DC {p['vrefn']}",
+        "RVREFN vrefnh vrefn 100",
+        f"IIBIAS vdd ibias DC {p['ibias']}",
+        "* clock, enable, calibration and trim: 2 ns edges through 1 kohm",
+        f"VCLK clkh 0 PULSE(0 {vdd} 0 2n 2n {T / 2 - 2e-9:.6e} {T:.6e})",
+        "RCLK clkh clk 1k",
+        f"VEN enh 0 PWL(0 0 {T_EN:.6e} 0 {T_EN + 2e-9:.6e} {vdd})",
+        "REN enh en 1k",
+        "VCAL calh 0 DC 0",
+        "RCAL calh cal 1k",
+    ]
+    for k, bit in zip(range(6, -1, -1), trim):
+        lines += [f"VT{k} t{k}h 0 DC {vdd if bit else 0}", f"RT{k} t{k}h t{k} 1k"]
+    lines += [
+        "* the input: DC, differential, through 10 kohm a pin",
+        f"VINP inph 0 DC {vcm + vin / 2}",
+        "RINP inph inp 10k",
+        f"VINN innh 0 DC {vcm - vin / 2}",
+        "RINN innh inn 10k",
+        "* the host's pins on QH and QL",
+        "CQH qh 0 100f",
+        "CQL ql 0 100f",
+        "XFR inp inn vcm vrefp vrefn ibias clk en cal t6 t5 t4 t3 t2 t1 t0 qh ql vdd 0 fanrise",
+        ".save v(qh) v(ql) v(vdd) i(VVDD) i(VVREFP) v(xfr.v1p) v(xfr.v1n) v(xfr.v2p) v(xfr.v2n)",
+        f".save v({p['tail_node']})",
+        f".tran 20n {t_stop:.6e} 0 50n",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "run",
+        "wrdata conv.txt v(qh) v(ql) v(vdd) i(VVDD) i(VVREFP) v(xfr.v1p) v(xfr.v1n)"
+        f" v(xfr.v2p) v(xfr.v2n) v({p['tail_node']})",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def measure(data, p, cycles):
+    """Figures from the wrdata columns; returns an ordered list of (name, value)."""
+    t = fm.column(data, "time")
+    vdd = p["vdd"]
+    k = list(range(cycles))
+    # y[n] is read at the rising edge of CLK that ends cycle n's p2
+    t_read = [(N_RESET + 1 + n) * T for n in k]
+    y = fm.codes(fm.sample_at(t, fm.column(data, "v(qh)"), t_read),
+                 fm.sample_at(t, fm.column(data, "v(ql)"), t_read), vdd)
+    figs = [("error_pct", fm.mean_error_pct(y, p["vin"])),
+            ("mean_code", float(y.mean()))]
+    t0 = T_EN
+    t1 = t_read[-1]
+    figs.append(("power_uw", 1e6 * fm.mean_power(
+        t, fm.column(data, "v(vdd)"), fm.column(data, "i(VVDD)"), t0, t1)))
+    # CM at the end of each phase: p1 ends at (n + N_RESET + 0.5) T, p2 at (n + N_RESET + 1) T
+    t_cm = []
+    for n in k:
+        t_cm += [(N_RESET + n + 0.5) * T - 30e-9, (N_RESET + n + 1) * T - 30e-9]
+    for name, a, b in (("cm1", "v(xfr.v1p)", "v(xfr.v1n)"), ("cm2", "v(xfr.v2p)", "v(xfr.v2n)")):
+        cm = (fm.sample_at(t, fm.column(data, a), t_cm) + fm.sample_at(t, fm.column(data, b), t_cm)) / 2
+        # two samples a cycle: index // 2 is the cycle
+        figs.append((f"{name}_settle_cycles", (fm.settle_cycles(cm, p["vcm"], TOL_CM) + 1) // 2))
+    # OTA1 tail Vsd in the first p2 (cycle 0's p2 is [N_RESET + 0.5, N_RESET + 1] T)
+    tp2 = [(N_RESET + 0.5) * T + 100e-9 + j * 50e-9 for j in range(60)]
+    vtail = fm.sample_at(t, fm.column(data, f"v({p['tail_node']})"), tp2)
+    vddn = fm.sample_at(t, fm.column(data, "v(vdd)"), tp2)
+    figs.append(("ota1_tail_vsd_mv", 1e3 * float(np.min(vddn - vtail))))
+    # OTA1's largest output excursion from vcm during p2, over all cycles
+    v1p, v1n = fm.column(data, "v(xfr.v1p)"), fm.column(data, "v(xfr.v1n)")
+    exc = 0.0
+    for n in k:
+        a = (N_RESET + n + 0.5) * T + 20e-9
+        b = (N_RESET + n + 1) * T - 20e-9
+        m = (t >= a) & (t <= b)
+        if np.any(m):
+            exc = max(exc, float(np.max(np.abs(np.concatenate((v1p[m], v1n[m])) - p["vcm"]))))
+    figs.append(("ota1_exc_p2_mv", 1e3 * exc))
+    # the first 10 cycles: y and the integrator outputs at the end of p1 (DR6)
+    t_p1 = [(N_RESET + n + 0.5) * T - 30e-9 for n in range(min(10, cycles))]
+    v1 = fm.sample_at(t, v1p, t_p1) - fm.sample_at(t, v1n, t_p1)
+    v2 = (fm.sample_at(t, fm.column(data, "v(xfr.v2p)"), t_p1)
+          - fm.sample_at(t, fm.column(data, "v(xfr.v2n)"), t_p1))
+    for n in range(len(t_p1)):
+        figs += [(f"y_cycle_{n}", int(y[n])), (f"v1_cycle_{n}_mv", 1e3 * v1[n]),
+                 (f"v2_cycle_{n}_mv", 1e3 * v2[n])]
+    # reference charge per cycle from VREFP (source current is negative when delivering)
+    m = (t >= t0) & (t <= t1)
+    q = float(np.trapezoid(-fm.column(data, "i(VVREFP)")[m], t[m]))
+    figs.append(("ref_charge_pc", 1e12 * q / cycles))
+    return figs
+
+
+
+def main():
+    try:
+        cycles = int(os.environ.get("FANRISE_CYCLES", "300"))
+        if cycles < 10:
+            raise fm.MeasError("FANRISE_CYCLES must be at least 10")
+        p = {
+            "corner": env("SIGNOFF_CORNER"),
+            "header": env("SIGNOFF_HEADER"),
+            "netlist": env("SIGNOFF_NETLIST"),
+            "vdd": float(env("SIGNOFF_VDD")),
+            "vcm": float(env("SIGNOFF_VCM")),
+            "vrefp": float(env("SIGNOFF_VREFP")),
+            "vrefn": float(env("SIGNOFF_VREFN")),
+            "ibias": float(env("SIGNOFF_IBIAS")),
+            "vin": float(env("SIGNOFF_VIN")),
+            "root": os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+            "tail_node": "xfr.xota1.tail",
+        }
+        work = env("SIGNOFF_DIR")
+        with open(os.path.join(work, "conversion.sp"), "w") as f:
+            f.write(deck(p, cycles))
+        wall = time.time()
+        r = subprocess.run(["ngspice", "-b", "-o", "conversion.log", "conversion.sp"],
+                           cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        wall = time.time() - wall
+        log = open(os.path.join(work, "conversion.log")).read() \
+            if os.path.exists(os.path.join(work, "conversion.log")) else ""
+        if r.returncode != 0:
+            raise fm.MeasError(f"ngspice exited {r.returncode}")
+        fm.check_sim_log(log)
+        fm.check_op_log(log)
+        data = fm.read_wrdata(os.path.join(work, "conv.txt"))
+        figs = measure(data, p, cycles)
+        figs.append(("sec_per_cycle", wall / (cycles + N_RESET + 1)))
+    except fm.MeasError as e:
+        print(f"conversion: FAILED: {e}", file=sys.stderr)
+        return 1
+    for name, val in figs:
+        print(f"{name} = {val:.6g}" if isinstance(val, float) else f"{name} = {val}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

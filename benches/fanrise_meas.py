@@ -1,0 +1,165 @@
+"""Measurements of the Fanrise benches: reading ngspice output and computing figures.
+
+Product code with its own tests (tests/test_fanrise_meas.py).  Every function raises
+MeasError on a missing, garbled or out-of-range input: no figure is made up.
+"""
+import math
+import re
+
+import numpy as np
+
+SPAN_V = 0.8  # full-scale span: -0.4 V to +0.4 V differential; y = +-1 stands for +-0.8 V
+
+# ngspice's messages when the operating point needs help or falls back to a transient one
+OP_FALLBACK = (
+    "gmin stepping",
+    "source stepping",
+    "Transient op started",
+    "Transient op failed",
+)
+
+
+class MeasError(Exception):
+    """A measurement that cannot be made."""
+
+
+def read_wrdata(path):
+    """Reads a file written by ngspice's wrdata with wr_singlescale and wr_vecnames.
+
+    Returns {name: array}; the first column is the scale ('time').
+    """
+    try:
+        with open(path) as f:
+            lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    except OSError as e:
+        raise MeasError(f"no simulator output: {e}")
+    if len(lines) < 3:
+        raise MeasError(f"{path}: fewer than two data rows")
+    names = lines[0].split()
+    rows = []
+    for n, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(names):
+            raise MeasError(f"{path}:{n}: {len(parts)} columns, header has {len(names)}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError:
+            raise MeasError(f"{path}:{n}: unparsed line: {ln[:80]}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasError(f"{path}: non-finite values")
+    t = data[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise MeasError(f"{path}: time is not monotonic")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def column(data, name):
+    """One vector of read_wrdata's result, by name (case-insensitive)."""
+    for k, v in data.items():
+        if k.lower() == name.lower():
+            return v
+    raise MeasError(f"vector {name} missing from the simulator output")
+
+
+def sample_at(t, v, times):
+    """Linear interpolation of v(t) at the given times, all inside the simulated span."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise MeasError("no sampling times")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasError(
+            f"sampling time outside the simulated span {t[0]:.3e}..{t[-1]:.3e} s")
+    return np.interp(times, t, v)
+
+
+def logic_levels(v, vdd, name="output"):
+    """0/1 from voltages; each sample must lie within 10 % of a rail."""
+    v = np.asarray(v, dtype=float)
+    hi = v > 0.9 * vdd
+    lo = v < 0.1 * vdd
+    bad = ~(hi | lo)
+    if np.any(bad):
+        k = int(np.argmax(bad))
+        raise MeasError(f"{name} at sample {k} is {v[k]:.3f} V, not a logic level")
+    return hi.astype(int)
+
+
+def codes(qh, ql, vdd):
+    """Output y in {-1, 0, +1} from the comparator outputs QH and QL (voltages)."""
+    h = logic_levels(qh, vdd, "QH")
+    l = logic_levels(ql, vdd, "QL")
+    both = np.nonzero(h & l)[0]
+    if both.size:
+        raise MeasError(f"QH and QL both high at sample {both[0]}")
+    return h - l
+
+
+def mean_error_pct(y, vin, span=SPAN_V):
+    """Mean conversion error in % of span: |mean(y) x span - vin| / span x 100."""
+    y = np.asarray(y, dtype=float)
+    if y.size == 0:
+        raise MeasError("no output codes")
+    if not np.all(np.isin(y, (-1.0, 0.0, 1.0))):
+        raise MeasError("output codes outside {-1, 0, +1}")
+    return abs(y.mean() * span - vin) / span * 100.0
+
+
+def settle_cycles(samples, target, tol):
+    """First index from which every sample stays within target +- tol.
+
+    Returns len(samples) when the last sample is still outside (never settled).
+    """
+    s = np.asarray(samples, dtype=float)
+    if s.size == 0:
+        raise MeasError("no samples")
+    out = np.abs(s - target) > tol
+    if not np.any(out):
+        return 0
+    return int(np.nonzero(out)[0][-1]) + 1
+
+
+def mean_power(t, v, i, t0, t1):
+    """Time-averaged power v x (-i) over [t0, t1] (i: ngspice source current, negative
+    when the source delivers)."""
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasError("power window outside the simulated span")
+    m = (t >= t0) & (t <= t1)
+    tt = t[m]
+    p = (v * -i)[m]
+    if tt.size < 2:
+        raise MeasError("fewer than two points in the power window")
+    return float(np.trapezoid(p, tt) / (tt[-1] - tt[0]))
+
+
+def check_op_log(text):
+    """Raises if ngspice's log shows that the operating point needed gmin or source
+    stepping or fell back to a transient operating point (DR4)."""
+    if not text:
+        raise MeasError("empty simulator log")
+    for msg in OP_FALLBACK:
+        if msg.lower() in text.lower():
+            raise MeasError(f"operating point not found directly: '{msg}' in the log")
+
+
+def check_sim_log(text):
+    """Raises on ngspice errors in a batch log."""
+    if not text:
+        raise MeasError("empty simulator log")
+    for ln in text.splitlines():
+        if re.match(r"\s*(Error|ERROR)\b", ln) or "simulation(s) aborted" in ln:
+            raise MeasError(f"simulator error: {ln.strip()[:120]}")
+        if "doAnalyses: TRAN:  Timestep too small" in ln:
+            raise MeasError(f"simulator error: {ln.strip()[:120]}")
+
+
+def worst(values, pick):
+    """The worst of several figures: pick = 'max' or 'min'."""
+    vals = [float(v) for v in values]
+    if not vals or any(math.isnan(v) for v in vals):
+        raise MeasError("no figures, or a NaN among them")
+    if pick == "max":
+        return max(vals)
+    if pick == "min":
+        return min(vals)
+    raise MeasError(f"unknown pick {pick}")

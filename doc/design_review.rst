@@ -1,0 +1,90 @@
+Design review of the plan
+=========================
+
+The plan (the architecture and the specification) was reviewed before design work by
+reviewers who had no part in it; they worked concrete cases by hand and by small loop
+emulations, without a circuit simulator. Each finding below was fixed in the plan before
+the first cut. The last column says which test or run covers it and whether it exists
+in this repository yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run (exists?)
+   * - DR1
+     - A plain 4096-output mean errs by up to 0.39 mV and a sign-only search leaves up
+       to a step: at tt, step 0.22 mV, offset -3.60 mV ends at -0.41 mV.
+     - blocker
+     - Each search step weights its outputs with a triangle (sinc2) and decides against
+       half a nominal step; rounds to nearest.
+     - Directed calibration-logic cases and the offset_cal row (not yet: the
+       calibration logic and model come in a later issue; pending).
+   * - DR2
+     - With the DAC's top plates on OTA1's summing node the trim's gain to the input is
+       1, not 2: the step at -20 C is 0.09 mV and the reach 5.7 mV.
+     - major
+     - The DAC's top plates hang on int1's top-plate nodes (tpp, tpn) and switch with Cs.
+     - ``spice/fanrise.spice`` wires it; the trim bench measures at the modulator input
+       (trim_span, trim_step rows).
+   * - DR3
+     - A binary trim's 63-to-64 carry has sigma 0.35 LSB: 16 % of parts break 0.35 mV.
+     - major
+     - 3 unary MSBs (7 x 16 Iu), 4 binary LSBs, doubled unit area.
+     - ``fr_trim`` and its unit bench over 20 seeds at ss_hot (``benches/trim_dc.sp``).
+   * - DR4
+     - The input pair starts cut off and EN low has no operating point: ngspice falls
+       back to a transient one.
+     - major
+     - EN low is a reset with the bias on, every node with a DC path; pfet_01v8_lvt
+       input pair at VCMI.
+     - The conversion bench fails when the operating point needs gmin or source stepping
+       or a transient fallback, at every corner it runs; it prints OTA1's tail Vsd in
+       the first p2; cm1_settle, cm2_settle (exist).
+   * - DR5
+     - T-gates of nfet_01v8_lvt and pfet_01v8 barely conduct near mid-rail at ss_cold,
+       1.62 V: 125 to 330 kohm for a 1 um switch.
+     - major
+     - lvt NMOS at L = 0.5 (lower threshold), widths sized at ss_cold so that
+       Ron C <= phase/15 over 0.55 to 1.05 V; pc at least 100 ns after p2.
+     - ``benches/switch_ron.sp`` (``make switch-ron``) at ss_cold and at a crossing;
+       the conversion bench at ss_cold (exist).
+   * - DR6
+     - Two 300-cycle runs differ by up to 0.67 % of span; each start-up cycle that the
+       transistors misconvert costs 0.08 to 0.42 %.
+     - major
+     - The reset of DR4; the model starts from the same state with parameters from
+       block simulations.
+     - The conversion bench prints y, v1 and v2 of the first 10 cycles beside
+       cm1_settle and cm2_settle (exists); model_agree (pending: no model yet).
+   * - DR7
+     - 300 cycles of the whole modulator take 7 to 25 minutes; CI would need 180 to
+       240 CPU-minutes.
+     - major
+     - Explicit .tran step and maximum step, only the needed nodes saved, long
+       transients first.
+     - ``make speed`` (20 cycles at tt, prints sec_per_cycle); the figure is in
+       doc/datasheet.md (exists).
+   * - DR8
+     - Swing bounds assumed abs(e) <= 1/2; at -1 dBFS v2 reaches 1.9 times that bound.
+     - minor
+     - a2 = 0.5 (C2s = 0.2 pF, Cint2 = 0.4 pF), c2 = 4; both OTAs for +-0.25 V a side.
+     - Model runs at -1 and +1 dBFS (not yet: the model comes later; pending).
+   * - DR9
+     - OTA1 sees a1 x alone for up to 1 us each cycle before the DAC acts.
+     - minor
+     - Cs's bottom-plate short closes at pdac2, the same edge as the DAC references.
+     - The conversion bench prints OTA1's largest output excursion in p2 (exists).
+   * - R2.1
+     - (Second review, case 1.) T-gates near full scale at ss_cold: an input reaches
+       0.98 to 1.05 V a side, where the lvt NMOS fades and the PMOS has barely started;
+       no row drives the switches there.
+     - major
+     - Signal switches sized for Ron C <= phase/15 over 0.55 to 1.05 V at ss_cold
+       (``fr_int1``: worst 31 kohm with W = 4, tau 95 ns in a 3.9 us phase).
+     - ``benches/switch_ron.sp`` over 0 to VDD (exists); a transistor sampling bench at
+       both full-scale ends feeding the SNDR model (not yet; pending).

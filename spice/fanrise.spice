@@ -1,0 +1,42 @@
+* fanrise: the whole modulator (top level; only .include'd, its leaf cells are listed
+* in signoff/fanrise.toml).  Second-order CIFF loop, two delaying integrators:
+*   v1[n+1] = v1[n] + a1 (x[n] - y[n])   a1 = Cs/Cint1 = 0.5       (fr_int1 + fr_ota1)
+*   v2[n+1] = v2[n] + a2 v1[n]           a2 = C2s/Cint2 = 0.5      (fr_int2 + fr_ota2)
+*   u[n]    = x[n] + 4 v1[n] + 4 v2[n]                              (fr_sum, twice)
+*   y[n]    = QH - QL: +1 if u > +1/2, -1 if u < -1/2, else 0       (fr_cmp, twice)
+* DAC units: y = +-1 is +-0.8 V differential at the input (VREFP - VREFN, Cdac = Cs).
+* Ports: TRIM6..TRIM0 are TRIM[6:0]; VDD VSS last, as in every cell.
+.subckt fanrise INP INN VCM VREFP VREFN IBIAS CLK EN CAL
++ TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 QH QL VDD VSS
+* bias: 1 uA in; sinks 1 uA from OTA1, OTA2 and the trim, 0.5 uA from the clock generator
+XBIAS IBIAS vcmi ib1 ib2 ibt ibc VDD VSS fr_bias
+* phases
+XCLK CLK EN CAL ibc p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b p2d p2db pc pcb
++ pdac1 pdac1b pdac2 pdac2b rst rstb VDD VSS fr_clkgen
+* first integrator: s1p is the P-side summing node (OTA1's inverting input)
+XINT1 INP INN VCM vcmi tpp tpn s1p s1n v1p v1n cmfb1 vbcm1 p1 p1b p1d p1db p1x p1xb
++ p1c p1cb p2 p2b pdac2 pdac2b rst rstb VDD VSS fr_int1
+XOTA1 s1n s1p v1p v1n cmfb1 foldp foldn vbcm1 ib1 VDD VSS fr_ota1
+XTRIM foldp foldn TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ibt VDD VSS fr_trim
+* feedback DAC: its top plates hang on int1's top-plate nodes (DR2)
+XDAC QH QL pdac1 pdac1b pdac2 pdac2b p1 p1b VREFP VREFN VCM tpp tpn VDD VSS fr_dac
+* second integrator
+XINT2 v1p v1n VCM vcmi s2p s2n v2p v2n cmfb2 vbcm2 p1 p1b p1d p1db p2 p2b rst rstb
++ VDD VSS fr_int2
+XOTA2 s2n s2p v2p v2n cmfb2 vbcm2 ib2 VDD VSS fr_ota2
+* summations and comparators.  H: references swapped (refp = VREFN) so that
+* shn - shp is proportional to u - 1/2; QH = 1 when u > +1/2.
+XSUMH INP INN v1p v1n v2p v2n VREFN VREFP VCM shp shn p1 p1b p1d p1db p2 p2b VDD VSS fr_sum
+XCMPH shn shp pc rstb QH qhb VDD VSS fr_cmp
+* L: slp - sln is proportional to -(u + 1/2); QL = 1 when u < -1/2.
+XSUML INP INN v1p v1n v2p v2n VREFP VREFN VCM slp sln p1 p1b p1d p1db p2 p2b VDD VSS fr_sum
+XCMPL slp sln pc rstb QL qlb VDD VSS fr_cmp
+* estimated wire loads of the long nets between blocks
+Cw_v1p v1p VSS 20f
+Cw_v1n v1n VSS 20f
+Cw_v2p v2p VSS 15f
+Cw_v2n v2n VSS 15f
+Cw_vcmi vcmi VSS 20f
+Cw_tpp tpp VSS 15f
+Cw_tpn tpn VSS 15f
+.ends fanrise

@@ -1,0 +1,99 @@
+* fr_int2: the second integrator's switched capacitors around fr_ota2.
+*
+* Same form as fr_int1 (bottom-plate sampled, delaying, non-inverting):
+*   p1 (p1d): C2s bottom plates sample v1 (OTA1's outputs); top plates at vcmi (p1).
+*   p2:       top plates join the summing nodes, bottom plates short P to N:
+*             v2 = outp - outn rises by (C2s/Cint2) v1, a2 = 0.2 pF / 0.4 pF = 0.5 (DR8).
+* sump is the summing node of the P-side path (OTA2's inverting input), closed by Cint2 to outp.
+* SC CMFB (Senderowicz): Cc = 0.1 pF a side to cmfb, Cr = 50 fF refreshed to (vcm, vbcm)
+* in p1 and across (out, cmfb) in p2: 1/3 of the CM error goes per cycle.
+* Reset (rst): outputs at vcm, summing nodes at vcmi, cmfb at vbcm (DR4).
+* Capacitors: 50 fF units of cap_mim_m3_1, w = l = 4.85 (2 fF/um2 x 5.0^2).
+* Switches: the sampled signal is v1, 0.55 to 1.05 V a side: T-gates of lvt NMOS
+* (L = 0.5, lower threshold) and pfet_01v8, W = 1: about 125 kohm worst at ss_cold
+* (benches/switch_ron.sp scales as 1/W from 12.4 kohm at W = 10), x (0.2 pF + 0.05 pF
+* wiring) = 31 ns, against 3.9 us of p1.  The p2 short: 0.1 pF in series, 12 ns.
+* Junction areas: one finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+.subckt fr_int2 v1p v1n vcm vcmi sump sumn outp outn cmfb vbcm
++ p1 p1b p1d p1db p2 p2b rst rstb VDD VSS
+* --- sampling of v1 at p1d ---
+XNSIP v1p p1d bp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSIP v1p p1db bp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSIN v1n p1d bn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSIN v1n p1db bn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- bottom-plate short in p2 ---
+XNSH bp p2 bn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSH bp p2b bn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- top plates: p1 to vcmi, p2 to the summing nodes (lvt NMOS at 0.45 V, W = 1) ---
+XNT1P tpp p1 vcmi VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNT1N tpn p1 vcmi VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNT2P tpp p2 sump VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNT2N tpn p2 sumn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- reset: summing nodes to vcmi, outputs to vcm, cmfb to vbcm ---
+XNRSP sump rst vcmi VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRSN sumn rst vcmi VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNROP outp rst vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPROP outp rstb vcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRON outn rst vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRON outn rstb vcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRC cmfb rst vbcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRC cmfb rstb vbcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- SC CMFB switches ---
+XNR1P rop p1 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR1P rop p1b vcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR1N ron p1 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR1N ron p1b vcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB1P rcp p1 vbcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB1P rcp p1b vbcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB1N rcn p1 vbcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB1N rcn p1b vbcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR2P rop p2 outp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR2P rop p2b outp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR2N ron p2 outn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR2N ron p2b outn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB2P rcp p2 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB2P rcp p2b cmfb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB2N rcn p2 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB2N rcn p2b cmfb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- capacitors: C2s 4 units = 0.2 pF a side (top plate c0 on the top-plate node) ---
+XCSP1 tpp bp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSP2 tpp bp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSP3 tpp bp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSP4 tpp bp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSN1 tpn bn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSN2 tpn bn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSN3 tpn bn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSN4 tpn bn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* Cint2: 8 units = 0.4 pF a side, top plate on the summing node
+XCIP1 sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP2 sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP3 sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP4 sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP5 sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP6 sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP7 sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP8 sump outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN1 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN2 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN3 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN4 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN5 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN6 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN7 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN8 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* CMFB Cc: 2 units = 0.1 pF a side; Cr: 1 unit = 50 fF a side
+XCCP1 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP2 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN1 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN2 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCRP1 rcp rop sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCRN1 rcn ron sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* --- estimated wire loads ---
+Cw_bp bp VSS 5f
+Cw_bn bn VSS 5f
+Cw_sump sump VSS 5f
+Cw_sumn sumn VSS 5f
+Cw_outp outp VSS 10f
+Cw_outn outn VSS 10f
+Cw_cmfb cmfb VSS 3f
+.ends fr_int2

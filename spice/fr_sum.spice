@@ -1,0 +1,103 @@
+* fr_sum: passive charge-sharing summation in front of one comparator.
+*
+* Per side, in 50 fF units of cap_mim_m3_1 (w = l = 4.85): Cx 2, C1 8, C2 8, Cth 1,
+* all top plates (c0) on out, total 19 units = 0.95 pF plus wiring.
+*   p1:  top plates at vcm (opens first);
+*   p1d: bottom plates sample x, v1, v2 and the threshold reference;
+*   p2:  each pair of bottom plates shorts P to N, the top plates float and share:
+*        outn - outp = [Cx x + C1 v1 + C2 v2 + Cth (refp - refn)] / Ctot
+*                    = (Cx / Ctot) [x + 4 v1 + 4 v2 + (refp - refn)/2]   (c1 = c2 = 4)
+*        with x, v1, v2 the differential voltages.  One DAC unit (0.8 V at x) is
+*        0.8 x 2/19 = 84 mV at the comparator.  Cth x 0.8 V = Cx x 0.4 V, so
+*        refp = vrefn, refn = vrefp puts the threshold at u = +1/2 (fires when
+*        outn > outp); refp = vrefp, refn = vrefn gives -(u + 1/2) and the comparator
+*        reads outp > outn for u < -1/2.  The two instances swap the references.
+* Switch sizing at ss_cold, 1.62 V (benches/switch_ron.sp: T-gate lvt NMOS L = 0.5
+* W = 10 with pfet_01v8 W = 10 is at most 12.4 kohm over 0.5 to 1.1 V):
+*   sampling, p1d: v1 and v2 on 0.4 pF, W = 2: 62 kohm x 0.4 pF = 25 ns in 3.9 us;
+*                  x and the reference on 0.1 pF or less, W = 1.
+*   sharing short, p2: C1 and C2 pairs (0.2 pF in series) W = 10: 2.5 ns, settled
+*                  4 tau at 10 ns and fully at the strobe (>= 100 ns);
+*                  Cx and Cth pairs W = 4.
+*   top reset, p1: T-gate W = 1 at 0.8 V (lvt NMOS alone about 10 kohm there).
+* Junction areas: one finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+.subckt fr_sum xp xn v1p v1n v2p v2n refp refn vcm outp outn
++ p1 p1b p1d p1db p2 p2b VDD VSS
+* --- top-plate reset, p1 ---
+XNTP outp p1 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPTP outp p1b vcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNTN outn p1 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPTN outn p1b vcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- bottom-plate sampling, p1d ---
+XNSXP xp p1d bxp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSXP xp p1db bxp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSXN xn p1d bxn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSXN xn p1db bxn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS1P v1p p1d b1p VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS1P v1p p1db b1p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNS1N v1n p1d b1n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS1N v1n p1db b1n VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNS2P v2p p1d b2p VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS2P v2p p1db b2p VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNS2N v2n p1d b2n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPS2N v2n p1db b2n VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNSTP refp p1d btp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSTP refp p1db btp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNSTN refn p1d btn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSTN refn p1db btn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- sharing shorts, p2 ---
+XNHX bxp p2 bxn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPHX bxp p2b bxn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNH1 b1p p2 b1n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPH1 b1p p2b b1n VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNH2 b2p p2 b2n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPH2 b2p p2b b2n VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNHT btp p2 btn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPHT btp p2b btn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* --- capacitors, top plate on out ---
+XCXP1 outp bxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCXP2 outp bxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCXN1 outn bxn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCXN2 outn bxn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1P1 outp b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1P2 outp b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1P3 outp b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1P4 outp b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1P5 outp b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1P6 outp b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1P7 outp b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1P8 outp b1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1N1 outn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1N2 outn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1N3 outn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1N4 outn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1N5 outn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1N6 outn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1N7 outn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC1N8 outn b1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2P1 outp b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2P2 outp b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2P3 outp b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2P4 outp b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2P5 outp b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2P6 outp b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2P7 outp b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2P8 outp b2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2N1 outn b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2N2 outn b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2N3 outn b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2N4 outn b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2N5 outn b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2N6 outn b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2N7 outn b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XC2N8 outn b2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCTP1 outp btp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCTN1 outn btn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* --- estimated wire loads ---
+Cw_outp outp VSS 10f
+Cw_outn outn VSS 10f
+Cw_b1p b1p VSS 3f
+Cw_b1n b1n VSS 3f
+Cw_b2p b2p VSS 3f
+Cw_b2n b2n VSS 3f
+.ends fr_sum
