@@ -1,0 +1,282 @@
+OTA1 loop gain in the p1 and p2 configurations of int1, DC gain, idle current
+* Two copies, each with its own fr_bias: copy 1 in int1's p1 configuration, copy 2 in p2.
+* Loads from cap_mim_m3_1 250 fF units (w = l = 11.03, as fr_int1 and fr_dac):
+*   p1: Cint1 = 16 units (4 pF) from each output to its summing node (only parasitics
+*       there, beta near 1); load = int2's C2s + both fr_sum C1 = 4 units (1.0 pF) a side;
+*       CMFB Cc = 2 units a side from output to cmfb (Cr is on refresh in p1).
+*   p2: Cint1 = 16 units feedback; Cs + Cdac = 16 units (4 pF) from the summing node to
+*       the top-plate side (bottom plates on low-impedance sources: AC ground here);
+*       CMFB Cc 2 units + Cr 1 unit a side to cmfb; no sampling load.
+* Bench-only ideal elements (never in a cell):
+*   - the host's IBIAS as a current source; the trim's mid-code common-mode current
+*     (127 units of about 6 nA split 64/63: 0.38 uA into each fold node);
+*   - a DC servo for the output common mode: Bcm drives cmfb through LCM = 1e15 H
+*     (a short at DC, open above a few mHz), so cmfb's small-signal node is the OTA's own;
+*   - a DC servo for the differential operating point: each summing node and each gate
+*     is fed through 1e15 H from vcmi -+ (outp - outn)/2, a unity DC feedback that
+*     keeps the outputs at the DC solution and is open for AC;
+*   - loop break at the OTA gates (large L / large C): each gate is fed for AC through
+*     1 F from vinj (+-1/2), while its summing node stays on the real network.
+*     T = -(v(sump) - v(sumn)) / (v(gate inn) - v(gate inp)).  The summing node misses
+*     the OTA's own gate capacitance (W = 280 pair), so T reads high: against an exact
+*     two-injection (voltage and current) measurement of the same loop, p1 shows a 28 %
+*     higher unity-gain frequency and a PM 3 to 4 deg lower (tt 75.9 vs 79.0 deg, ff cold
+*     72.3 vs 76.3); p2 agrees within 0.3 deg.  The figure printed is the pessimistic one.
+* dc_gain_db: -(v(outp) - v(outn)) / vinj at 0.1 Hz (the loads are open there, the
+* 1e15 H chokes are 6e14 ohm), the worse of the two copies.
+* cm_gain_db, cm_gain: second AC run, vinj off, 1 V AC on cmfb of copy 2 through 1 F:
+* output common mode / cmfb at 0.1 Hz, in dB and as a signed real number (negative:
+* cmfb up pulls the common mode down); documented in fr_ota1.
+* cm_offset_mv: V*(cmfb) - vbcm at the DC solution of copy 2, the output common-mode
+* error that int1's SC CMFB leaves (it settles to vcm + V*(cmfb) - vbcm).
+* vos_mv: input-referred offset of copy 2, read as outp - outn under the unity DC servo, including the trim's 64/63 split (6 nA, about 0.06 mV).
+* vcmi_v: fr_bias's vcmi.  i_ota_ua: OTA1's supply current at the operating point.
+VDD vdd 0 {vdd}
+VCMB vcmb 0 {vcm}
+
+* ================= copy 1: p1 configuration =================
+VMA1 vdd vdda1 0
+IIB1 vdd ib1 {ibias}
+XB1 ib1 vcmi1 nb1_1 nb2_1 nbt_1 nbc_1 vdd 0 fr_bias
+* the other clients of fr_bias: PMOS diodes to VDD as in their cells
+XD2_1 nb2_1 nb2_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDT_1 nbt_1 nbt_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDC_1 nbc_1 nbc_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XO1 g1p g1n o1p o1n cm1 f1p f1n vb1 nb1_1 vdda1 0 fr_ota1
+* trim at mid-code: common-mode current into the fold nodes
+ITP1 vdd f1p 0.384u
+ITN1 vdd f1n 0.378u
+* DC servos (bench only)
+BCM1 cmx1 0 v = v(vb1) + 30*((v(o1p)+v(o1n))/2 - v(vcmb))
+LCM1 cmx1 cm1 1e15
+BDN1 dcn1 0 v = v(vcmi1) + 0.5*(v(o1p)-v(o1n))
+BDP1 dcp1 0 v = v(vcmi1) - 0.5*(v(o1p)-v(o1n))
+LGN1 dcn1 g1n 1e15
+LGP1 dcp1 g1p 1e15
+LSN1 dcn1 s1p 1e15
+LSP1 dcp1 s1n 1e15
+* AC injection at the gates (inn +1/2, inp -1/2)
+VIN1 injn1 0 dc 0 ac 0.5
+VIP1 injp1 0 dc 0 ac -0.5
+CIN1 injn1 g1n 1
+CIP1 injp1 g1p 1
+* common-mode probe on cmfb (off in the loop-gain run)
+VCA1 cmac1 0 dc 0 ac 0
+CCA1 cmac1 cm1 1
+* summing-node parasitics (switch junctions and wiring), bench estimate
+CPS1 s1p 0 10f
+CNS1 s1n 0 10f
+* Cint1: 16 units a side, top plate on the summing node (s1p is the inn side, closed to outp)
+XCIP1_1 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_2 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_3 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_4 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_5 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_6 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_7 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_8 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_9 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_10 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_11 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_12 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_13 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_14 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_15 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP1_16 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_1 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_2 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_3 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_4 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_5 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_6 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_7 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_8 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_9 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_10 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_11 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_12 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_13 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_14 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_15 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN1_16 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* CMFB Cc: 2 units a side, top plate on cmfb
+XCCP1_1 cm1 o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCP1_2 cm1 o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCN1_1 cm1 o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCN1_2 cm1 o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* p1 sampling load: 4 units a side (int2 C2s 0.2 pF + two fr_sum C1 0.4 pF)
+XCLP1_1 vcmb o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLP1_2 vcmb o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLP1_3 vcmb o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLP1_4 vcmb o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLN1_1 vcmb o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLN1_2 vcmb o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLN1_3 vcmb o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLN1_4 vcmb o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* ================= copy 2: p2 configuration =================
+VMA2 vdd vdda2 0
+IIB2 vdd ib2 {ibias}
+XB2 ib2 vcmi2 nb1_2 nb2_2 nbt_2 nbc_2 vdd 0 fr_bias
+* the other clients of fr_bias: PMOS diodes to VDD as in their cells
+XD2_2 nb2_2 nb2_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDT_2 nbt_2 nbt_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDC_2 nbc_2 nbc_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XO2 g2p g2n o2p o2n cm2 f2p f2n vb2 nb1_2 vdda2 0 fr_ota1
+* trim at mid-code: common-mode current into the fold nodes
+ITP2 vdd f2p 0.384u
+ITN2 vdd f2n 0.378u
+* DC servos (bench only)
+BCM2 cmx2 0 v = v(vb2) + 30*((v(o2p)+v(o2n))/2 - v(vcmb))
+LCM2 cmx2 cm2 1e15
+BDN2 dcn2 0 v = v(vcmi2) + 0.5*(v(o2p)-v(o2n))
+BDP2 dcp2 0 v = v(vcmi2) - 0.5*(v(o2p)-v(o2n))
+LGN2 dcn2 g2n 1e15
+LGP2 dcp2 g2p 1e15
+LSN2 dcn2 s2p 1e15
+LSP2 dcp2 s2n 1e15
+* AC injection at the gates (inn +1/2, inp -1/2)
+VIN2 injn2 0 dc 0 ac 0.5
+VIP2 injp2 0 dc 0 ac -0.5
+CIN2 injn2 g2n 1
+CIP2 injp2 g2p 1
+* common-mode probe on cmfb (off in the loop-gain run)
+VCA2 cmac2 0 dc 0 ac 0
+CCA2 cmac2 cm2 1
+* summing-node parasitics (switch junctions and wiring), bench estimate
+CPS2 s2p 0 10f
+CNS2 s2n 0 10f
+* Cint1: 16 units a side, top plate on the summing node (s2p is the inn side, closed to outp)
+XCIP2_1 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_2 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_3 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_4 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_5 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_6 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_7 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_8 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_9 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_10 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_11 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_12 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_13 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_14 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_15 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP2_16 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_1 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_2 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_3 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_4 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_5 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_6 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_7 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_8 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_9 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_10 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_11 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_12 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_13 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_14 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_15 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN2_16 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* CMFB Cc: 2 units a side, top plate on cmfb
+XCCP2_1 cm2 o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCP2_2 cm2 o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCN2_1 cm2 o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCN2_2 cm2 o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* p2: Cs + Cdac = 16 units a side from the summing node to the top-plate side
+XCSP2_1 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_2 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_3 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_4 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_5 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_6 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_7 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_8 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_9 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_10 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_11 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_12 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_13 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_14 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_15 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP2_16 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_1 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_2 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_3 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_4 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_5 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_6 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_7 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_8 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_9 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_10 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_11 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_12 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_13 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_14 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_15 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN2_16 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* CMFB Cr laid across (out, cmfb) in p2: 1 unit a side
+XCRP2_1 cm2 o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCRN2_1 cm2 o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* only the nodes the figures use
+.save v(s1p) v(s1n) v(g1p) v(g1n) v(o1p) v(o1n) v(s2p) v(s2n) v(g2p) v(g2n) v(o2p) v(o2n)
+.save v(cm2) v(vb2) v(vcmi2) vma1#branch
+.control
+op
+let i_ota_ua = i(vma1)*1e6
+echo "i_ota_ua = $&i_ota_ua"
+let cm_offset_mv = (v(cm2)-v(vb2))*1000
+let vcmi_v = v(vcmi2)
+echo "cm_offset_mv = $&cm_offset_mv"
+echo "vcmi_v = $&vcmi_v"
+let vos_mv = (v(o2p)-v(o2n))*1000
+echo "vos_mv = $&vos_mv"
+ac dec 50 0.1 1g
+let t1 = -(v(s1p)-v(s1n))/(v(g1n)-v(g1p))
+let t2 = -(v(s2p)-v(s2n))/(v(g2n)-v(g2p))
+let a1 = -(v(o1p)-v(o1n))/(v(g1n)-v(g1p))
+let a2 = -(v(o2p)-v(o2n))/(v(g2n)-v(g2p))
+let t1db = db(t1)
+let t2db = db(t2)
+let t1ph = 180/pi*cph(t1)
+let t2ph = 180/pi*cph(t2)
+let a1db = db(a1)
+let a2db = db(a2)
+meas ac ugf_p1_hz when t1db=0 fall=1
+meas ac ugf_p2_hz when t2db=0 fall=1
+meas ac phase_p1_deg find t1ph at=ugf_p1_hz
+meas ac phase_p2_deg find t2ph at=ugf_p2_hz
+meas ac gain_p1_db find a1db at=0.1
+meas ac gain_p2_db find a2db at=0.1
+let pm_p1_deg = 180 + phase_p1_deg
+let pm_p2_deg = 180 + phase_p2_deg
+let pm_deg = pm_p1_deg
+if pm_p2_deg < pm_p1_deg
+  let pm_deg = pm_p2_deg
+end
+let dc_gain_db = gain_p1_db
+if gain_p2_db < gain_p1_db
+  let dc_gain_db = gain_p2_db
+end
+echo "dc_gain_db = $&dc_gain_db"
+echo "pm_p1_deg = $&pm_p1_deg"
+echo "pm_p2_deg = $&pm_p2_deg"
+echo "pm_deg = $&pm_deg"
+echo "ugf_p1_hz = $&ugf_p1_hz"
+echo "ugf_p2_hz = $&ugf_p2_hz"
+alter @vin2[acmag] = 0
+alter @vip2[acmag] = 0
+alter @vca2[acmag] = 1
+ac dec 10 0.1 10
+let acm = (v(o2p)+v(o2n))/2/v(cm2)
+let acmdb = db(acm)
+let acmre = real(acm)
+meas ac cm_gain_db find acmdb at=0.1
+meas ac cm_gain find acmre at=0.1
+echo "cm_gain_db = $&cm_gain_db"
+echo "cm_gain = $&cm_gain"
+.endc
+.end
