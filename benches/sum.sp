@@ -2,7 +2,8 @@ fr_sum unit bench: the shared top-plate voltage against the equation
 * x = +0.1 V, v1 = +0.05 V, v2 = -0.02 V differential about vcm; references of the H
 * instance (refp = vrefn, refn = vrefp).  Expected (outn - outp) after p2:
 *   (Cx/Ctot)(x + 4 v1 + 4 v2 - 0.4) = (2/19)(0.1 + 0.2 - 0.08 - 0.4) = -18.9 mV
-* less the attenuation of the top-plate wiring and switch junctions.
+* less the attenuation of the top-plate wiring and switch junctions.  top_cm_mv: the
+* comparator's input CM after sharing (0.8 V nominal).
 * Phases from sources through 100 ohm with 2 ns edges: p1 0..3.9 us, p1d 10 ns later,
 * p2 from 3.93 us.
 vdd vdd 0 {vdd}
@@ -27,7 +28,7 @@ rp1d p1ds p1d 100
 rp1db p1dbs p1db 100
 rp2 p2s p2 100
 rp2b p2bs p2b 100
-x1 xp xn v1p v1n v2p v2n rn rp vcm outp outn p1 p1b p1d p1db p2 p2b vdd 0 fr_sum
+x1 xp xn v1p v1n v2p v2n rn rp vcm outp outn p1 p1d p1db p2 vdd 0 fr_sum
 * comparator input load, about 10 fF a side
 cinp outp 0 10f
 cinn outn 0 10f
@@ -38,8 +39,11 @@ let d = v(outn) - v(outp)
 meas tran vsum find d at=4.1u
 meas tran vsum10 find d at=3.942u
 let err10 = abs(vsum10 - vsum)
+let cmt = (v(outp) + v(outn))/2
+meas tran topcm find cmt at=4.1u
 let vsum_mv = vsum*1000
 let err10_mv = err10*1000
-print vsum_mv err10_mv
+let top_cm_mv = topcm*1000
+print vsum_mv err10_mv top_cm_mv
 .endc
 .end

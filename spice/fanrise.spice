@@ -26,10 +26,10 @@ XINT2 v1p v1n VCM vcmi s2p s2n v2p v2n cmfb2 vbcm2 p1 p1b p1d p1db p2 p2b rst rs
 XOTA2 s2n s2p v2p v2n cmfb2 vbcm2 ib2 VDD VSS fr_ota2
 * summations and comparators.  H: references swapped (refp = VREFN) so that
 * shn - shp is proportional to u - 1/2; QH = 1 when u > +1/2.
-XSUMH INP INN v1p v1n v2p v2n VREFN VREFP VCM shp shn p1 p1b p1d p1db p2 p2b VDD VSS fr_sum
+XSUMH INP INN v1p v1n v2p v2n VREFN VREFP VCM shp shn p1 p1d p1db p2 VDD VSS fr_sum
 XCMPH shn shp pc rstb QH qhb VDD VSS fr_cmp
 * L: slp - sln is proportional to -(u + 1/2); QL = 1 when u < -1/2.
-XSUML INP INN v1p v1n v2p v2n VREFP VREFN VCM slp sln p1 p1b p1d p1db p2 p2b VDD VSS fr_sum
+XSUML INP INN v1p v1n v2p v2n VREFP VREFN VCM slp sln p1 p1d p1db p2 VDD VSS fr_sum
 XCMPL slp sln pc rstb QL qlb VDD VSS fr_cmp
 * estimated wire loads of the long nets between blocks
 Cw_v1p v1p VSS 20f

@@ -4,7 +4,8 @@
 * all top plates (c0) on out, total 19 units = 0.95 pF plus wiring.
 *   p1:  top plates at vcm (opens first);
 *   p1d: bottom plates sample x, v1, v2 and the threshold reference;
-*   p2:  each pair of bottom plates shorts P to N, the top plates float and share:
+*   p2:  every bottom plate goes to vcm (P and N joined through vcm), the top plates
+*        float and share:
 *        outn - outp = [Cx x + C1 v1 + C2 v2 + Cth (refp - refn)] / Ctot
 *                    = (Cx / Ctot) [x + 4 v1 + 4 v2 + (refp - refn)/2]   (c1 = c2 = 4)
 *        with x, v1, v2 the differential voltages.  One DAC unit (0.8 V at x) is
@@ -16,18 +17,20 @@
 * W = 10 with pfet_01v8 W = 10 is at most 12.4 kohm over 0.5 to 1.1 V):
 *   sampling, p1d: v1 and v2 on 0.4 pF, W = 2: 62 kohm x 0.4 pF = 25 ns in 3.9 us;
 *                  x and the reference on 0.1 pF or less, W = 1.
-*   sharing short, p2: C1 and C2 pairs (0.2 pF in series) W = 10: 2.5 ns, settled
-*                  4 tau at 10 ns and fully at the strobe (>= 100 ns);
-*                  Cx and Cth pairs W = 4.
-*   top reset, p1: T-gate W = 1 at 0.8 V (lvt NMOS alone about 10 kohm there).
+*   sharing, p2: each bottom plate to vcm (0.8 V) through an lvt NMOS alone, which
+*                  conducts well there (benches/switch_ron.sp: 964 ohm at W = 10,
+*                  L = 0.15, ss_cold): W = 2 on C1 and C2, 4.8 kohm x 0.4 pF = 2 ns;
+*                  W = 1 on Cx and Cth.  A P-to-N short instead left the whole
+*                  network floating, so the short's gate charge moved the comparator's
+*                  input CM by 0.2 V (doc/failures.md); vcm absorbs it here.
+*   top reset, p1: lvt NMOS alone, W = 1, at 0.8 V: about 10 kohm x 1 pF = 10 ns,
+*                  with less injection onto the floating top than an unbalanced T-gate.
 * Junction areas: one finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 .subckt fr_sum xp xn v1p v1n v2p v2n refp refn vcm outp outn
-+ p1 p1b p1d p1db p2 p2b VDD VSS
-* --- top-plate reset, p1 ---
-XNTP outp p1 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPTP outp p1b vcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNTN outn p1 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPTN outn p1b vcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ p1 p1d p1db p2 VDD VSS
+* --- top-plate reset, p1: lvt NMOS alone at 0.8 V ---
+XNTP outp p1 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNTN outn p1 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- bottom-plate sampling, p1d ---
 XNSXP xp p1d bxp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPSXP xp p1db bxp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,15 +48,15 @@ XNSTP refp p1d btp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.2
 XPSTP refp p1db btp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNSTN refn p1d btn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPSTN refn p1db btn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- sharing shorts, p2 ---
-XNHX bxp p2 bxn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPHX bxp p2b bxn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNH1 b1p p2 b1n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPH1 b1p p2b b1n VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNH2 b2p p2 b2n VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPH2 b2p p2b b2n VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNHT btp p2 btn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPHT btp p2b btn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* --- sharing, p2: every bottom plate to vcm through an lvt NMOS ---
+XNHXP bxp p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNHXN bxn p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNH1P b1p p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNH1N b1n p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNH2P b2p p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNH2N b2n p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNHTP btp p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNHTN btn p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- capacitors, top plate on out ---
 XCXP1 outp bxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCXP2 outp bxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

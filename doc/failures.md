@@ -26,3 +26,12 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
 9. A 0 ohm resistor becomes 1e-12 ohm in ngspice and gave wrong currents in a loop-gain
    trial; the first noise sweep ended short of 1 GHz and failed the script's coverage
    check. Fix: no 0 ohm elements; the sweep runs to 2 GHz.
+
+## fr_sum
+
+1. In the first whole-modulator run the comparators' input CM sat at 1.0 V instead of
+   0.8 V. Cause: in p2 each pair of bottom plates shorted P to N left the whole
+   summation floating (about 20 fF to ground a side), and the short's unbalanced T-gate
+   (lvt NMOS L = 0.5 against pfet L = 0.15) injected enough charge to lift it by 0.2 V.
+   Fix: in p2 every bottom plate goes to vcm through an lvt NMOS alone (P and N still
+   meet, through vcm); the top-plate reset is an lvt NMOS alone.

@@ -48,7 +48,7 @@ QH and QL change after pc and are read by the host at the rising edge of CLK.
 | fr_trim | foldp foldn t6 t5 t4 t3 t2 t1 t0 ibias | steers unit currents into OTA1's fold nodes; offset binary, mid-code 64 |
 | fr_int1 | inp inn vcm vcmi tpp tpn sump sumn outp outn cmfb vbcm p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b pdac2 pdac2b rst rstb | Cs = 2 pF, Cint1 = 4 pF, SC CMFB; tpp/tpn are Cs's top plates, where the DAC's top plates hang |
 | fr_int2 | v1p v1n vcm vcmi sump sumn outp outn cmfb vbcm p1 p1b p1d p1db p2 p2b rst rstb | C2s = 0.2 pF, Cint2 = 0.4 pF, SC CMFB |
-| fr_sum | xp xn v1p v1n v2p v2n refp refn vcm outp outn p1 p1b p1d p1db p2 p2b | units of 50 fF: Cx 2, C1 8, C2 8, Cth 1 a side; top plates reset to vcm in p1 |
+| fr_sum | xp xn v1p v1n v2p v2n refp refn vcm outp outn p1 p1d p1db p2 | units of 50 fF: Cx 2, C1 8, C2 8, Cth 1 a side; top plates reset to vcm in p1; in p2 the bottom plates go to vcm |
 | fr_cmp | inp inn pc rstb q qb | StrongARM + NAND latch; q = 1 when inp > inn at pc's rise; rstb low clears q |
 | fr_dac | qh ql pdac1 pdac1b pdac2 pdac2b p1 p1b vrefp vrefn vcm tpp tpn | Cdac = 2 pF a side; zero level shorts P to N; break-before-make |
 | fr_clkgen | clk en cal ibias p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b p2d p2db pc pcb pdac1 pdac1b pdac2 pdac2b rst rstb | non-overlapping phases and delays |
