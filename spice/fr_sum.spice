@@ -19,8 +19,8 @@
 *                  x and the reference on 0.1 pF or less, W = 1.
 *   sharing, p2: each bottom plate to vcm (0.8 V) through an lvt NMOS alone, which
 *                  conducts well there (benches/switch_ron.sp: 964 ohm at W = 10,
-*                  L = 0.15, ss_cold): W = 2 on C1 and C2, 4.8 kohm x 0.4 pF = 2 ns;
-*                  W = 1 on Cx and Cth.  A P-to-N short instead left the whole
+*                  L = 0.15, ss_cold): W = 4 on C1 and C2, 2.4 kohm x 0.4 pF = 1 ns;
+*                  W = 2 on Cx and Cth.  A P-to-N short instead left the whole
 *                  network floating, so the short's gate charge moved the comparator's
 *                  input CM by 0.2 V (doc/failures.md); vcm absorbs it here.
 *   top reset, p1: lvt NMOS alone, W = 1, at 0.8 V: about 10 kohm x 1 pF = 10 ns,
@@ -49,14 +49,14 @@ XPSTP refp p1db btp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XNSTN refn p1d btn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPSTN refn p1db btn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- sharing, p2: every bottom plate to vcm through an lvt NMOS ---
-XNHXP bxp p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNHXN bxn p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNH1P b1p p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNH1N b1n p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNH2P b2p p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNH2N b2n p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNHTP btp p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNHTN btn p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNHXP bxp p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNHXN bxn p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNH1P b1p p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNH1N b1n p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNH2P b2p p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNH2N b2n p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNHTP btp p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNHTN btn p2 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * --- capacitors, top plate on out ---
 XCXP1 outp bxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCXP2 outp bxp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
