@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all conversion test unit signoff pending speed switch-ron crossings clean
+.PHONY: all conversion test unit signoff pending speed switch-ron blocks crossings clean
 
 all: conversion
 
@@ -38,10 +38,14 @@ switch-ron:
 	$(SIGNOFF) sim crossings/crossings.toml switch_ron --corner ss_cold_lv
 	$(SIGNOFF) sim crossings/crossings.toml switch_ron --corner ff_hot_lv
 
-# Each block's shortest bench at the crossings of the ranges (outside CI)
+# Each block's own bench at the four corners, and at the crossings (outside CI)
+BLOCK_BENCHES := sum cmp trim_dc clkgen dac
+blocks:
+	for b in $(BLOCK_BENCHES); do for c in tt ss_hot ss_cold ff_cold; do \
+	  $(SIGNOFF) sim crossings/crossings.toml $$b --corner $$c || exit 1; done; done
 crossings: switch-ron
-	$(SIGNOFF) sim crossings/crossings.toml sum --corner ss_cold_lv
-	$(SIGNOFF) sim crossings/crossings.toml sum --corner ff_hot_lv
+	for b in $(BLOCK_BENCHES); do for c in ss_cold_lv ff_hot_lv; do \
+	  $(SIGNOFF) sim crossings/crossings.toml $$b --corner $$c || exit 1; done; done
 
 clean:
 	rm -rf build

@@ -15,8 +15,10 @@ transient and prints:
   y_cycle_K, v1_cycle_K_mv, v2_cycle_K_mv   the first 10 cycles (DR6)
   ref_charge_pc      charge from VREFP per cycle (reported apart from power)
   sec_per_cycle      wall time of the one-thread transient per cycle (DR7)
-Exits non-zero when the simulation fails, its output can't be read, or the
-operating point with EN low needed gmin/source stepping or a transient fallback.
+  op_direct          1 when Newton found the operating point with EN low directly, 0 when
+                     it needed gmin or source stepping (DR4; a row of signoff/fanrise.toml)
+Exits non-zero when the simulation fails, its output can't be read, or the operating
+point fell back to a transient one (that leaves latches undefined).
 Environment: SIGNOFF_* from signoff; FANRISE_CYCLES (default 300) for shorter runs.
 """
 import os
@@ -84,8 +86,8 @@ def deck(p, cycles):
         ".save v(qh) v(ql) v(vdd) i(VVDD) i(VVREFP) v(xfr.v1p) v(xfr.v1n) v(xfr.v2p) v(xfr.v2n)",
         f".save v({p['tail_node']})",
         "* gear integration: trapezoidal steps rang on the summation's floating top plates",
-        "* and flipped comparator decisions; 100 ns maximum step, KLU (doc/failures.md)",
-        ".options klu method=gear",
+        "* and flipped comparator decisions; 100 ns maximum step (doc/failures.md)",
+        ".options method=gear",
         f".tran 20n {t_stop:.6e} 0 100n",
         ".control",
         "set wr_singlescale",
@@ -185,9 +187,10 @@ def main():
         if r.returncode != 0:
             raise fm.MeasError(f"ngspice exited {r.returncode}")
         fm.check_sim_log(log)
-        fm.check_op_log(log)
+        op_direct = fm.op_direct(log)
         data = fm.read_wrdata(os.path.join(work, "conv.txt"))
         figs = measure(data, p, cycles)
+        figs.append(("op_direct", op_direct))
         figs.append(("sec_per_cycle", wall / (cycles + N_RESET + 1)))
     except fm.MeasError as e:
         print(f"conversion: FAILED: {e}", file=sys.stderr)

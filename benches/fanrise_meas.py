@@ -10,15 +10,6 @@ import numpy as np
 
 SPAN_V = 0.8  # full-scale span: -0.4 V to +0.4 V differential; y = +-1 stands for +-0.8 V
 
-# ngspice's messages when the operating point needs help or falls back to a transient one
-OP_FALLBACK = (
-    "gmin stepping",
-    "source stepping",
-    "Transient op started",
-    "Transient op failed",
-)
-
-
 class MeasError(Exception):
     """A measurement that cannot be made."""
 
@@ -132,14 +123,15 @@ def mean_power(t, v, i, t0, t1):
     return float(np.trapezoid(p, tt) / (tt[-1] - tt[0]))
 
 
-def check_op_log(text):
-    """Raises if ngspice's log shows that the operating point needed gmin or source
-    stepping or fell back to a transient operating point (DR4)."""
+def op_direct(text):
+    """1 when the log shows a direct operating point, 0 when it needed gmin or source
+    stepping; raises on a transient fallback, which leaves latches undefined (DR4)."""
     if not text:
         raise MeasError("empty simulator log")
-    for msg in OP_FALLBACK:
-        if msg.lower() in text.lower():
-            raise MeasError(f"operating point not found directly: '{msg}' in the log")
+    low = text.lower()
+    if "transient op" in low:
+        raise MeasError("the operating point fell back to a transient one")
+    return 0 if ("gmin stepping" in low or "source stepping" in low) else 1
 
 
 def check_sim_log(text):
@@ -163,3 +155,40 @@ def worst(values, pick):
     if pick == "min":
         return min(vals)
     raise MeasError(f"unknown pick {pick}")
+
+
+def slope(samples):
+    """Least-squares slope of samples against their index (per sample)."""
+    y = np.asarray(samples, dtype=float)
+    if y.size < 3 or not np.all(np.isfinite(y)):
+        raise MeasError("a slope needs at least three finite samples")
+    x = np.arange(y.size, dtype=float)
+    x -= x.mean()
+    return float(np.dot(x, y - y.mean()) / np.dot(x, x))
+
+
+def trim_offsets(seg, lsb):
+    """Offsets of all 128 trim codes from measured ones (any unit).
+
+    seg: {16 s: offset} for s = 0..7 (the unary segments, 64 is mid-code);
+    lsb: {b: offset(64 + 2^b) - offset(64)} for b = 0..3 (the binary LSB weights,
+    the same in every segment).  offset(16 s + r) = seg[16 s] + sum of the weights of
+    the bits set in r."""
+    need = [16 * s for s in range(8)]
+    if sorted(seg) != need or sorted(lsb) != [0, 1, 2, 3]:
+        raise MeasError("trim_offsets needs segments 0, 16, ..., 112 and LSB weights 0..3")
+    out = []
+    for code in range(128):
+        s, r = divmod(code, 16)
+        out.append(seg[16 * s] + sum(lsb[b] for b in range(4) if r >> b & 1))
+    return np.array(out)
+
+
+def trim_span_step(offsets, mid=64):
+    """(span, largest step) of a code-to-offset table: span is the smaller reach from
+    mid-code to either end; the step is the largest |offset(c+1) - offset(c)|."""
+    o = np.asarray(offsets, dtype=float)
+    if o.size != 128 or not np.all(np.isfinite(o)):
+        raise MeasError("a trim table has 128 finite offsets")
+    span = min(abs(o[0] - o[mid]), abs(o[-1] - o[mid]))
+    return float(span), float(np.max(np.abs(np.diff(o))))

@@ -106,12 +106,73 @@ def test_read_wrdata_good_and_garbled():
 def test_logs():
     ok = "Initial Transient Solution\nNo. of Data Rows : 10\n"
     fm.check_sim_log(ok)
-    fm.check_op_log(ok)
-    with pytest.raises(fm.MeasError):
-        fm.check_op_log(ok + "Note: Starting dynamic gmin stepping\n")
-    with pytest.raises(fm.MeasError):
-        fm.check_op_log(ok + "Note: Transient op started\n")
     with pytest.raises(fm.MeasError):
         fm.check_sim_log("Error: unknown subckt: fr_foo\n")
     with pytest.raises(fm.MeasError):
         fm.check_sim_log("")
+
+
+def test_op_direct():
+    ok = "Initial Transient Solution\n"
+    assert fm.op_direct(ok) == 1
+    assert fm.op_direct(ok + "Note: Starting dynamic gmin stepping\n") == 0
+    assert fm.op_direct(ok + "Note: Starting source stepping\n") == 0
+    with pytest.raises(fm.MeasError):
+        fm.op_direct(ok + "Note: Transient op started\n")
+    with pytest.raises(fm.MeasError):
+        fm.op_direct("")
+
+
+def test_slope_known_and_bad():
+    assert fm.slope([1.0, 3.0, 5.0, 7.0]) == pytest.approx(2.0)
+    assert fm.slope([0.5, 0.0, -0.5]) == pytest.approx(-0.5)
+    with pytest.raises(fm.MeasError):
+        fm.slope([1.0, 2.0])
+    with pytest.raises(fm.MeasError):
+        fm.slope([1.0, float("nan"), 2.0])
+
+
+def ideal_trim(step):
+    seg = {16 * s: (16 * s - 64) * step for s in range(8)}
+    lsb = {b: (2 ** b) * step for b in range(4)}
+    return seg, lsb
+
+
+def test_trim_tables_ideal():
+    seg, lsb = ideal_trim(0.25)
+    o = fm.trim_offsets(seg, lsb)
+    assert o[64] == pytest.approx(0.0)
+    assert o[127] == pytest.approx(63 * 0.25)
+    assert o[0] == pytest.approx(-64 * 0.25)
+    span, step = fm.trim_span_step(o)
+    assert span == pytest.approx(63 * 0.25)      # the smaller side
+    assert step == pytest.approx(0.25)
+
+
+def test_trim_step_finds_a_carry_and_sign():
+    seg, lsb = ideal_trim(0.25)
+    seg[80] += 0.2                                # a long step at 79 -> 80
+    span, step = fm.trim_span_step(fm.trim_offsets(seg, lsb))
+    assert step == pytest.approx(0.45)
+    # a negative-going trim gives the same figures
+    nseg = {k: -v for k, v in seg.items()}
+    nlsb = {k: -v for k, v in lsb.items()}
+    span2, step2 = fm.trim_span_step(fm.trim_offsets(nseg, nlsb))
+    assert (span2, step2) == pytest.approx((span, step))
+
+
+def test_trim_span_picks_smaller_side_both_orders():
+    o = np.linspace(-20.0, 10.0, 128)   # mid-code 64 at about -4.9: reach 15 down, 14.9 up
+    span, _ = fm.trim_span_step(o)
+    assert span == pytest.approx(10.0 - o[64])
+    span_r, _ = fm.trim_span_step(o[::-1].copy())
+    assert span_r == pytest.approx(min(abs(o[-1] - o[63]), abs(o[0] - o[63])))
+
+
+def test_trim_tables_reject_missing():
+    seg, lsb = ideal_trim(0.25)
+    del seg[48]
+    with pytest.raises(fm.MeasError):
+        fm.trim_offsets(seg, lsb)
+    with pytest.raises(fm.MeasError):
+        fm.trim_span_step(np.zeros(100))

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""trim: the 7-bit trim measured at the modulator input (DR2), at one corner.
+
+A command bench of signoff.  The deck holds fr_bias, fr_clkgen, fr_int1 with fr_ota1,
+fr_trim and fr_dac, loaded by fr_int2 with fr_ota2 and both fr_sum (the next stages),
+with CAL high (int1's input shorted to vcm) and the DAC's qh = ql = 0 (DAC at zero).
+From EN, int1 integrates only its own offset: v1 moves by a1 x Vos a cycle, Vos being
+the offset at the modulator input, a1 = Cs/Cint1 read from the netlist's capacitors.
+The drift is the least-squares slope of v1 at the end of p1 over cycles 2 to 9.
+Measured codes: mid-code 64, the unary segments 0, 16, ..., 112, the LSB codes 65, 66,
+68, 72, and 127.  Steps come from the weights (fanrise_meas.trim_offsets): the segment
+offsets plus the four LSB weights give all 128 codes; 127 is measured as a check.
+Prints (mV at the modulator input): offset_mid_mv, offset_CODE_mv, span_mv (the smaller
+reach from mid-code), step_max_mv, step_mid_mv (64 -> 65), check127_mv (measured minus
+predicted at 127).  Exits non-zero on a failed simulation or unreadable output.
+"""
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fanrise_meas as fm  # noqa: E402
+import noise  # noqa: E402  (netlist capacitor reading)
+
+T = 7.8125e-6
+N_RESET = 2
+N_CYC = 10
+CODES = [64, 0, 16, 32, 48, 80, 96, 112, 65, 66, 68, 72, 127]
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise fm.MeasError(f"{name} is not set")
+    return v
+
+
+def deck(p):
+    vdd, vcm = p["vdd"], p["vcm"]
+    t_en = (N_RESET + 0.25) * T
+    t_stop = (N_RESET + N_CYC + 0.6) * T
+    lines = [
+        f"* fanrise trim bench, {p['corner']}",
+        f".include {p['header']}",
+        f".include {p['netlist']}",
+        f"VVDD vddh 0 DC {vdd}", "RVDD vddh vdd 1",
+        f"VVCM vcmh 0 DC {vcm}", "RVCM vcmh vcm 100",
+        f"VVREFP vrefph 0 DC {p['vrefp']}", "RVREFP vrefph vrefp 100",
+        f"VVREFN vrefnh 0 DC {p['vrefn']}", "RVREFN vrefnh vrefn 100",
+        f"IIBIAS vdd ibias DC {p['ibias']}",
+        f"VCLK clkh 0 PULSE(0 {vdd} 0 2n 2n {T / 2 - 2e-9:.6e} {T:.6e})", "RCLK clkh clk 1k",
+        f"VEN enh 0 PWL(0 0 {t_en:.6e} 0 {t_en + 2e-9:.6e} {vdd})", "REN enh en 1k",
+        f"VCAL calh 0 DC {vdd}", "RCAL calh cal 1k",
+        "* the input pins through 10 kohm at vcm (CAL high shorts int1's input anyway)",
+        "RINP vcm inp 10k", "RINN vcm inn 10k",
+    ]
+    for k in range(7):
+        lines += [f"VT{k} t{k}h 0 DC 0", f"RT{k} t{k}h t{k} 1k"]
+    lines += [
+        "XBIAS ibias vcmi ib1 ib2 ibt ibc vdd 0 fr_bias",
+        "XCLK clk en cal ibc p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b p2d p2db pc pcb"
+        " pdac1 pdac1b pdac2 pdac2b rst rstb vdd 0 fr_clkgen",
+        "XINT1 inp inn vcm vcmi tpp tpn s1p s1n v1p v1n cmfb1 vbcm1 p1 p1b p1d p1db p1x p1xb"
+        " p1c p1cb p2 p2b pdac2 pdac2b rst rstb vdd 0 fr_int1",
+        "XOTA1 s1n s1p v1p v1n cmfb1 foldp foldn vbcm1 ib1 vdd 0 fr_ota1",
+        "XTRIM foldp foldn t6 t5 t4 t3 t2 t1 t0 ibt vdd 0 fr_trim",
+        "* the DAC at zero: qh = ql = 0",
+        "XDAC 0 0 pdac1 pdac1b pdac2 pdac2b p1 p1b vrefp vrefn vcm tpp tpn vdd 0 fr_dac",
+        "XINT2 v1p v1n vcm vcmi s2p s2n v2p v2n cmfb2 vbcm2 p1 p1b p1d p1db p2 p2b rst rstb"
+        " vdd 0 fr_int2",
+        "XOTA2 s2n s2p v2p v2n cmfb2 vbcm2 ib2 vdd 0 fr_ota2",
+        "XSUMH inp inn v1p v1n v2p v2n vrefn vrefp vcm shp shn p1 p1d p1db p2 vdd 0 fr_sum",
+        "XSUML inp inn v1p v1n v2p v2n vrefp vrefn vcm slp sln p1 p1d p1db p2 vdd 0 fr_sum",
+        ".save v(v1p) v(v1n)",
+        ".options method=gear",
+        f".tran 20n {t_stop:.6e} 0 100n",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+    ]
+    for code in CODES:
+        for k in range(7):
+            lines.append(f"alter VT{k} dc = {vdd if code >> k & 1 else 0}")
+        lines += ["run", f"wrdata trim_{code}.txt v(v1p) v(v1n)", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def drift(path):
+    """v1 (differential) drift per cycle, from the end of p1 of cycles 2 .. N_CYC - 1."""
+    d = fm.read_wrdata(path)
+    t = fm.column(d, "time")
+    ts = [(N_RESET + n + 0.5) * T - 30e-9 for n in range(2, N_CYC)]
+    v1 = fm.sample_at(t, fm.column(d, "v(v1p)"), ts) - fm.sample_at(t, fm.column(d, "v(v1n)"), ts)
+    return fm.slope(v1)
+
+
+def main():
+    try:
+        p = {k: env("SIGNOFF_" + k.upper()) for k in ("corner", "header", "netlist", "dir")}
+        for k in ("vdd", "vcm", "vrefp", "vrefn", "ibias"):
+            p[k] = float(env("SIGNOFF_" + k.upper()))
+        try:
+            text = open(p["netlist"]).read()
+            cs = noise.nominal_total(noise.read_caps(text, "fr_int1", "XCSP"))
+            cint = noise.nominal_total(noise.read_caps(text, "fr_int1", "XCIP"))
+        except (OSError, noise.NoiseBenchError) as e:
+            raise fm.MeasError(f"capacitors of fr_int1: {e}")
+        a1 = cs / cint
+        with open(os.path.join(p["dir"], "trim.sp"), "w") as f:
+            f.write(deck(p))
+        r = subprocess.run(["ngspice", "-b", "-o", "trim.log", "trim.sp"], cwd=p["dir"],
+                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        log_path = os.path.join(p["dir"], "trim.log")
+        log = open(log_path).read() if os.path.exists(log_path) else ""
+        if r.returncode != 0:
+            raise fm.MeasError(f"ngspice exited {r.returncode}")
+        fm.check_sim_log(log)
+        off = {c: 1e3 * drift(os.path.join(p["dir"], f"trim_{c}.txt")) / a1 for c in CODES}
+        seg = {16 * s: off[16 * s] for s in range(8)}
+        lsb = {b: off[64 + 2 ** b] - off[64] for b in range(4)}
+        table = fm.trim_offsets(seg, lsb)
+        span, step = fm.trim_span_step(table)
+    except fm.MeasError as e:
+        print(f"trim: FAILED: {e}", file=sys.stderr)
+        return 1
+    print(f"a1 = {a1:.6g}")
+    print(f"offset_mid_mv = {off[64]:.6g}")
+    for c in CODES[1:]:
+        print(f"offset_{c}_mv = {off[c]:.6g}")
+    print(f"step_mid_mv = {abs(table[65] - table[64]):.6g}")
+    print(f"check127_mv = {off[127] - table[127]:.6g}")
+    print(f"span_mv = {span:.6g}")
+    print(f"step_max_mv = {step:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

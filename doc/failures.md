@@ -35,3 +35,55 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    (lvt NMOS L = 0.5 against pfet L = 0.15) injected enough charge to lift it by 0.2 V.
    Fix: in p2 every bottom plate goes to vcm through an lvt NMOS alone (P and N still
    meet, through vcm); the top-plate reset is an lvt NMOS alone.
+
+## fr_trim
+
+1. "could not find a valid modelname" for the unit at L = 40 um. Cause: pfet_01v8_lvt bins
+   end at L = 20 um. Fix: L = 20 units.
+2. The ladder was not exact in BSIM4: one unit plus the R-2R ladder carried 2.2 % less than
+   two series units, +0.33 LSB at every MSB carry. (R from two parallel units: 2.7 %.)
+   Fix: eight identical full-ladder segments; MSB carries -0.004 to -0.018 LSB.
+3. The trim's transient check rang: fold-source currents alternated by +-5 nA a step
+   (trapezoidal ringing). Fix: gear integration in that check.
+
+## fr_cmp
+
+1. Hysteresis: with the NAND latch straight on the StrongARM outputs, its state-dependent
+   load moved the threshold 5 mV toward the held decision. Fix: two inverters a side
+   before the NAND latch.
+2. The comparator bench decided 1 mV the wrong way at reltol 1e-3 and a 0.5 ns step. Cause:
+   simulator tolerance (1e-3 of VDD is 1.8 mV). Fix: reltol 1e-5, vntol 1e-8, gear, 0.2 ns
+   maximum step in benches/cmp.sp.
+3. Fixed +-1 mV checks failed every mismatch seed whose offset exceeded 1 mV. Fix: a coarse
+   and a fine ramp find each seed's threshold, then +-1 mV about it.
+4. Vectors of one analysis are gone after the next `tran`, so later passes failed. Fix:
+   values carried as `set` variables.
+
+## fr_clkgen, fr_dac
+
+1. Short gaps below 5 ns at ff_cold (4.1 ns). Cause: the ramp switch sat below an 8x mirror
+   whose drain rested at VDD and dumped about 12 fF x VDD onto a 20 fF ramp node at
+   switch-on. Fix: larger ramp capacitor, mirror source on VDD.
+2. Gaps of 38 to 45 ns with the switch above the mirror. Cause: the switch step kicked the
+   shared bias line through the mirror's Cgs by 15 to 22 mV, a third less current for the
+   whole ramp. Fix: mirror back on VDD at L 0.5 (half the gate area), 56 fF ramp.
+3. p2d lag of 6.2 ns at ff, 85 C, 1.62 V. Cause: its detector drives no fan-out and runs
+   1.5 ns faster than p1d's. Fix: 68 fF on ramp C (8.4 ns).
+4. Ramps read 1.1 ns short and varied 1.1 ns cycle to cycle. Cause: a 2 ns maximum time
+   step on 10 ns ramps. Fix: 0.5 ns maximum step in benches/clkgen.sp.
+5. Bench figures did not print: `.meas` results of the netlist were not visible to
+   `.control` under signoff's run. Fix: `meas` inside `.control`.
+6. Open: the EN-low operating point of fr_clkgen needs gmin stepping at ss_hot and ff_cold
+   (direct Newton reaches NaN); no single stage was found to cause it. It is the project's
+   row op_direct, pending at those corners.
+
+## Whole modulator (conversion bench)
+
+1. Comparator decisions flipped by tens to hundreds of mV in a trapezoidal run with a
+   100 ns maximum step; with a 5 ns step, a latch that had regenerated halfway turned back.
+   Cause: trapezoidal ringing on the summation's floating top plates and on the latch
+   nodes (values alternating sign point by point). Fix: gear integration in the
+   conversion and trim benches; decisions then agree with u within about 20 mV (0.25 DAC
+   unit), which the loop tolerates like a comparator offset.
+2. With `.options klu` the EN-low operating point needed gmin stepping even at tt. Fix:
+   the default sparse solver in the benches (KLU gave only 15 % more speed).
