@@ -7,6 +7,7 @@ the row's DC input (SIGNOFF_VIN, differential) through 10 kohm a pin, keeps the 
 at mid-code 64, starts with EN low (the reset with the bias on, DR4), runs the
 transient and prints:
   error_pct          |mean(y) x 0.8 V - vin| / 0.8 V x 100, over the N cycles
+  invalid_codes      cycles read with QH and QL both high (decoded as 0, as fr_dac does)
   power_uw           mean power from VDD (IBIAS's 1 uA included) over the N cycles
   cm1_settle_cycles  cycles after EN until OTA1's output CM stays inside vcm +- 20 mV
   cm2_settle_cycles  the same for OTA2
@@ -110,10 +111,11 @@ def measure(data, p, cycles):
     k = list(range(cycles))
     # y[n] is read at the rising edge of CLK that ends cycle n's p2
     t_read = [(N_RESET + 1 + n) * T for n in k]
-    y = fm.codes(fm.sample_at(t, fm.column(data, "v(qh)"), t_read),
-                 fm.sample_at(t, fm.column(data, "v(ql)"), t_read), vdd)
+    y, both = fm.codes(fm.sample_at(t, fm.column(data, "v(qh)"), t_read),
+                       fm.sample_at(t, fm.column(data, "v(ql)"), t_read), vdd)
     figs = [("error_pct", fm.mean_error_pct(y, p["vin"])),
-            ("mean_code", float(y.mean()))]
+            ("mean_code", float(y.mean())),
+            ("invalid_codes", both)]
     t0 = T_EN
     t1 = t_read[-1]
     figs.append(("power_uw", 1e6 * fm.mean_power(

@@ -77,13 +77,13 @@ def logic_levels(v, vdd, name="output"):
 
 
 def codes(qh, ql, vdd):
-    """Output y in {-1, 0, +1} from the comparator outputs QH and QL (voltages)."""
+    """Output y in {-1, 0, +1} from the comparator outputs QH and QL (voltages), and the
+    count of samples with both high.  Both high is no valid output; it is decoded as
+    fr_dac's decoder takes it, as 0 (no reference switched), and counted."""
     h = logic_levels(qh, vdd, "QH")
     l = logic_levels(ql, vdd, "QL")
-    both = np.nonzero(h & l)[0]
-    if both.size:
-        raise MeasError(f"QH and QL both high at sample {both[0]}")
-    return h - l
+    both = h & l
+    return np.where(both, 0, h - l), int(both.sum())
 
 
 def mean_error_pct(y, vin, span=SPAN_V):

@@ -5,7 +5,7 @@
 *   p2:       top plates join the summing nodes, bottom plates short P to N:
 *             v2 = outp - outn rises by (C2s/Cint2) v1, a2 = 0.2 pF / 0.4 pF = 0.5 (DR8).
 * sump is the summing node of the P-side path (OTA2's inverting input), closed by Cint2 to outp.
-* SC CMFB (Senderowicz): Cc = 0.1 pF a side to cmfb, Cr = 50 fF refreshed to (vcm, vbcm)
+* SC CMFB (Senderowicz): Cc = 0.2 pF a side to cmfb, Cr = 0.1 pF refreshed to (vcm, vbcm)
 * in p1 and across (out, cmfb) in p2: 1/3 of the CM error goes per cycle.
 * Reset (rst): outputs at vcm, summing nodes at vcmi, cmfb at vbcm (DR4).
 * Capacitors: 50 fF units of cap_mim_m3_1, w = l = 4.85 (2 fF/um2 x 5.0^2).
@@ -38,23 +38,25 @@ XNRON outn rst vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.2
 XPRON outn rstb vcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRC cmfb rst vbcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPRC cmfb rstb vbcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- SC CMFB switches ---
-XNR1P rop p1 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPR1P rop p1b vcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNR1N ron p1 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPR1N ron p1b vcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB1P rcp p1 vbcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB1P rcp p1b vbcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB1N rcn p1 vbcm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB1N rcn p1b vbcm VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNR2P rop p2 outp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPR2P rop p2b outp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNR2N ron p2 outn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPR2N ron p2b outn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB2P rcp p2 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB2P rcp p2b cmfb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB2N rcn p2 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB2N rcn p2b cmfb VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- SC CMFB switches: small balanced T-gates (lvt NMOS and pfet, both W = 0.42,
+*     L = 0.15), so that their gate charges nearly cancel on Cr; about 23 kohm at
+*     0.8 V at ss_cold x 0.1 pF = 2.3 ns ---
+XNR1P rop p1 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR1P rop p1b vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNR1N ron p1 vcm VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR1N ron p1b vcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB1P rcp p1 vbcm VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB1P rcp p1b vbcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB1N rcn p1 vbcm VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB1N rcn p1b vbcm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNR2P rop p2 outp VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR2P rop p2b outp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNR2N ron p2 outn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR2N ron p2b outn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB2P rcp p2 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB2P rcp p2b cmfb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB2N rcn p2 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPB2N rcn p2b cmfb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- capacitors: C2s 4 units = 0.2 pF a side (top plate c0 on the top-plate node) ---
 XCSP1 tpp bp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCSP2 tpp bp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -81,13 +83,20 @@ XCIN5 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN6 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN7 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN8 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* CMFB Cc: 2 units = 0.1 pF a side; Cr: 1 unit = 50 fF a side
+* CMFB Cc: 4 units = 0.2 pF a side; Cr: 2 units = 0.1 pF a side (0.1 / 0.05 pF left
+* OTA2's output CM 22 mV high at tt: switch charge on so small a Cr; doc/failures.md)
 XCCP1 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCCP2 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP3 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP4 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCCN1 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCCN2 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN3 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN4 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCRP1 rcp rop sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCRP2 rcp rop sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCRN1 rcn ron sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCRN2 rcn ron sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * --- estimated wire loads ---
 Cw_bp bp VSS 5f
 Cw_bn bn VSS 5f

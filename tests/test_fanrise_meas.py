@@ -31,16 +31,18 @@ def test_codes_from_levels():
     vdd = 1.8
     qh = np.array([1.8, 0.0, 0.0, 1.79])
     ql = np.array([0.0, 0.0, 1.8, 0.01])
-    assert list(fm.codes(qh, ql, vdd)) == [1, 0, -1, 1]
+    y, both = fm.codes(qh, ql, vdd)
+    assert list(y) == [1, 0, -1, 1] and both == 0
     # swapping QH and QL swaps the sign
-    assert list(fm.codes(ql, qh, vdd)) == [-1, 0, 1, -1]
+    y, both = fm.codes(ql, qh, vdd)
+    assert list(y) == [-1, 0, 1, -1]
 
 
-def test_codes_reject_mid_level_and_both_high():
+def test_codes_mid_level_fails_both_high_counted():
     with pytest.raises(fm.MeasError):
         fm.codes(np.array([0.9]), np.array([0.0]), 1.8)
-    with pytest.raises(fm.MeasError):
-        fm.codes(np.array([1.8]), np.array([1.8]), 1.8)
+    y, both = fm.codes(np.array([1.8, 1.8, 0.0]), np.array([1.8, 0.0, 0.0]), 1.8)
+    assert list(y) == [0, 1, 0] and both == 1
 
 
 def test_settle_cycles():
