@@ -21,7 +21,7 @@ unit:
 signoff:
 	@mkdir -p build; set -e; for c in $(RUNNABLE); do \
 	  echo "== signoff run $$c"; \
-	  $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  $(SIGNOFF) run -j $$(nproc) $$c | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
