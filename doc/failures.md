@@ -87,3 +87,22 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    unit), which the loop tolerates like a comparator offset.
 2. With `.options klu` the EN-low operating point needed gmin stepping even at tt. Fix:
    the default sparse solver in the benches (KLU gave only 15 % more speed).
+3. OTA2's output CM sat 22 mV above vcm at tt in the 300-cycle run (cm2_settle never met
+   there; it was met at ss_hot and ss_cold). Cause: the gate charge of int2's CMFB
+   switches (unbalanced T-gates, lvt NMOS L = 0.5 against pfet L = 0.15) on a Cr of only
+   50 fF and a Cc of 0.1 pF. Fix: Cr 0.1 pF, Cc 0.2 pF, small balanced T-gates (both
+   W = 0.42, L = 0.15): the CM sits within 2 mV of vcm from the first cycle (40-cycle run
+   at tt).
+4. Both comparators held a latch at its balance point (la = lb = 0.76 V, x1 = x2 = 0) for a
+   whole phase in about one strobe in ten, leaving QH and QL at their last values (both
+   high now and then). Cause: a numerical one: the simulator stepped 19 ns over the 0.3 ns
+   strobe edge, and the implicit step lands on the latch's unstable symmetric solution,
+   which holds in a noiseless simulation. Steps at the edge (a tighter trtol) removed it in
+   an 18-cycle run, at 1.3 to 1.5 times the run time. Not fixed: the conversion bench
+   decodes QH = QL = 1 as fr_dac's decoder does (as 0) and prints the count
+   (invalid_codes); the loop corrects the lost decisions and the mean code holds.
+5. The 300-cycle runs take 40 minutes at tt and over 45 minutes at ff_cold with five runs
+   side by side (about 300 time points a cycle at 13 to 19 ms each for 705 MOSFETs), not
+   the 15 minutes that the plan set (DR7). Relaxed tolerances (abstol, vntol, reltol)
+   gave no speed and more wrong decisions; KLU gave 15 % and broke the operating point.
+   Open: listed in signoff/pending.
