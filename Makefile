@@ -12,18 +12,20 @@ all: conversion
 conversion:
 	$(SIGNOFF) sim signoff/fanrise.toml conversion --corner tt
 
-test: unit signoff pending
+test: unit signoff
 
 unit:
 	python3 -m pytest -q tests
 
-# signoff run on each configuration in signoff/; SIGNOFF FAIL or ERROR fails the target
+# signoff run on each configuration in signoff/, then the pending list; SIGNOFF FAIL or
+# ERROR (any last line but PASS or OPEN) fails the target
 signoff:
-	@mkdir -p build; set -e; for c in $(RUNNABLE); do \
+	@mkdir -p build; status=0; for c in $(RUNNABLE); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run -j $$(nproc) $$c | tee build/signoff-$$(basename $$c .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

@@ -42,9 +42,10 @@ in this repository yet.
      - major
      - EN low is a reset with the bias on, every node with a DC path; pfet_01v8_lvt
        input pair at VCMI.
-     - The conversion bench fails when the operating point needs gmin or source stepping
-       or a transient fallback, at every corner it runs; it prints OTA1's tail Vsd in
-       the first p2; cm1_settle, cm2_settle (exist).
+     - The conversion bench prints op_direct (1 when Newton finds the EN-low operating
+       point without gmin or source stepping; a transient fallback fails the bench), held
+       by the project's row op_direct at every corner: unmet at ff_cold, listed; it prints
+       OTA1's tail Vsd in the first p2; cm1_settle, cm2_settle (exist).
    * - DR5
      - T-gates of nfet_01v8_lvt and pfet_01v8 barely conduct near mid-rail at ss_cold,
        1.62 V: 125 to 330 kohm for a 1 um switch.
@@ -67,8 +68,9 @@ in this repository yet.
      - major
      - Explicit .tran step and maximum step, only the needed nodes saved, long
        transients first.
-     - ``make speed`` (20 cycles at tt, prints sec_per_cycle); the figure is in
-       doc/datasheet.md (exists).
+     - ``make speed`` (20 cycles at tt) and every conversion run print sec_per_cycle
+       (exists); the 15-minute target is missed (40 minutes and more with five runs side
+       by side): listed as dr7_run_time in signoff/pending.
    * - DR8
      - Swing bounds assumed abs(e) <= 1/2; at -1 dBFS v2 reaches 1.9 times that bound.
      - minor

@@ -1,0 +1,72 @@
+# Fanrise
+
+Fanrise is a second-order switched-capacitor delta-sigma modulator on SKY130 that
+digitises one biopotential channel: 0.5 to 500 Hz at a 128 kHz clock (oversampling
+ratio 128), +-0.4 V differential full scale, 1.62 to 1.98 V, -20 to 85 C, with a 3-level
+quantizer and a 7-bit trim of its input offset that a state machine sets at power-up.
+The loop is the low-distortion feedforward (CIFF) form: the input feeds the quantizer's
+summation, so the integrators carry almost only quantization noise.
+
+```
+ INP/INN --+--> [int1: Cs, OTA1, Cint1] --v1--> [int2: C2s, OTA2, Cint2] --v2--+
+           |          ^  ^ TRIM[6:0] (fr_trim)    |                             |
+           |        [DAC: Cdac, 3 levels] <--y----+-- [2 x StrongARM + latch] <-- [sum x2] <-- x, v1, v2, +-Vth
+           +-----------------------------------------------------------------------^
+ CLK, EN, CAL -> [fr_clkgen] -> p1 p1d p1x p1c p2 p2d pc pdac1 pdac2      QH, QL -> host
+ IBIAS -> [fr_bias] -> OTA1, OTA2, trim and clock bias currents, VCMI
+```
+
+    v1[n+1] = v1[n] + a1 (x[n] - y[n])     a1 = Cs/Cint1 = 0.5
+    v2[n+1] = v2[n] + a2 v1[n]             a2 = C2s/Cint2 = 0.5
+    u[n]    = x[n] + 4 v1[n] + 4 v2[n]
+    y[n]    = QH - QL = +1 if u > 1/2, -1 if u < -1/2, else 0   (y = +-1 is +-0.8 V at the input)
+
+## Results
+
+| row (limit) | figure | bench, corner, netlist |
+|---|---|---|
+| Mean conversion error at -0.3 V, tt (<= 1.5 % of span) | CONV_NEG | conversion, tt, schematic |
+| Power, tt, 1.8 V, 27 C (<= 150 uW) | POWER | conversion, tt, schematic |
+| Mean conversion error at +0.2 V, every corner (<= 1.5 %; extracted int1 pending) | CONV_POS | conversion, 4 corners, schematic |
+| Integrator CM settling from EN (<= 20 cycles) | CM_SETTLE | conversion, 4 corners, schematic |
+| EN-low operating point found directly (project's row, DR4) | OP_DIRECT | conversion, 4 corners, schematic |
+| First OTA DC gain, ss_hot (>= 60 dB; extracted pending) | 69.7 dB | ota1_ac, ss_hot, schematic |
+| First OTA phase margin, worse of p1 and p2 (>= 60 deg) | 72.3 deg worst (ff_cold) | ota1_ac, 4 corners, schematic |
+| Second OTA phase margin (>= 60 deg) | 74.1 deg worst (ff_cold) | ota2_ac, 4 corners, schematic |
+| In-band input noise, estimate (<= 30 uVrms) | 18.4 uVrms worst (ss_hot) | noise, 4 corners, schematic |
+| Trim reach from mid-code (>= 10 mV) | 14.6 mV worst (ff_cold) | trim, 4 corners, schematic |
+| Largest trim step (<= 0.35 mV) | 0.287 mV worst (ss_hot) | trim, 4 corners, schematic |
+| Peak SNDR, offset after calibration, model agreement, logic and flow rows | not built yet | pending |
+
+Figures from the whole modulator are 300-cycle runs of the `conversion` bench; "schematic"
+means the hand-written netlists with junction areas and estimated wire loads (no block is
+drawn and extracted yet). Rows not met or not built yet are listed, with their reasons, in
+`signoff/pending`.
+
+## Commands
+
+    make          # the main job: the whole modulator at the typical corner, printing its figures
+    make test     # the tests: unit tests, then `signoff run` on each configuration in signoff/
+
+`make test` is what CI (`.ci/run`) calls. Other targets, outside CI: `make speed` (a 20-cycle
+run at tt, seconds a cycle), `make switch-ron` (T-gate resistance over the signal range at
+ss_cold and at a crossing), `make crossings` (each block's short bench at the crossings of the
+ranges).
+
+## Tools
+
+The project needs ngspice, Python 3 with numpy (and pytest for the tests) and the machine's
+sign-off command `signoff`, which runs every bench at the corners of the locked limits and
+judges each figure; read `signoff help`. Its last line is the verdict: only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+## Layout of the repository
+
+- `spice/`: one block a file, hand-written subcircuits with the reasons for their sizes;
+  `spice/fanrise.spice` is the top. The port contract is `doc/interfaces.md`.
+- `benches/`: ngspice decks and the command benches' scripts; `benches/fanrise_meas.py` holds
+  the measurements, tested in `tests/`.
+- `signoff/`: the configuration (`fanrise.toml`), the copy of the locked limits and the pending list.
+- `crossings/`: a configuration of the crossing corners for runs outside CI.
+- `doc/`: the block contract, the review table (`design_review.rst`), the design failures
+  (`failures.md`) and the datasheet.
