@@ -25,11 +25,11 @@ summation, so the integrators carry almost only quantization noise.
 
 | row (limit) | figure | bench, corner, netlist |
 |---|---|---|
-| Mean conversion error at -0.3 V, tt (<= 1.5 % of span) | CONV_NEG | conversion, tt, schematic |
-| Power, tt, 1.8 V, 27 C (<= 150 uW) | POWER | conversion, tt, schematic |
-| Mean conversion error at +0.2 V, every corner (<= 1.5 %; extracted int1 pending) | CONV_POS | conversion, 4 corners, schematic |
-| Integrator CM settling from EN (<= 20 cycles) | CM_SETTLE | conversion, 4 corners, schematic |
-| EN-low operating point found directly (project's row, DR4) | OP_DIRECT | conversion, 4 corners, schematic |
+| Mean conversion error at -0.3 V, tt (<= 1.5 % of span) | 0.17 % | conversion, tt, schematic |
+| Power, tt, 1.8 V, 27 C (<= 150 uW) | 49.1 uW | conversion, tt, schematic |
+| Mean conversion error at +0.2 V, every corner (<= 1.5 %; extracted int1 pending) | 0 % at all four corners (ss_hot 0, ss_cold 0, ff_cold 0) | conversion, 4 corners, schematic |
+| Integrator CM settling from EN (<= 20 cycles) | at most 1 cycle (cm1 at ff_cold), 0 elsewhere | conversion, 4 corners, schematic |
+| EN-low operating point found directly (project's row, DR4) | met at tt and ss_hot; unmet at ss_cold and ff_cold (gmin stepping), pending | conversion, 4 corners, schematic |
 | First OTA DC gain, ss_hot (>= 60 dB; extracted pending) | 69.7 dB | ota1_ac, ss_hot, schematic |
 | First OTA phase margin, worse of p1 and p2 (>= 60 deg) | 72.3 deg worst (ff_cold) | ota1_ac, 4 corners, schematic |
 | Second OTA phase margin (>= 60 deg) | 74.1 deg worst (ff_cold) | ota2_ac, 4 corners, schematic |
@@ -38,7 +38,8 @@ summation, so the integrators carry almost only quantization noise.
 | Largest trim step (<= 0.35 mV) | 0.287 mV worst (ss_hot) | trim, 4 corners, schematic |
 | Peak SNDR, offset after calibration, model agreement, logic and flow rows | not built yet | pending |
 
-Figures from the whole modulator are 300-cycle runs of the `conversion` bench; "schematic"
+Figures from `signoff run -j 8 signoff/fanrise.toml` (the CI's run); those of the whole
+modulator are 300-cycle runs of the `conversion` bench; "schematic"
 means the hand-written netlists with junction areas and estimated wire loads (no block is
 drawn and extracted yet). Rows not met or not built yet are listed, with their reasons, in
 `signoff/pending`.
