@@ -6,7 +6,7 @@ fr_trim and fr_dac, loaded by fr_int2 with fr_ota2 and both fr_sum (the next sta
 with CAL high (int1's input shorted to vcm) and the DAC's qh = ql = 0 (DAC at zero).
 From EN, int1 integrates only its own offset: v1 moves by a1 x Vos a cycle, Vos being
 the offset at the modulator input, a1 = Cs/Cint1 read from the netlist's capacitors.
-The drift is the least-squares slope of v1 at the end of p1 over cycles 2 to 9.
+The drift is the least-squares slope of v1 at the end of p1 over cycles 2 to 6.
 Measured codes: mid-code 64, the unary segments 0, 16, ..., 112, the LSB codes 65, 66,
 68, 72, and 127.  Steps come from the weights (fanrise_meas.trim_offsets): the segment
 offsets plus the four LSB weights give all 128 codes; 127 is measured as a check.
@@ -23,8 +23,8 @@ import fanrise_meas as fm  # noqa: E402
 import noise  # noqa: E402  (netlist capacitor reading)
 
 T = 7.8125e-6
-N_RESET = 2
-N_CYC = 10
+N_RESET = 1
+N_CYC = 7
 CODES = [64, 0, 16, 32, 48, 80, 96, 112, 65, 66, 68, 72, 127]
 
 
