@@ -30,8 +30,9 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fanrise_meas as fm  # noqa: E402
 import numpy as np  # noqa: E402
+import fanrise_deck as fd  # noqa: E402
 
-T = 7.8125e-6           # clock period, 128 kHz
+T = fd.T                # clock period, 128 kHz
 N_RESET = 2             # whole clock periods with EN low before EN rises
 T_EN = (N_RESET + 0.25) * T   # EN rises in CLK's high half
 TOL_CM = 0.020          # the CM rows' band
@@ -48,32 +49,13 @@ def deck(p, cycles):
     """The ngspice deck for parameters p (dict of floats and paths)."""
     vdd, vcm, vin = p["vdd"], p["vcm"], p["vin"]
     t_stop = (N_RESET + 1 + cycles) * T + 20e-9
-    trim = [1, 0, 0, 0, 0, 0, 0]  # TRIM6..TRIM0 = 1000000, mid-code 64
     lines = [
         f"* fanrise conversion bench, {p['corner']}, vin = {vin} V",
         f".include {p['header']}",
         f".include {p['netlist']}",
         f".include {p['root']}/spice/fanrise.spice",
-        "* supplies and references from the host, each with a source resistance",
-        f"VVDD vddh 0 DC {vdd}",
-        "RVDD vddh vdd 1",
-        f"VVCM vcmh 0 DC {vcm}",
-        "RVCM vcmh vcm 100",
-        f"VVREFP vrefph 0 DC {p['vrefp']}",
-        "RVREFP vrefph vrefp 100",
-        f"VVREFN vrefnh 0 DC {p['vrefn']}",
-        "RVREFN vrefnh vrefn 100",
-        f"IIBIAS vdd ibias DC {p['ibias']}",
-        "* clock, enable, calibration and trim: 2 ns edges through 1 kohm",
-        f"VCLK clkh 0 PULSE(0 {vdd} 0 2n 2n {T / 2 - 2e-9:.6e} {T:.6e})",
-        "RCLK clkh clk 1k",
-        f"VEN enh 0 PWL(0 0 {T_EN:.6e} 0 {T_EN + 2e-9:.6e} {vdd})",
-        "REN enh en 1k",
-        "VCAL calh 0 DC 0",
-        "RCAL calh cal 1k",
     ]
-    for k, bit in zip(range(6, -1, -1), trim):
-        lines += [f"VT{k} t{k}h 0 DC {vdd if bit else 0}", f"RT{k} t{k}h t{k} 1k"]
+    lines += fd.host_sources(p, T_EN, cal=False, trim_code=64)
     lines += [
         "* the input: DC, differential, through 10 kohm a pin",
         f"VINP inph 0 DC {vcm + vin / 2}",
@@ -86,14 +68,9 @@ def deck(p, cycles):
         "XFR inp inn vcm vrefp vrefn ibias clk en cal t6 t5 t4 t3 t2 t1 t0 qh ql vdd 0 fanrise",
         ".save v(qh) v(ql) v(vdd) i(VVDD) i(VVREFP) v(xfr.v1p) v(xfr.v1n) v(xfr.v2p) v(xfr.v2n)",
         f".save v({p['tail_node']})",
-        "* gear integration: trapezoidal steps rang on the summation's floating top plates",
-        "* and flipped comparator decisions; 100 ns maximum step (doc/failures.md)",
-        ".options method=gear",
-        f".tran 20n {t_stop:.6e} 0 100n",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
+    ]
+    lines += fd.tran_head(t_stop)
+    lines += [
         "run",
         "wrdata conv.txt v(qh) v(ql) v(vdd) i(VVDD) i(VVREFP) v(xfr.v1p) v(xfr.v1n)"
         f" v(xfr.v2p) v(xfr.v2n) v({p['tail_node']})",

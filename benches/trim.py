@@ -21,8 +21,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fanrise_meas as fm  # noqa: E402
 import noise  # noqa: E402  (netlist capacitor reading)
+import fanrise_deck as fd  # noqa: E402
 
-T = 7.8125e-6
+T = fd.T
 N_RESET = 1
 N_CYC = 7
 CODES = [64, 0, 16, 32, 48, 80, 96, 112, 65, 66, 68, 72, 127]
@@ -36,26 +37,19 @@ def env(name):
 
 
 def deck(p):
-    vdd, vcm = p["vdd"], p["vcm"]
+    vdd = p["vdd"]
     t_en = (N_RESET + 0.25) * T
     t_stop = (N_RESET + N_CYC + 0.6) * T
     lines = [
         f"* fanrise trim bench, {p['corner']}",
         f".include {p['header']}",
         f".include {p['netlist']}",
-        f"VVDD vddh 0 DC {vdd}", "RVDD vddh vdd 1",
-        f"VVCM vcmh 0 DC {vcm}", "RVCM vcmh vcm 100",
-        f"VVREFP vrefph 0 DC {p['vrefp']}", "RVREFP vrefph vrefp 100",
-        f"VVREFN vrefnh 0 DC {p['vrefn']}", "RVREFN vrefnh vrefn 100",
-        f"IIBIAS vdd ibias DC {p['ibias']}",
-        f"VCLK clkh 0 PULSE(0 {vdd} 0 2n 2n {T / 2 - 2e-9:.6e} {T:.6e})", "RCLK clkh clk 1k",
-        f"VEN enh 0 PWL(0 0 {t_en:.6e} 0 {t_en + 2e-9:.6e} {vdd})", "REN enh en 1k",
-        f"VCAL calh 0 DC {vdd}", "RCAL calh cal 1k",
+    ]
+    lines += fd.host_sources(p, t_en, cal=True, trim_code=0)
+    lines += [
         "* the input pins through 10 kohm at vcm (CAL high shorts int1's input anyway)",
         "RINP vcm inp 10k", "RINN vcm inn 10k",
     ]
-    for k in range(7):
-        lines += [f"VT{k} t{k}h 0 DC 0", f"RT{k} t{k}h t{k} 1k"]
     lines += [
         "XBIAS ibias vcmi ib1 ib2 ibt ibc vdd 0 fr_bias",
         "XCLK clk en cal ibc p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b p2d p2db pc pcb"
@@ -72,13 +66,8 @@ def deck(p):
         "XSUMH inp inn v1p v1n v2p v2n vrefn vrefp vcm shp shn p1 p1d p1db p2 vdd 0 fr_sum",
         "XSUML inp inn v1p v1n v2p v2n vrefp vrefn vcm slp sln p1 p1d p1db p2 vdd 0 fr_sum",
         ".save v(v1p) v(v1n)",
-        ".options method=gear",
-        f".tran 20n {t_stop:.6e} 0 100n",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
     ]
+    lines += fd.tran_head(t_stop)
     for code in CODES:
         for k in range(7):
             lines.append(f"alter VT{k} dc = {vdd if code >> k & 1 else 0}")

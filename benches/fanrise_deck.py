@@ -1,0 +1,49 @@
+"""Deck pieces shared by the command benches (conversion, trim): the host around the IP.
+
+Supplies and references come with a source resistance, IBIAS from a current source, and
+CLK, EN, CAL and TRIM[6:0] as 2 ns edges through 1 kohm, as the specification's benches ask.
+"""
+T = 7.8125e-6   # clock period, 128 kHz
+
+
+def host_sources(p, t_en, cal, trim_code):
+    """Lines for VDD, VCM, VREFP, VREFN, IBIAS, CLK, EN (rising at t_en), CAL (0 or 1)
+    and the trim pins t6..t0 at trim_code."""
+    vdd = p["vdd"]
+    lines = [
+        "* supplies and references from the host, each with a source resistance",
+        f"VVDD vddh 0 DC {vdd}",
+        "RVDD vddh vdd 1",
+        f"VVCM vcmh 0 DC {p['vcm']}",
+        "RVCM vcmh vcm 100",
+        f"VVREFP vrefph 0 DC {p['vrefp']}",
+        "RVREFP vrefph vrefp 100",
+        f"VVREFN vrefnh 0 DC {p['vrefn']}",
+        "RVREFN vrefnh vrefn 100",
+        f"IIBIAS vdd ibias DC {p['ibias']}",
+        "* clock, enable, calibration and trim: 2 ns edges through 1 kohm",
+        f"VCLK clkh 0 PULSE(0 {vdd} 0 2n 2n {T / 2 - 2e-9:.6e} {T:.6e})",
+        "RCLK clkh clk 1k",
+        f"VEN enh 0 PWL(0 0 {t_en:.6e} 0 {t_en + 2e-9:.6e} {vdd})",
+        "REN enh en 1k",
+        f"VCAL calh 0 DC {vdd if cal else 0}",
+        "RCAL calh cal 1k",
+    ]
+    for k in range(6, -1, -1):
+        lines += [f"VT{k} t{k}h 0 DC {vdd if trim_code >> k & 1 else 0}", f"RT{k} t{k}h t{k} 1k"]
+    return lines
+
+
+def tran_head(t_stop):
+    """Gear integration, a 100 ns maximum step, and the start of the control block.
+
+    Gear: trapezoidal steps rang on the summation's floating top plates and flipped
+    comparator decisions (doc/failures.md)."""
+    return [
+        ".options method=gear",
+        f".tran 20n {t_stop:.6e} 0 100n",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+    ]

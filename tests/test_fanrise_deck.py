@@ -1,0 +1,32 @@
+"""Tests of benches/fanrise_deck.py: the trim pins and CAL that the benches drive."""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import fanrise_deck as fd  # noqa: E402
+
+P = {"vdd": 1.8, "vcm": 0.8, "vrefp": 1.2, "vrefn": 0.4, "ibias": 1e-6}
+
+
+def levels(lines, prefix):
+    out = {}
+    for ln in lines:
+        w = ln.split()
+        if w and w[0].startswith(prefix) and w[2] == "0" and w[3] == "DC":
+            out[w[0]] = float(w[4])
+    return out
+
+
+def test_mid_code_sets_only_t6():
+    v = levels(fd.host_sources(P, 1e-6, cal=False, trim_code=64), "VT")
+    assert v == {"VT6": 1.8, "VT5": 0, "VT4": 0, "VT3": 0, "VT2": 0, "VT1": 0, "VT0": 0}
+
+
+def test_code_bits_in_order():
+    v = levels(fd.host_sources(P, 1e-6, cal=False, trim_code=0b0000101), "VT")
+    assert v["VT0"] == 1.8 and v["VT2"] == 1.8 and v["VT1"] == 0 and v["VT6"] == 0
+
+
+def test_cal_level():
+    assert levels(fd.host_sources(P, 1e-6, cal=True, trim_code=0), "VCAL") == {"VCAL": 1.8}
+    assert levels(fd.host_sources(P, 1e-6, cal=False, trim_code=0), "VCAL") == {"VCAL": 0}
