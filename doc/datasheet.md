@@ -115,3 +115,16 @@ source and 2.3 pF, tau = 95 ns, and p1 (3.9 us) is 41 tau (Ron C <= phase/15 hol
 | DAC levels +1 / 0 / -1 at the bottom plates (mV) | 800 / 0 / -800 | same | same | same |
 
 Empty cells were not run.
+
+## Simulation time (DR7)
+
+| run | seconds a cycle | what ran beside it |
+|---|---|---|
+| `make speed`: 20 cycles, tt, both inputs | 9.1 and 9.3 | the sign-off run's 8 jobs |
+| 14-cycle deck at tt (scratch, gear, 100 ns maximum step) | 3.4 | none |
+| 14-cycle deck at ff_cold (scratch, same settings) | 6.1 | none |
+| 300-cycle runs of the sign-off run | 6.1 to 9.0 | up to 8 jobs |
+
+About 300 accepted time points a cycle at 13 to 19 ms each for 705 MOSFETs (fr_trim 209,
+fr_clkgen 154). A 300-cycle run therefore takes 30 to 45 minutes, not the plan's 15; the
+sign-off run's spec check took 2722 s on 8 cores. Listed as dr7_run_time in signoff/pending.
