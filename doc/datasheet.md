@@ -28,6 +28,14 @@ all ten cells as schematics.
 | cycles read with QH = QL = 1 (of 300) | 4 | 4 | 5 | 13 | 6 | printed |
 | wall seconds a cycle (up to 8 runs side by side) | 6.5 | 6.9 | 6.1 | 6.7 | 9.0 | plan: 15 min a run |
 
+![conversion at tt](plots/conversion_tt.png)
+
+The plot (doc/plots/conversion_tt.png, drawn by `python3 benches/plot_conversion.py
+build/signoff/fanrise/spec/conversion/tt_vin_0.2 0.2 doc/plots/conversion_tt.png` from the
+sign-off run above) shows the first 60 cycles at tt, +0.2 V: v1 reaches 0.8 V
+differential in the first ten cycles, where decisions were lost, and stays within about
++-0.45 V after; both integrators' CM stay within 7 mV of vcm from EN.
+
 A mean code of exactly 0.25 at +0.2 V is the ideal answer (0.25 x 0.8 V); at -0.3 V the
 300-cycle mean carries the end-state term (v1[300] - v1[0]) / (a1 300) of the architecture.
 OTA1's output excursion in p2 exceeds the plan's +-0.25 V a side: the transistor loop runs
