@@ -47,7 +47,7 @@ def env(name):
 
 def deck(p, cycles):
     """The ngspice deck for parameters p (dict of floats and paths)."""
-    vdd, vcm, vin = p["vdd"], p["vcm"], p["vin"]
+    vcm, vin = p["vcm"], p["vin"]
     t_stop = (N_RESET + 1 + cycles) * T + 20e-9
     lines = [
         f"* fanrise conversion bench, {p['corner']}, vin = {vin} V",
