@@ -80,7 +80,7 @@ def test_mim_cap_unit_values():
 
 # ---------------------------------------------------------------- arithmetic
 def test_ktc_known_answer():
-    # architecture.md: 4kT(Cs+Cdac)/(Cs^2 OSR) = 12.4 uVrms at 85 C, Cs = Cdac = 2 pF
+    # Fanrise architecture, Budgets: 4kT(Cs+Cdac)/(Cs^2 OSR) = 12.4 uVrms at 85 C, Cs = Cdac = 2 pF
     v = math.sqrt(noise.ktc_noise_v2(2e-12, 2e-12, 85.0)) * 1e6
     assert v == pytest.approx(12.42, rel=0.005)
     # Cdac = 0 halves the power; 27 C scales by 300/358
