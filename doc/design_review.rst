@@ -1,10 +1,10 @@
 Design review of the plan
 =========================
 
-The plan (the architecture and the specification) was reviewed before design work by
-reviewers who had no part in it; they worked concrete cases by hand and by small loop
-emulations, without a circuit simulator. Each finding below was fixed in the plan before
-the first cut. The last column says which test or run covers it and whether it exists
+The plan (the architecture and the specification) was reviewed before design work, by
+concrete cases worked by hand and by small loop emulations, without a circuit simulator;
+a second review of the plan added case R2.1. Each finding below was fixed in the plan or
+in the first cut. The last column says which test or run covers it and whether it exists
 in this repository yet.
 
 .. list-table::
