@@ -38,12 +38,6 @@ T_EN = (N_RESET + 0.25) * T   # EN rises in CLK's high half
 TOL_CM = 0.020          # the CM rows' band
 
 
-def env(name):
-    v = os.environ.get(name)
-    if v is None or v == "":
-        raise fm.MeasError(f"{name} is not set")
-    return v
-
 
 def deck(p, cycles):
     """The ngspice deck for parameters p (dict of floats and paths)."""
@@ -142,19 +136,19 @@ def main():
         if cycles < 10:
             raise fm.MeasError("FANRISE_CYCLES must be at least 10")
         p = {
-            "corner": env("SIGNOFF_CORNER"),
-            "header": env("SIGNOFF_HEADER"),
-            "netlist": env("SIGNOFF_NETLIST"),
-            "vdd": float(env("SIGNOFF_VDD")),
-            "vcm": float(env("SIGNOFF_VCM")),
-            "vrefp": float(env("SIGNOFF_VREFP")),
-            "vrefn": float(env("SIGNOFF_VREFN")),
-            "ibias": float(env("SIGNOFF_IBIAS")),
-            "vin": float(env("SIGNOFF_VIN")),
+            "corner": fm.env("SIGNOFF_CORNER"),
+            "header": fm.env("SIGNOFF_HEADER"),
+            "netlist": fm.env("SIGNOFF_NETLIST"),
+            "vdd": float(fm.env("SIGNOFF_VDD")),
+            "vcm": float(fm.env("SIGNOFF_VCM")),
+            "vrefp": float(fm.env("SIGNOFF_VREFP")),
+            "vrefn": float(fm.env("SIGNOFF_VREFN")),
+            "ibias": float(fm.env("SIGNOFF_IBIAS")),
+            "vin": float(fm.env("SIGNOFF_VIN")),
             "root": os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
             "tail_node": "xfr.xota1.tail",
         }
-        work = env("SIGNOFF_DIR")
+        work = fm.env("SIGNOFF_DIR")
         with open(os.path.join(work, "conversion.sp"), "w") as f:
             f.write(deck(p, cycles))
         wall = time.time()

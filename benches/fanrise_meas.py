@@ -3,7 +3,7 @@
 Product code with its own tests (tests/test_fanrise_meas.py).  Every function raises
 MeasError on a missing, garbled or out-of-range input: no figure is made up.
 """
-import math
+import os
 import re
 
 import numpy as np
@@ -12,6 +12,14 @@ SPAN_V = 0.8  # full-scale span: -0.4 V to +0.4 V differential; y = +-1 stands f
 
 class MeasError(Exception):
     """A measurement that cannot be made."""
+
+
+def env(name):
+    """An environment variable that signoff sets for a command bench; unset or empty fails."""
+    v = os.environ.get(name)
+    if not v:
+        raise MeasError(f"{name} is not set")
+    return v
 
 
 def read_wrdata(path):
@@ -143,18 +151,6 @@ def check_sim_log(text):
             raise MeasError(f"simulator error: {ln.strip()[:120]}")
         if "doAnalyses: TRAN:  Timestep too small" in ln:
             raise MeasError(f"simulator error: {ln.strip()[:120]}")
-
-
-def worst(values, pick):
-    """The worst of several figures: pick = 'max' or 'min'."""
-    vals = [float(v) for v in values]
-    if not vals or any(math.isnan(v) for v in vals):
-        raise MeasError("no figures, or a NaN among them")
-    if pick == "max":
-        return max(vals)
-    if pick == "min":
-        return min(vals)
-    raise MeasError(f"unknown pick {pick}")
 
 
 def slope(samples):

@@ -29,12 +29,6 @@ N_CYC = 7
 CODES = [64, 0, 16, 32, 48, 80, 96, 112, 65, 66, 68, 72, 127]
 
 
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise fm.MeasError(f"{name} is not set")
-    return v
-
 
 def deck(p):
     vdd = p["vdd"]
@@ -87,9 +81,9 @@ def drift(path):
 
 def main():
     try:
-        p = {k: env("SIGNOFF_" + k.upper()) for k in ("corner", "header", "netlist", "dir")}
+        p = {k: fm.env("SIGNOFF_" + k.upper()) for k in ("corner", "header", "netlist", "dir")}
         for k in ("vdd", "vcm", "vrefp", "vrefn", "ibias"):
-            p[k] = float(env("SIGNOFF_" + k.upper()))
+            p[k] = float(fm.env("SIGNOFF_" + k.upper()))
         try:
             text = open(p["netlist"]).read()
             cs = noise.nominal_total(noise.read_caps(text, "fr_int1", "XCSP"))

@@ -79,15 +79,15 @@ def test_sample_at_range():
         fm.sample_at(t, v, [3.0])
 
 
-def test_worst_both_orders():
-    assert fm.worst([61.0, 75.0], "min") == 61.0
-    assert fm.worst([75.0, 61.0], "min") == 61.0
-    assert fm.worst([0.2, 1.3], "max") == 1.3
-    assert fm.worst([1.3, 0.2], "max") == 1.3
+def test_env_missing_or_empty_fails(monkeypatch):
+    monkeypatch.setenv("FANRISE_TEST_VAR", "1.8")
+    assert fm.env("FANRISE_TEST_VAR") == "1.8"
+    monkeypatch.setenv("FANRISE_TEST_VAR", "")
     with pytest.raises(fm.MeasError):
-        fm.worst([], "max")
+        fm.env("FANRISE_TEST_VAR")
+    monkeypatch.delenv("FANRISE_TEST_VAR")
     with pytest.raises(fm.MeasError):
-        fm.worst([1.0, float("nan")], "max")
+        fm.env("FANRISE_TEST_VAR")
 
 
 def test_read_wrdata_good_and_garbled():
