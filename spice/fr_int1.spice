@@ -135,14 +135,4 @@ XCCN2 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * CMFB Cr: 1 unit = 0.25 pF a side, top plate on the cmfb side
 XCRP1 rcp rop sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCRN1 rcn ron sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-* --- estimated wire loads ---
-Cw_bp bp VSS 10f
-Cw_bn bn VSS 10f
-Cw_tpp tpp VSS 10f
-Cw_tpn tpn VSS 10f
-Cw_sump sump VSS 5f
-Cw_sumn sumn VSS 5f
-Cw_outp outp VSS 10f
-Cw_outn outn VSS 10f
-Cw_cmfb cmfb VSS 5f
 .ends fr_int1

@@ -154,21 +154,4 @@ XMNB4 vbpc vbcm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd
 XMPB4 vbpc vbpc pb4 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB4B pb4 vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* --- estimated wire loads ---
-Cw_tail tail VSS 10f
-Cw_foldp foldp VSS 10f
-Cw_foldn foldn VSS 10f
-Cw_outp outp VSS 10f
-Cw_outn outn VSS 10f
-Cw_xp xp VSS 3f
-Cw_xn xn VSS 3f
-Cw_cmfb cmfb VSS 5f
-Cw_vbcm vbcm VSS 5f
-Cw_vbnc vbnc VSS 5f
-Cw_vbpc vbpc VSS 5f
-Cw_rf rf VSS 2f
-Cw_nb3 nb3 VSS 1f
-Cw_nb3c nb3c VSS 1f
-Cw_pb4 pb4 VSS 1f
-Cw_ibias ibias VSS 5f
 .ends fr_ota1
