@@ -14,6 +14,9 @@ transient and prints:
   ota1_tail_vsd_mv   OTA1 tail device Vsd in the first p2 (DR4)
   ota1_exc_p2_mv     OTA1's largest output excursion from vcm during p2 (DR9)
   y_cycle_K, v1_cycle_K_mv, v2_cycle_K_mv   the first 10 cycles (DR6)
+  decision_errors    strobes whose latched code disagrees with the comparator's input
+                     (beyond +-2 mV) or has not resolved 20 ns after the strobe (R3.1)
+  latch_mid_ns       time that QH or QL spend between logic levels, edges excluded
   ref_charge_pc      charge from VREFP per cycle (reported apart from power)
   sec_per_cycle      wall time of the one-thread transient per cycle (DR7)
   op_direct          1 when Newton found the operating point with EN low directly, 0 when
@@ -36,6 +39,15 @@ T = fd.T                # clock period, 128 kHz
 N_RESET = 2             # whole clock periods with EN low before EN rises
 T_EN = (N_RESET + 0.25) * T   # EN rises in CLK's high half
 TOL_CM = 0.020          # the CM rows' band
+# Comparator checks: benches/cmp.sp decides +-1 mV about the threshold at every corner
+# and resolves within 2.5 ns at ss_cold; the band and the resolve time leave room for
+# the kickback of the other comparator and the slower pins.
+DEC_BAND = 2e-3
+DEC_RESOLVE = 20e-9
+MID_MIN = 5e-9          # longer than a QH / QL switching edge
+SAVED = ["v(qh)", "v(ql)", "v(vdd)", "i(VVDD)", "i(VVREFP)", "v(xfr.v1p)", "v(xfr.v1n)",
+         "v(xfr.v2p)", "v(xfr.v2n)", "v(xfr.pc)", "v(xfr.shp)", "v(xfr.shn)", "v(xfr.slp)",
+         "v(xfr.sln)", "v(xfr.qhb)", "v(xfr.qlb)"]
 
 
 
@@ -60,14 +72,12 @@ def deck(p, cycles):
         "CQH qh 0 100f",
         "CQL ql 0 100f",
         "XFR inp inn vcm vrefp vrefn ibias clk en cal t6 t5 t4 t3 t2 t1 t0 qh ql vdd 0 fanrise",
-        ".save v(qh) v(ql) v(vdd) i(VVDD) i(VVREFP) v(xfr.v1p) v(xfr.v1n) v(xfr.v2p) v(xfr.v2n)",
-        f".save v({p['tail_node']})",
+        f".save {' '.join(SAVED)} v({p['tail_node']})",
     ]
     lines += fd.tran_head(t_stop)
     lines += [
         "run",
-        "wrdata conv.txt v(qh) v(ql) v(vdd) i(VVDD) i(VVREFP) v(xfr.v1p) v(xfr.v1n)"
-        f" v(xfr.v2p) v(xfr.v2n) v({p['tail_node']})",
+        f"wrdata conv.txt {' '.join(SAVED)} v({p['tail_node']})",
         "quit",
         ".endc",
         ".end",
@@ -122,6 +132,22 @@ def measure(data, p, cycles):
     for n in range(len(t_p1)):
         figs += [(f"y_cycle_{n}", int(y[n])), (f"v1_cycle_{n}_mv", 1e3 * v1[n]),
                  (f"v2_cycle_{n}_mv", 1e3 * v2[n])]
+    # comparator decisions against their inputs at each strobe (R3.1): H reads shn - shp,
+    # L reads slp - sln; and the time that QH or QL spend between logic levels
+    pc = fm.column(data, "v(xfr.pc)")
+    n_bad = 0
+    for q, qb, a, b in (("v(qh)", "v(xfr.qhb)", "v(xfr.shn)", "v(xfr.shp)"),
+                        ("v(ql)", "v(xfr.qlb)", "v(xfr.slp)", "v(xfr.sln)")):
+        vin = fm.column(data, a) - fm.column(data, b)
+        n, bad = fm.decision_errors(t, pc, vin, fm.column(data, q), fm.column(data, qb),
+                                    vdd, DEC_BAND, DEC_RESOLVE)
+        n_bad += n
+        for te, vi, qa in bad:
+            print(f"conversion: {q} at {te * 1e6:.4f} us: input {vi * 1e3:+.2f} mV, "
+                  f"latched {qa:.2f} V", file=sys.stderr)
+    figs.append(("decision_errors", n_bad))
+    figs.append(("latch_mid_ns", 1e9 * sum(
+        fm.mid_level_time(t, fm.column(data, q), vdd, MID_MIN) for q in ("v(qh)", "v(ql)"))))
     # reference charge per cycle from VREFP (source current is negative when delivering)
     m = (t >= t0) & (t <= t1)
     q = float(np.trapezoid(-fm.column(data, "i(VVREFP)")[m], t[m]))

@@ -188,3 +188,60 @@ def trim_span_step(offsets, mid=64):
         raise MeasError("a trim table has 128 finite offsets")
     span = min(abs(o[0] - o[mid]), abs(o[-1] - o[mid]))
     return float(span), float(np.max(np.abs(np.diff(o))))
+
+
+def rising_edges(t, v, level):
+    """Times at which v crosses level going up, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+
+
+def decision_errors(t, strobe, vin, q, qb, vdd, band, t_resolve):
+    """Strobes of one comparator whose decision is wrong or unresolved.
+
+    At each rising edge of strobe (through vdd/2) the comparator must latch q = 1 for
+    vin > 0 and q = 0 for vin < 0; vin is its differential input at the edge.  A decision
+    with |vin| > band that disagrees with the sign of vin is wrong; q and qb that are not
+    opposite logic levels (within 10 % of a rail) t_resolve after the edge are unresolved.
+    Returns (count, [(time, vin, q) of each bad strobe])."""
+    edges = rising_edges(t, strobe, vdd / 2)
+    if edges.size == 0:
+        raise MeasError("no strobe edge in the record")
+    edges = edges[edges + t_resolve <= t[-1]]
+    v_at = sample_at(t, vin, edges)
+    q_at = sample_at(t, q, edges + t_resolve)
+    qb_at = sample_at(t, qb, edges + t_resolve)
+    hi, lo = 0.9 * vdd, 0.1 * vdd
+    bad = []
+    for te, vi, qa, qba in zip(edges, v_at, q_at, qb_at):
+        resolved = (qa > hi and qba < lo) or (qa < lo and qba > hi)
+        wrong = (vi > band and qa < vdd / 2) or (vi < -band and qa > vdd / 2)
+        if wrong or not resolved:
+            bad.append((float(te), float(vi), float(qa)))
+    return len(bad), bad
+
+
+def mid_level_time(t, v, vdd, min_dur):
+    """Total time that v spends between 10 % and 90 % of vdd in episodes longer than
+    min_dur; shorter ones are switching edges."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2:
+        raise MeasError("a mid-level time needs at least two points")
+    mid = (v > 0.1 * vdd) & (v < 0.9 * vdd)
+    total = 0.0
+    k = 0
+    while k < t.size:
+        if not mid[k]:
+            k += 1
+            continue
+        j = k
+        while j + 1 < t.size and mid[j + 1]:
+            j += 1
+        dur = t[min(j + 1, t.size - 1)] - t[max(k - 1, 0)]
+        if dur > min_dur:
+            total += dur
+        k = j + 1
+    return float(total)

@@ -30,6 +30,12 @@ OTA1 loop gain in the p1 and p2 configurations of int1, DC gain, idle current
 * cm_offset_mv: V*(cmfb) - vbcm at the DC solution of copy 2, the output common-mode
 * error that int1's SC CMFB leaves (it settles to vcm + V*(cmfb) - vbcm).
 * vos_mv: input-referred offset of copy 2, read as outp - outn under the unity DC servo, including the trim's 64/63 split (6 nA, about 0.06 mV).
+* Copies 3 and 4 repeat copies 1 and 2 with the gates on the summing nodes (no
+* differential break) and the common-mode loop broken at cmfb: the OTA's cmfb port on
+* cm3 / cm4, the CMFB capacitors' plates on cc3 / cc4, a series voltage injection
+* between them and a current injection into cc, one run each (double injection,
+* benches/loopgain.py): cm_loop_p1_db and _p2_db at 100 Hz, cm_ugf_*_hz, cm_pm_*_deg
+* and cm_pm_deg, the worse.
 * vcmi_v: fr_bias's vcmi.  i_ota_ua: OTA1's supply current at the operating point.
 VDD vdd 0 {vdd}
 VCMB vcmb 0 {vcm}
@@ -221,9 +227,185 @@ XCSN2_16 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCRP2_1 cm2 o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCRN2_1 cm2 o2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
+* ================= copy 3: p1 configuration, common-mode loop =================
+VMA3 vdd vdda3 0
+IIB3 vdd ib3 {ibias}
+XB3 ib3 vcmi3 nb1_3 nb2_3 nbt_3 nbc_3 vdd 0 fr_bias
+* the other clients of fr_bias: PMOS diodes to VDD as in their cells
+XD2_3 nb2_3 nb2_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDT_3 nbt_3 nbt_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDC_3 nbc_3 nbc_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XO3 s3n s3p o3p o3n cm3 f3p f3n vb3 nb1_3 vdda3 0 fr_ota1
+* trim at mid-code: common-mode current into the fold nodes
+ITP3 vdd f3p 0.384u
+ITN3 vdd f3n 0.378u
+* DC servos (bench only)
+BCM3 cmx3 0 v = v(vb3) + 30*((v(o3p)+v(o3n))/2 - v(vcmb))
+LCM3 cmx3 cm3 1e15
+BDN3 dcn3 0 v = v(vcmi3) + 0.5*(v(o3p)-v(o3n))
+BDP3 dcp3 0 v = v(vcmi3) - 0.5*(v(o3p)-v(o3n))
+LSN3 dcn3 s3p 1e15
+LSP3 dcp3 s3n 1e15
+* summing-node parasitics (switch junctions and wiring), bench estimate
+CPS3 s3p 0 10f
+CNS3 s3n 0 10f
+* Cint1: 16 units a side, top plate on the summing node (s3p is the inn side, closed to outp)
+XCIP3_1 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_2 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_3 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_4 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_5 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_6 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_7 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_8 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_9 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_10 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_11 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_12 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_13 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_14 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_15 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP3_16 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_1 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_2 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_3 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_4 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_5 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_6 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_7 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_8 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_9 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_10 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_11 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_12 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_13 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_14 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_15 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN3_16 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* CMFB Cc: 2 units a side, top plate on cmfb
+XCCP3_1 cc3 o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCP3_2 cc3 o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCN3_1 cc3 o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCN3_2 cc3 o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* p1 sampling load: 4 units a side (int2 C2s 0.2 pF + two fr_sum C1 0.4 pF)
+XCLP3_1 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLP3_2 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLP3_3 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLP3_4 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLN3_1 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLN3_2 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLN3_3 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCLN3_4 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* CM loop break at cmfb: gates on cm3, Cc plates on cc3; voltage injection
+* in series, current injection into cc3 (double injection)
+VINJ3 cm3 cc3 dc 0 ac 1
+IINJ3 0 cc3 dc 0 ac 0
+
+* ================= copy 4: p2 configuration, common-mode loop =================
+VMA4 vdd vdda4 0
+IIB4 vdd ib4 {ibias}
+XB4 ib4 vcmi4 nb1_4 nb2_4 nbt_4 nbc_4 vdd 0 fr_bias
+* the other clients of fr_bias: PMOS diodes to VDD as in their cells
+XD2_4 nb2_4 nb2_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDT_4 nbt_4 nbt_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDC_4 nbc_4 nbc_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XO4 s4n s4p o4p o4n cm4 f4p f4n vb4 nb1_4 vdda4 0 fr_ota1
+* trim at mid-code: common-mode current into the fold nodes
+ITP4 vdd f4p 0.384u
+ITN4 vdd f4n 0.378u
+* DC servos (bench only)
+BCM4 cmx4 0 v = v(vb4) + 30*((v(o4p)+v(o4n))/2 - v(vcmb))
+LCM4 cmx4 cm4 1e15
+BDN4 dcn4 0 v = v(vcmi4) + 0.5*(v(o4p)-v(o4n))
+BDP4 dcp4 0 v = v(vcmi4) - 0.5*(v(o4p)-v(o4n))
+LSN4 dcn4 s4p 1e15
+LSP4 dcp4 s4n 1e15
+* summing-node parasitics (switch junctions and wiring), bench estimate
+CPS4 s4p 0 10f
+CNS4 s4n 0 10f
+* Cint1: 16 units a side, top plate on the summing node (s4p is the inn side, closed to outp)
+XCIP4_1 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_2 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_3 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_4 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_5 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_6 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_7 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_8 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_9 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_10 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_11 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_12 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_13 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_14 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_15 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP4_16 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_1 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_2 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_3 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_4 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_5 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_6 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_7 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_8 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_9 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_10 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_11 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_12 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_13 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_14 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_15 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN4_16 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* CMFB Cc: 2 units a side, top plate on cmfb
+XCCP4_1 cc4 o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCP4_2 cc4 o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCN4_1 cc4 o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCN4_2 cc4 o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* p2: Cs + Cdac = 16 units a side from the summing node to the top-plate side
+XCSP4_1 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_2 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_3 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_4 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_5 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_6 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_7 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_8 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_9 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_10 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_11 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_12 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_13 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_14 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_15 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP4_16 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_1 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_2 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_3 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_4 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_5 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_6 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_7 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_8 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_9 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_10 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_11 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_12 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_13 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_14 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_15 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN4_16 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* CMFB Cr laid across (out, cmfb) in p2: 1 unit a side
+XCRP4_1 cc4 o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCRN4_1 cc4 o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* CM loop break at cmfb: gates on cm4, Cc plates on cc4; voltage injection
+* in series, current injection into cc4 (double injection)
+VINJ4 cm4 cc4 dc 0 ac 1
+IINJ4 0 cc4 dc 0 ac 0
+
 * only the nodes the figures use
 .save v(s1p) v(s1n) v(g1p) v(g1n) v(o1p) v(o1n) v(s2p) v(s2n) v(g2p) v(g2n) v(o2p) v(o2n)
 .save v(cm2) v(vb2) v(vcmi2) vma1#branch
+.save v(cc3) v(cm3) v(cc4) v(cm4) vinj3#branch vinj4#branch
 .control
 op
 let i_ota_ua = i(vma1)*1e6
@@ -234,6 +416,9 @@ echo "cm_offset_mv = $&cm_offset_mv"
 echo "vcmi_v = $&vcmi_v"
 let vos_mv = (v(o2p)-v(o2n))*1000
 echo "vos_mv = $&vos_mv"
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 ac dec 50 0.1 1g
 let t1 = -(v(s1p)-v(s1n))/(v(g1n)-v(g1p))
 let t2 = -(v(s2p)-v(s2n))/(v(g2n)-v(g2p))
@@ -278,5 +463,15 @@ meas ac cm_gain_db find acmdb at=0.1
 meas ac cm_gain find acmre at=0.1
 echo "cm_gain_db = $&cm_gain_db"
 echo "cm_gain = $&cm_gain"
+* common-mode loops of copies 3 and 4: voltage, then current injection, from 100 Hz
+* (below that the bench's 1e15 H servo starts to load cmfb)
+ac dec 50 100 1g
+wrdata cm_v.txt v(cc3) v(cm3) v(cc4) v(cm4)
+alter @vinj3[acmag] = 0
+alter @vinj4[acmag] = 0
+alter @iinj3[acmag] = 1
+alter @iinj4[acmag] = 1
+ac dec 50 100 1g
+wrdata cm_i.txt i(vinj3) i(vinj4)
 .endc
 .end

@@ -2,10 +2,10 @@ OTA2 loop gain in the p1 and p2 configurations of int2, DC gain, idle current
 * Two copies, each with its own fr_bias (ib2 feeds the OTA): copy 1 in int2's p1
 * configuration, copy 2 in p2.  Loads from cap_mim_m3_1 50 fF units (w = l = 4.85, as fr_int2):
 *   p1: Cint2 = 8 units (0.4 pF) from each output to its summing node (only parasitics there);
-*       load = both fr_sum C2 = 16 units (0.8 pF) a side; CMFB Cc = 2 units a side to cmfb.
+*       load = both fr_sum C2 = 16 units (0.8 pF) a side; CMFB Cc = 4 units a side to cmfb.
 *   p2: Cint2 = 8 units feedback; C2s = 4 units (0.2 pF) from the summing node to the
 *       top-plate side (bottom plates shorted P to N: AC ground for the differential loop);
-*       CMFB Cc 2 units + Cr 1 unit a side to cmfb; no sampling load.
+*       CMFB Cc 4 units + Cr 2 units a side to cmfb; no sampling load.
 * Bench-only ideal elements (never in a cell): the host's IBIAS; a DC servo for the output
 * common mode (Bcm on cmfb through 1e15 H); a DC servo for the differential operating point
 * (summing nodes and gates fed through 1e15 H from vcmi -+ (outp - outn)/2); the loop break at
@@ -18,6 +18,12 @@ OTA2 loop gain in the p1 and p2 configurations of int2, DC gain, idle current
 * and signed (negative: cmfb up pulls the common mode down).
 * cm_offset_mv: V*(cmfb) - vbcm of copy 2, the output CM error that int2's SC CMFB leaves.
 * vos_mv: input-referred offset of copy 2, read as outp - outn under the unity DC servo.
+* Copies 3 and 4 repeat copies 1 and 2 with the gates on the summing nodes (no
+* differential break) and the common-mode loop broken at cmfb: the OTA's cmfb port on
+* cm3 / cm4, the CMFB capacitors' plates on cc3 / cc4, a series voltage injection
+* between them and a current injection into cc, one run each (double injection,
+* benches/loopgain.py): cm_loop_p1_db and _p2_db at 100 Hz, cm_ugf_*_hz, cm_pm_*_deg
+* and cm_pm_deg, the worse.
 * vcmi_v: fr_bias's vcmi.  i_ota_ua: OTA2's supply current at the operating point.
 VDD vdd 0 {vdd}
 VCMB vcmb 0 {vcm}
@@ -68,11 +74,15 @@ XCIN1_5 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN1_6 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN1_7 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN1_8 s1n o1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* CMFB Cc: 2 units a side, top plate on cmfb
+* CMFB Cc: 4 units a side, top plate on cmfb
 XCCP1_1 cm1 o1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCCP1_2 cm1 o1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP1_3 cm1 o1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP1_4 cm1 o1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCCN1_1 cm1 o1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCCN1_2 cm1 o1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN1_3 cm1 o1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN1_4 cm1 o1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * p1 load: both fr_sum C2 (8 units each), 16 units a side
 XCLP1_1 vcmb o1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCLP1_2 vcmb o1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -153,11 +163,15 @@ XCIN2_5 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN2_6 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN2_7 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN2_8 s2n o2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* CMFB Cc: 2 units a side, top plate on cmfb
+* CMFB Cc: 4 units a side, top plate on cmfb
 XCCP2_1 cm2 o2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCCP2_2 cm2 o2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP2_3 cm2 o2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP2_4 cm2 o2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCCN2_1 cm2 o2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCCN2_2 cm2 o2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN2_3 cm2 o2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN2_4 cm2 o2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * p2: C2s = 4 units a side from the summing node to the top-plate side
 XCSP2_1 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCSP2_2 s2p vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -167,13 +181,163 @@ XCSN2_1 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCSN2_2 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCSN2_3 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCSN2_4 s2n vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* CMFB Cr laid across (out, cmfb) in p2: 1 unit a side
+* CMFB Cr laid across (out, cmfb) in p2: 2 units a side
 XCRP2_1 cm2 o2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCRP2_2 cm2 o2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCRN2_1 cm2 o2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCRN2_2 cm2 o2n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* ================= copy 3: p1 configuration, common-mode loop =================
+VMA3 vdd vdda3 0
+IIB3 vdd ib3 {ibias}
+XB3 ib3 vcmi3 nb1_3 nb2_3 nbt_3 nbc_3 vdd 0 fr_bias
+* the other clients of fr_bias: PMOS diodes to VDD as in their cells
+XD1_3 nb1_3 nb1_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDT_3 nbt_3 nbt_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDC_3 nbc_3 nbc_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XO3 s3n s3p o3p o3n cm3 vb3 nb2_3 vdda3 0 fr_ota2
+* DC servos (bench only)
+BCM3 cmx3 0 v = v(vb3) + 30*((v(o3p)+v(o3n))/2 - v(vcmb))
+LCM3 cmx3 cm3 1e15
+BDN3 dcn3 0 v = v(vcmi3) + 0.5*(v(o3p)-v(o3n))
+BDP3 dcp3 0 v = v(vcmi3) - 0.5*(v(o3p)-v(o3n))
+LSN3 dcn3 s3p 1e15
+LSP3 dcp3 s3n 1e15
+* summing-node parasitics (switch junctions and wiring), bench estimate
+CPS3 s3p 0 5f
+CNS3 s3n 0 5f
+* Cint2: 8 units a side, top plate on the summing node
+XCIP3_1 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP3_2 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP3_3 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP3_4 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP3_5 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP3_6 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP3_7 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP3_8 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN3_1 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN3_2 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN3_3 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN3_4 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN3_5 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN3_6 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN3_7 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN3_8 s3n o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* CMFB Cc: 4 units a side, top plate on cmfb
+XCCP3_1 cc3 o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP3_2 cc3 o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP3_3 cc3 o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP3_4 cc3 o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN3_1 cc3 o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN3_2 cc3 o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN3_3 cc3 o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN3_4 cc3 o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* p1 load: both fr_sum C2 (8 units each), 16 units a side
+XCLP3_1 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_2 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_3 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_4 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_5 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_6 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_7 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_8 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_9 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_10 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_11 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_12 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_13 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_14 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_15 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLP3_16 vcmb o3p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_1 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_2 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_3 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_4 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_5 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_6 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_7 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_8 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_9 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_10 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_11 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_12 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_13 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_14 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_15 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCLN3_16 vcmb o3n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* CM loop break at cmfb: gates on cm3, Cc plates on cc3; voltage injection
+* in series, current injection into cc3 (double injection)
+VINJ3 cm3 cc3 dc 0 ac 1
+IINJ3 0 cc3 dc 0 ac 0
+
+* ================= copy 4: p2 configuration, common-mode loop =================
+VMA4 vdd vdda4 0
+IIB4 vdd ib4 {ibias}
+XB4 ib4 vcmi4 nb1_4 nb2_4 nbt_4 nbc_4 vdd 0 fr_bias
+* the other clients of fr_bias: PMOS diodes to VDD as in their cells
+XD1_4 nb1_4 nb1_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDT_4 nbt_4 nbt_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDC_4 nbc_4 nbc_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XO4 s4n s4p o4p o4n cm4 vb4 nb2_4 vdda4 0 fr_ota2
+* DC servos (bench only)
+BCM4 cmx4 0 v = v(vb4) + 30*((v(o4p)+v(o4n))/2 - v(vcmb))
+LCM4 cmx4 cm4 1e15
+BDN4 dcn4 0 v = v(vcmi4) + 0.5*(v(o4p)-v(o4n))
+BDP4 dcp4 0 v = v(vcmi4) - 0.5*(v(o4p)-v(o4n))
+LSN4 dcn4 s4p 1e15
+LSP4 dcp4 s4n 1e15
+* summing-node parasitics (switch junctions and wiring), bench estimate
+CPS4 s4p 0 5f
+CNS4 s4n 0 5f
+* Cint2: 8 units a side, top plate on the summing node
+XCIP4_1 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP4_2 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP4_3 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP4_4 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP4_5 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP4_6 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP4_7 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP4_8 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN4_1 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN4_2 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN4_3 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN4_4 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN4_5 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN4_6 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN4_7 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN4_8 s4n o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* CMFB Cc: 4 units a side, top plate on cmfb
+XCCP4_1 cc4 o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP4_2 cc4 o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP4_3 cc4 o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCP4_4 cc4 o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN4_1 cc4 o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN4_2 cc4 o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN4_3 cc4 o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCCN4_4 cc4 o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* p2: C2s = 4 units a side from the summing node to the top-plate side
+XCSP4_1 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSP4_2 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSP4_3 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSP4_4 s4p vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSN4_1 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSN4_2 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSN4_3 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSN4_4 s4n vcmb sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* CMFB Cr laid across (out, cmfb) in p2: 2 units a side
+XCRP4_1 cc4 o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCRP4_2 cc4 o4p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCRN4_1 cc4 o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCRN4_2 cc4 o4n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* CM loop break at cmfb: gates on cm4, Cc plates on cc4; voltage injection
+* in series, current injection into cc4 (double injection)
+VINJ4 cm4 cc4 dc 0 ac 1
+IINJ4 0 cc4 dc 0 ac 0
 
 * only the nodes the figures use
 .save v(s1p) v(s1n) v(g1p) v(g1n) v(o1p) v(o1n) v(s2p) v(s2n) v(g2p) v(g2n) v(o2p) v(o2n)
 .save v(cm2) v(vb2) v(vcmi2) vma1#branch
+.save v(cc3) v(cm3) v(cc4) v(cm4) vinj3#branch vinj4#branch
 .control
 op
 let i_ota_ua = i(vma1)*1e6
@@ -228,5 +392,18 @@ meas ac cm_gain_db find acmdb at=0.1
 meas ac cm_gain find acmre at=0.1
 echo "cm_gain_db = $&cm_gain_db"
 echo "cm_gain = $&cm_gain"
+* common-mode loops of copies 3 and 4: voltage, then current injection, from 100 Hz
+* (below that the bench's 1e15 H servo starts to load cmfb)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+ac dec 50 100 1g
+wrdata cm_v.txt v(cc3) v(cm3) v(cc4) v(cm4)
+alter @vinj3[acmag] = 0
+alter @vinj4[acmag] = 0
+alter @iinj3[acmag] = 1
+alter @iinj4[acmag] = 1
+ac dec 50 100 1g
+wrdata cm_i.txt i(vinj3) i(vinj4)
 .endc
 .end

@@ -24,8 +24,9 @@
 * |Acm| = 72.8 to 75.2 dB over the four corners at 0.1 Hz (-5400 at tt); inverting.
 * The cmfb node carries the gates of the 14 CMFB units, about 5 pF (cgg ~ 0.36 pF a unit):
 * with Cc = 0.5 pF a side the continuous-time CM loop sees cmfb = 2 Cc/(2 Cc + 5 pF) = 1/6
-* of the output CM swing, still a loop gain near 60 dB, so cmfb is pinned and the SC CMFB's
-* per-cycle correction Cr/(Cr + Cc) is unchanged.  vbcm carries 15 units, about 5.4 pF.
+* of the output CM swing.  Measured by double injection at cmfb (benches/ota1_ac.sp, copies
+* 3 and 4): loop gain 34 to 43 dB, unity gain near 0.7 MHz, PM 84 deg or more at every
+* corner.  vbcm carries 15 units, about 5.4 pF.
 *
 * Currents (tt, 15.9 uA from VDD): reference 1.02 (to fr_bias), tail 9.26, two output
 * branches 2 x 2.38, replica 0.53, vbnc 0.18, vbpc 0.20.

@@ -178,3 +178,53 @@ def test_trim_tables_reject_missing():
         fm.trim_offsets(seg, lsb)
     with pytest.raises(fm.MeasError):
         fm.trim_span_step(np.zeros(100))
+
+
+def strobe_record(vins, qs, vdd=1.8, resolve=True):
+    """Three-point-per-strobe record: strobe edges at 100, 200, ... ns."""
+    t, pc, vin, q, qb = [0.0], [0.0], [vins[0]], [0.0], [vdd]
+    for n, (vi, qq) in enumerate(zip(vins, qs)):
+        te = (n + 1) * 100e-9
+        level = qq * vdd if resolve else vdd / 2
+        t += [te - 1e-9, te + 1e-9, te + 5e-9, te + 60e-9]
+        pc += [0.0, vdd, vdd, 0.0]
+        vin += [vi, vi, vi, vi]
+        q += [q[-1], q[-1], level, level]
+        qb += [qb[-1], qb[-1], vdd - level, vdd - level]
+    return [np.array(a) for a in (t, pc, vin, q, qb)]
+
+
+def test_decision_errors_known_sequence():
+    t, pc, vin, q, qb = strobe_record([5e-3, -5e-3, 0.5e-3, 20e-3], [1, 0, 0, 1])
+    n, bad = fm.decision_errors(t, pc, vin, q, qb, 1.8, 2e-3, 20e-9)
+    assert n == 0 and bad == []
+    # one wrong decision: q = 0 with +20 mV at the input
+    t, pc, vin, q, qb = strobe_record([5e-3, -5e-3, 0.5e-3, 20e-3], [1, 0, 0, 0])
+    n, bad = fm.decision_errors(t, pc, vin, q, qb, 1.8, 2e-3, 20e-9)
+    assert n == 1 and bad[0][0] == pytest.approx(400e-9) and bad[0][1] == pytest.approx(20e-3)
+    # a swapped input sign makes every decision outside the band wrong
+    t, pc, vin, q, qb = strobe_record([-5e-3, 5e-3, -0.5e-3, -20e-3], [1, 0, 0, 1])
+    assert fm.decision_errors(t, pc, vin, q, qb, 1.8, 2e-3, 20e-9)[0] == 3
+
+
+def test_decision_errors_unresolved_and_bad_input():
+    t, pc, vin, q, qb = strobe_record([5e-3, -5e-3], [1, 0], resolve=False)
+    assert fm.decision_errors(t, pc, vin, q, qb, 1.8, 2e-3, 20e-9)[0] == 2
+    # no strobe edge at all
+    with pytest.raises(fm.MeasError):
+        fm.decision_errors(t, np.zeros_like(t), vin, q, qb, 1.8, 2e-3, 20e-9)
+    # a missing column in the simulator output
+    data = fm.read_wrdata(os.path.join(CASES, "wrdata_good.txt"))
+    with pytest.raises(fm.MeasError):
+        fm.column(data, "v(xfr.pc)")
+
+
+def test_mid_level_time():
+    vdd = 1.8
+    # a 1 ns edge (not counted) and a 30 ns stay at 0.9 V (counted, about 30 ns)
+    t = np.array([0, 10, 11, 50, 51, 81, 82, 100]) * 1e-9
+    v = np.array([0, 0, vdd, vdd, 0.9, 0.9, 0.0, 0.0])
+    assert fm.mid_level_time(t, v, vdd, 2e-9) == pytest.approx(31e-9, rel=0.05)
+    assert fm.mid_level_time(t, np.zeros_like(t), vdd, 2e-9) == 0.0
+    with pytest.raises(fm.MeasError):
+        fm.mid_level_time(t[:1], v[:1], vdd, 2e-9)
