@@ -1,0 +1,495 @@
+# fr_ota1 layout
+
+# Coordinates are in um, with x = 0 on the axis of symmetry.
+# Magic's internal unit here is 5 nm.
+drc off
+snap internal
+load fr_ota1 -silent
+box values 0 0 0 0
+
+proc u {x} {
+    return [expr {int(round($x * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Wires, centreline from end to end, square ends
+proc hwire {layer y x1 x2 {w 0.4}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {w 0.5}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Vias, with the longer metal enclosure along h or v
+proc via1 {x y {m1 v} {m2 h}} {
+    foreach {layer dir} [list m1 $m1 m2 $m2] {
+        if {$dir eq "v"} {
+            rect $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        } else {
+            rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        }
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Tap strip (n or p) on a 0.41 um diffusion, with li, contacts and metal1
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        set diff nsd
+        set cont nsc
+    } else {
+        set diff psd
+        set cont psc
+    }
+    rect $diff $x1 $y1 $x2 $y2
+    if {abs($x2 - $x1) > abs($y2 - $y1)} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        set a [expr {min($x1, $x2) + 0.12}]
+        set b [expr {max($x1, $x2) - 0.12}]
+        rect li [expr {$a - 0.08}] [expr {$y - 0.085}] [expr {$b + 0.08}] [expr {$y + 0.085}]
+        rect m1 [expr {$a - 0.06}] [expr {$y - 0.2}] [expr {$b + 0.06}] [expr {$y + 0.2}]
+        rect $cont $a [expr {$y - 0.085}] $b [expr {$y + 0.085}]
+        rect mcon $a [expr {$y - 0.085}] $b [expr {$y + 0.085}]
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        set a [expr {min($y1, $y2) + 0.12}]
+        set b [expr {max($y1, $y2) - 0.12}]
+        rect li [expr {$x - 0.085}] [expr {$a - 0.08}] [expr {$x + 0.085}] [expr {$b + 0.08}]
+        rect m1 [expr {$x - 0.2}] [expr {$a - 0.06}] [expr {$x + 0.2}] [expr {$b + 0.06}]
+        rect $cont [expr {$x - 0.085}] $a [expr {$x + 0.085}] $b
+        rect mcon [expr {$x - 0.085}] $a [expr {$x + 0.085}] $b
+    }
+}
+
+proc htap {kind y x1 x2} {
+    tap $kind $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+}
+
+proc vtap {kind x y1 y2} {
+    tap $kind [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2
+}
+
+# Devices from the kit's generator, centred at (x, y); the poly contacts
+# cover half of each gate so that strips can pass them in metal1
+array set dev {}
+array set made {}
+
+proc mos {name type w l nf x y} {
+    global dev made
+    set key "$type $w $l $nf"
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type \
+            w $w l $l nf $nf guard 0 polycov 50 viagate 50]
+    }
+    box values 0 0 0 0
+    getcell $made($key) child 0 0 parent [u $x] [u $y]
+    set gap [expr {[string match pfet* $type] ? 0.32 : 0.275}]
+    set dev($name) [list $w $l $nf $x $y $gap]
+}
+
+# Strip k (0 to nf), finger j (0 to nf - 1), gate pad rows, diffusion edges
+proc sx {name k} {
+    lassign $::dev($name) w l nf x
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+proc fx {name j} {
+    lassign $::dev($name) w l nf x
+    return [expr {$x + ($j - ($nf - 1) / 2.0) * ($l + 0.29)}]
+}
+
+proc padtop {name} {
+    lassign $::dev($name) w l nf x y gap
+    return [expr {$y + $w / 2.0 + $gap}]
+}
+
+proc padbot {name} {
+    lassign $::dev($name) w l nf x y gap
+    return [expr {$y - $w / 2.0 - $gap}]
+}
+
+proc dtop {name} {
+    lassign $::dev($name) w l nf x y
+    return [expr {$y + $w / 2.0}]
+}
+
+proc dbot {name} {
+    lassign $::dev($name) w l nf x y
+    return [expr {$y - $w / 2.0}]
+}
+
+# Strip k to a rail at y, in metal1 past the gate pads
+proc torail {name k y} {
+    set x [sx $name $k]
+    if {$y > [dtop $name]} {
+        rect m1 [expr {$x - 0.115}] [dtop $name] [expr {$x + 0.115}] $y
+    } else {
+        rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [dbot $name]
+    }
+}
+
+# Strip k to a metal2 line at y
+proc tostrip {name k y} {
+    via1 [sx $name $k] $y v h
+}
+
+# Gate pad of finger j to a metal2 line on that pad row
+proc togate {name j y} {
+    via1 [fx $name $j] $y h h
+}
+
+# Dummy of one finger: gate, both strips and pad row shorted to the rail at y
+proc dummy {name y} {
+    torail $name 0 $y
+    torail $name 1 $y
+    if {$y > [dtop $name]} {
+        rect m1 [expr {[sx $name 0] - 0.115}] [dtop $name] [expr {[sx $name 1] + 0.115}] $y
+    } else {
+        rect m1 [expr {[sx $name 0] - 0.115}] $y [expr {[sx $name 1] + 0.115}] [dbot $name]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Folding sinks: 4 rows of 7 units, nfet W = 4, L = 16, rows 6 um apart.
+# Strips S (VSS), P (foldp), N (foldn); gates F (vbcm) and M (cmfb).
+# foldp and foldn have one common centroid (the lower rows are the upper
+# rows turned by 180 degrees); vbcm and cmfb on each side differ by 1.3 um.
+set sinkrows {
+    SNSPSNSP FMMMFMF
+    SPSNSPSN FMFMFMM
+    NSPSNSPS MMFFFMF
+    PSNSPSNS FFMFMMF
+}
+set xfp -77.0
+set xvbcm -78.5
+set xfn 77.0
+set xcmfb 78.5
+set xdum 65.73
+
+set r 0
+foreach {strips gates} $sinkrows {
+    set yc [expr {3.0 + 6 * $r}]
+    set rail [expr {6.0 * $r}]
+    mos sink$r nfet_01v8 4 16 7 0 $yc
+    mos sinkdl$r nfet_01v8 4 16 1 -$xdum $yc
+    mos sinkdr$r nfet_01v8 4 16 1 $xdum $yc
+    dummy sinkdl$r $rail
+    dummy sinkdr$r $rail
+
+    set ygf [padtop sink$r]
+    set ygm [padbot sink$r]
+    set yp [expr {$yc + 0.9}]
+    set yn [expr {$yc - 0.9}]
+    for {set k 0} {$k < 8} {incr k} {
+        switch [string index $strips $k] {
+            S {torail sink$r $k $rail}
+            P {tostrip sink$r $k $yp}
+            N {tostrip sink$r $k $yn}
+        }
+    }
+    for {set j 0} {$j < 7} {incr j} {
+        if {[string index $gates $j] eq "F"} {
+            togate sink$r $j $ygf
+        } else {
+            togate sink$r $j $ygm
+        }
+    }
+    set xl [sx sink$r 0]
+    set xr [sx sink$r 7]
+    hwire m2 $ygf $xvbcm $xr
+    hwire m2 $ygm $xl $xcmfb
+    hwire m2 $yp $xfp $xr
+    hwire m2 $yn $xl $xfn
+    via2 $xvbcm $ygf
+    via2 $xcmfb $ygm
+    via2 $xfp $yp
+    via2 $xfn $yn
+    incr r
+}
+
+# Substrate rails and their VSS spines
+for {set k 0} {$k <= 4} {incr k} {
+    htap p [expr {6.0 * $k}] -75.3 75.3
+}
+vwire m1 -75.0 0 24 0.6
+vwire m1 75.0 0 24 0.6
+
+# ---------------------------------------------------------------------------
+# NMOS cascodes and bias, diffusions from y = 25; gates on vbnc share the
+# lower pad row
+set ypb 24.725
+mos ncasp nfet_01v8 8 1.2 1 -31.0 29.0
+mos ncasn nfet_01v8 8 1.2 1 31.0 29.0
+mos nb4 nfet_01v8 2 20 1 -63.71 26.0
+mos nsr nfet_01v8 4 16 1 -44.13 27.0
+mos ncr nfet_01v8 1.7 1.2 1 -33.95 25.85
+mos nb3 nfet_01v8 0.5 20 1 -17.58 25.25
+mos nb3b nfet_01v8 0.5 20 1 4.0 25.25
+mos nb3c nfet_01v8 0.5 12 1 21.58 25.25
+
+# vbnc gate line
+foreach name {ncr ncasp nb3 nb3b nb3c ncasn} {
+    togate $name 0 $ypb
+}
+tostrip nb3 0 $ypb
+rect m1 [expr {[sx nb3 0] - 0.115}] $ypb [expr {[sx nb3 0] + 0.115}] [dbot nb3]
+set xvbnc 36.575
+hwire m2 $ypb [fx ncr 0] $xvbnc
+
+# Stack of three: vbnc, nb3, nb3c, VSS
+tostrip nb3 1 25.25
+tostrip nb3b 0 25.25
+hwire m2 25.25 [sx nb3 1] [sx nb3b 0] 0.26
+tostrip nb3b 1 25.25
+tostrip nb3c 0 25.25
+hwire m2 25.25 [sx nb3b 1] [sx nb3c 0] 0.26
+torail nb3c 1 24.0
+
+# Cascodes: sources on the fold trunks, drains up to the outputs
+tostrip ncasp 0 27.0
+tostrip ncasn 1 27.0
+hwire m2 27.0 $xfp [sx ncasp 0]
+hwire m2 27.0 [sx ncasn 1] $xfn
+via2 $xfp 27.0
+via2 $xfn 27.0
+foreach {name k} {ncasp 1 ncasn 0} {
+    set x [sx $name $k]
+    tostrip $name $k 30.6
+    vwire m2 $x 30.6 31.4 0.28
+    via2 $x 31.4
+}
+
+# Replica: nsr (VSS, vbcm, rf) and ncr (rf, vbnc, vbcm)
+torail nsr 0 24.0
+tostrip nsr 1 25.5
+tostrip ncr 0 25.5
+hwire m2 25.5 [sx nsr 1] [sx ncr 0] 0.3
+tostrip ncr 1 26.2
+hwire m2 26.2 $xvbcm [sx ncr 1]
+via2 $xvbcm 26.2
+togate nsr 0 $ypb
+togate nb4 0 $ypb
+hwire m2 $ypb $xvbcm [fx nsr 0]
+via2 $xvbcm $ypb
+
+# vbpc sink nb4 (VSS, vbcm, vbpc)
+torail nb4 0 24.0
+set xvbpc -56.0
+tostrip nb4 1 25.5
+hwire m2 25.5 $xvbpc [sx nb4 1] 0.3
+via2 $xvbpc 25.5
+
+# ---------------------------------------------------------------------------
+# Input pair: 16 fingers of W = 35, L = 0.7, drains A B B A A B B A
+# (A = XMP1: inp, foldn; B = XMP2: inn, foldp), sources on tail, one dummy
+# at each end. inp on the upper pad row, inn on the lower.
+set ypc 53.6
+mos pair pfet_01v8_lvt 35 0.7 16 0 $ypc
+mos pdl pfet_01v8_lvt 35 0.7 1 -9.0 $ypc
+mos pdr pfet_01v8_lvt 35 0.7 1 9.0 $ypc
+set ynrail 35.2
+dummy pdl $ynrail
+dummy pdr $ynrail
+
+set order ABBAABBA
+set yfn [expr {$ypc + 10.5}]
+set yfp [expr {$ypc - 10.5}]
+set yt1 [expr {$ypc + 3.5}]
+set yt2 [expr {$ypc - 3.5}]
+for {set k 0} {$k <= 16} {incr k} {
+    if {$k % 2 == 0} {
+        tostrip pair $k $yt1
+        tostrip pair $k $yt2
+    } elseif {[string index $order [expr {($k - 1) / 2}]] eq "A"} {
+        tostrip pair $k $yfn
+    } else {
+        tostrip pair $k $yfp
+    }
+}
+set yinp [padtop pair]
+set yinn [padbot pair]
+for {set j 0} {$j < 16} {incr j} {
+    if {[string index $order [expr {$j / 2}]] eq "A"} {
+        togate pair $j $yinp
+    } else {
+        togate pair $j $yinn
+    }
+}
+hwire m2 $yinp [fx pair 0] [fx pair 15]
+hwire m2 $yinn [fx pair 0] [fx pair 15]
+hwire m2 $yt1 [sx pair 0] [sx pair 16]
+hwire m2 $yt2 [sx pair 0] [sx pair 16]
+
+# Fold lines leave the pair at its centre height, mirror images left and right
+hwire m2 $yfn [sx pair 0] 12.0
+hwire m2 $yfp -12.0 [sx pair 16]
+via2 12.0 $yfn
+via2 12.0 $ypc
+via2 -12.0 $yfp
+via2 -12.0 $ypc
+vwire m3 12.0 $ypc $yfn
+vwire m3 -12.0 $ypc $yfp
+hwire m2 $ypc $xfp -12.0
+hwire m2 $ypc 12.0 $xfn
+via2 $xfp $ypc
+via2 $xfn $ypc
+
+# ---------------------------------------------------------------------------
+# PMOS cascodes and the vbpc stack; gates on one upper pad row
+set ycb 74.32
+mos pcasp pfet_01v8_lvt 8 1 2 -31.0 70.0
+mos pcasn pfet_01v8_lvt 8 1 2 31.0 70.0
+mos pb4 pfet_01v8_lvt 2 20 1 -53.3 73.0
+mos pb4b pfet_01v8_lvt 2 8 1 -37.72 73.0
+set ycrail 75.5
+
+foreach name {pcasp pcasn} {
+    togate $name 0 $ycb
+    togate $name 1 $ycb
+}
+togate pb4 0 $ycb
+togate pb4b 0 $ycb
+rect m1 [expr {[sx pb4 0] - 0.115}] [dtop pb4] [expr {[sx pb4 0] + 0.115}] $ycb
+tostrip pb4 0 $ycb
+hwire m2 $ycb [sx pb4 0] [fx pcasn 1]
+via2 $xvbpc $ycb
+tostrip pb4 1 73.0
+tostrip pb4b 0 73.0
+hwire m2 73.0 [sx pb4 1] [sx pb4b 0] 0.3
+torail pb4b 1 $ycrail
+
+# Cascode drains to the outputs, sources up to the top sources
+foreach {name xo} {pcasp -30.255 pcasn 30.255} {
+    tostrip $name 0 67.5
+    tostrip $name 2 67.5
+    hwire m2 67.5 [sx $name 0] [sx $name 2]
+    via2 $xo 67.5
+    vwire m3 $xo 31.4 67.5
+    set x [sx $name 1]
+    tostrip $name 1 72.0
+    vwire m2 $x 72.0 72.9 0.28
+    via2 $x 72.9
+}
+
+# ---------------------------------------------------------------------------
+# Mirrors on ibias, tops of the diffusions at y = 88.5, sources to the top rail
+set ytop 88.5
+set ytrail 89.5
+mos tail pfet_01v8_lvt 10 4 9 0 83.5
+mos psrcp pfet_01v8_lvt 12 4 2 -31.0 82.5
+mos psrcn pfet_01v8_lvt 12 4 2 31.0 82.5
+mos pref pfet_01v8_lvt 10 4 1 -38.72 83.5
+mos prep pfet_01v8_lvt 4.74 4 1 -44.3 86.13
+mos pb3 pfet_01v8_lvt 10 20 1 46.72 83.5
+set ygi [padtop tail]
+
+for {set j 0} {$j < 9} {incr j} {
+    togate tail $j $ygi
+}
+foreach name {psrcp psrcn} {
+    togate $name 0 $ygi
+    togate $name 1 $ygi
+}
+foreach name {pref prep pb3} {
+    togate $name 0 $ygi
+}
+hwire m2 $ygi [fx prep 0] [fx pb3 0]
+
+# Tail: drains on the tail line, trunk down through the pair
+for {set k 0} {$k <= 9} {incr k} {
+    if {$k % 2 == 0} {
+        tostrip tail $k 80.0
+    } else {
+        torail tail $k $ytrail
+    }
+}
+hwire m2 80.0 [sx tail 0] [sx tail 8]
+via2 0 80.0
+via2 0 $yt1
+via2 0 $yt2
+vwire m3 0 35.5 80.0
+
+# Top sources to the cascodes
+foreach {name xo} {psrcp -31.0 psrcn 31.0} {
+    tostrip $name 0 78.0
+    tostrip $name 2 78.0
+    torail $name 1 $ytrail
+    hwire m2 78.0 [sx $name 0] [sx $name 2]
+    via2 $xo 78.0
+    vwire m3 $xo 72.9 78.0
+}
+
+# Reference diode, replica source, vbnc source
+rect m1 [expr {[sx pref 0] - 0.115}] [dtop pref] [expr {[sx pref 0] + 0.115}] $ygi
+tostrip pref 0 $ygi
+torail pref 1 $ytrail
+tostrip prep 0 85.0
+torail prep 1 $ytrail
+hwire m2 85.0 $xvbcm [sx prep 0]
+via2 $xvbcm 85.0
+tostrip pb3 0 80.6
+vwire m2 $xvbnc 79.8 80.6 0.28
+via2 $xvbnc 79.8
+torail pb3 1 $ytrail
+via2 $xvbnc $ypb
+vwire m3 $xvbnc $ypb 79.8
+
+# ---------------------------------------------------------------------------
+# Well taps, VDD spines, well
+htap n $ynrail -66.3 60.3
+htap n $ycrail -66.3 60.3
+htap n $ytrail -66.3 60.3
+foreach x {-10.3 10.3} {
+    vtap n $x [expr {$ynrail + 0.6}] [expr {$ycrail - 0.6}]
+    vwire m1 $x $ynrail $ycrail 0.4
+}
+vwire m1 -66.0 $ynrail $ytrail 0.6
+vwire m1 60.0 $ynrail $ytrail 0.6
+rect nwell -66.5 34.8 60.5 89.9
+
+# Trunks
+vwire m3 $xfp [expr {3.0 + 0.9}] $ypc
+vwire m3 $xfn [expr {3.0 - 0.9}] $ypc
+vwire m3 $xvbcm [padtop sink0] 85.0
+vwire m3 $xcmfb [padbot sink0] [padbot sink3]
+vwire m3 $xvbpc 25.5 $ycb
+
+# ---------------------------------------------------------------------------
+# Ports
+proc port {name layer x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name c $layer
+}
+port inp m2 0 $yinp
+port inn m2 0 $yinn
+port outp m3 -30.255 50.0
+port outn m3 30.255 50.0
+port foldp m3 $xfp 40.0
+port foldn m3 $xfn 40.0
+port cmfb m3 $xcmfb 10.0
+port vbcm m3 $xvbcm 40.0
+port ibias m2 [expr {[fx tail 4] + 1.5}] $ygi
+port VDD m1 -66.0 60.0
+port VSS m1 -75.0 13.5
+
+# ---------------------------------------------------------------------------
+select top cell
+file mkdir build/layout
+gds write build/layout/fr_ota1.gds
+quit -noprompt
