@@ -90,12 +90,12 @@ proc vtap {kind x y1 y2} {
 array set dev {}
 array set made {}
 
-proc mos {name type w l nf x y} {
+proc mos {name type w l nf x y args} {
     global dev made
-    set key "$type $w $l $nf"
+    set key "$type $w $l $nf $args"
     if {![info exists made($key)]} {
         set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-            w $w l $l nf $nf guard 0 polycov 50 viagate 50]
+            w $w l $l nf $nf guard 0 polycov 50 viagate 50 {*}$args]
     }
     box values 0 0 0 0
     getcell $made($key) child 0 0 parent [u $x] [u $y]
@@ -170,15 +170,18 @@ proc dummy {name y} {
 # Strips S (VSS), P (foldp), N (foldn); gates F (vbcm) and M (cmfb).
 # foldp and foldn have one common centroid (the lower rows are the upper
 # rows turned by 180 degrees); vbcm and cmfb on each side differ by 1.3 um.
+# Each fold line spans only its own strips, and every one of them crosses
+# the middle finger, where the fold trunks come down. foldp runs beside the
+# vbcm pad row in two rows and beside the cmfb pad row in the other two.
 set sinkrows {
     SNSPSNSP FMMMFMF
     SPSNSPSN FMFMFMM
     NSPSNSPS MMFFFMF
     PSNSPSNS FFMFMMF
 }
-set xfp -77.0
+set xfp -2.0
 set xvbcm -78.5
-set xfn 77.0
+set xfn 2.0
 set xcmfb 78.5
 set xdum 65.73
 
@@ -194,14 +197,19 @@ foreach {strips gates} $sinkrows {
 
     set ygf [padtop sink$r]
     set ygm [padbot sink$r]
-    set yp [expr {$yc + 0.9}]
-    set yn [expr {$yc - 0.9}]
+    set side [expr {$r % 2 ? -0.9 : 0.9}]
+    set yp [expr {$yc + $side}]
+    set yn [expr {$yc - $side}]
+    set span(P) {}
+    set span(N) {}
     for {set k 0} {$k < 8} {incr k} {
-        switch [string index $strips $k] {
+        set net [string index $strips $k]
+        switch $net {
             S {torail sink$r $k $rail}
             P {tostrip sink$r $k $yp}
             N {tostrip sink$r $k $yn}
         }
+        lappend span($net) [sx sink$r $k]
     }
     for {set j 0} {$j < 7} {incr j} {
         if {[string index $gates $j] eq "F"} {
@@ -214,8 +222,8 @@ foreach {strips gates} $sinkrows {
     set xr [sx sink$r 7]
     hwire m2 $ygf $xvbcm $xr
     hwire m2 $ygm $xl $xcmfb
-    hwire m2 $yp $xfp $xr
-    hwire m2 $yn $xl $xfn
+    hwire m2 $yp [tcl::mathfunc::min {*}$span(P)] [tcl::mathfunc::max {*}$span(P)] 0.3
+    hwire m2 $yn [tcl::mathfunc::min {*}$span(N)] [tcl::mathfunc::max {*}$span(N)] 0.3
     via2 $xvbcm $ygf
     via2 $xcmfb $ygm
     via2 $xfp $yp
@@ -298,9 +306,11 @@ via2 $xvbpc 25.5
 # ---------------------------------------------------------------------------
 # Input pair: 16 fingers of W = 35, L = 0.7, drains A B B A A B B A
 # (A = XMP1: inp, foldn; B = XMP2: inn, foldp), sources on tail, one dummy
-# at each end. inp on the upper pad row, inn on the lower.
+# at each end. inp on the upper pad row, inn on the lower. Metal1 covers
+# only the middle 40 % of each 35 um strip, to keep the drain strips'
+# coupling to the tail strips and gates low; li carries the rest.
 set ypc 53.6
-mos pair pfet_01v8_lvt 35 0.7 16 0 $ypc
+mos pair pfet_01v8_lvt 35 0.7 16 0 $ypc viasrc 40 viadrn 40
 mos pdl pfet_01v8_lvt 35 0.7 1 -9.0 $ypc
 mos pdr pfet_01v8_lvt 35 0.7 1 9.0 $ypc
 set ynrail 35.2
@@ -308,10 +318,10 @@ dummy pdl $ynrail
 dummy pdr $ynrail
 
 set order ABBAABBA
-set yfn [expr {$ypc + 10.5}]
-set yfp [expr {$ypc - 10.5}]
-set yt1 [expr {$ypc + 3.5}]
-set yt2 [expr {$ypc - 3.5}]
+set yfn [expr {$ypc + 5.5}]
+set yfp [expr {$ypc - 5.5}]
+set yt1 [expr {$ypc + 2.0}]
+set yt2 [expr {$ypc - 2.0}]
 for {set k 0} {$k <= 16} {incr k} {
     if {$k % 2 == 0} {
         tostrip pair $k $yt1
@@ -336,19 +346,11 @@ hwire m2 $yinn [fx pair 0] [fx pair 15]
 hwire m2 $yt1 [sx pair 0] [sx pair 16]
 hwire m2 $yt2 [sx pair 0] [sx pair 16]
 
-# Fold lines leave the pair at its centre height, mirror images left and right
-hwire m2 $yfn [sx pair 0] 12.0
-hwire m2 $yfp -12.0 [sx pair 16]
-via2 12.0 $yfn
-via2 12.0 $ypc
-via2 -12.0 $yfp
-via2 -12.0 $ypc
-vwire m3 12.0 $ypc $yfn
-vwire m3 -12.0 $ypc $yfp
-hwire m2 $ypc $xfp -12.0
-hwire m2 $ypc 12.0 $xfn
-via2 $xfp $ypc
-via2 $xfn $ypc
+# Fold lines of equal length; both trunks run up to the upper one
+hwire m2 $yfn [sx pair 1] [sx pair 15] 0.3
+hwire m2 $yfp [sx pair 1] [sx pair 15] 0.3
+via2 $xfp $yfp
+via2 $xfn $yfn
 
 # ---------------------------------------------------------------------------
 # PMOS cascodes and the vbpc stack; gates on one upper pad row
@@ -464,8 +466,8 @@ vwire m1 60.0 $ynrail $ytrail 0.6
 rect nwell -66.5 34.8 60.5 89.9
 
 # Trunks
-vwire m3 $xfp [expr {3.0 + 0.9}] $ypc
-vwire m3 $xfn [expr {3.0 - 0.9}] $ypc
+vwire m3 $xfp [expr {3.0 - 0.9}] $yfn
+vwire m3 $xfn [expr {3.0 - 0.9}] $yfn
 vwire m3 $xvbcm [padtop sink0] 85.0
 vwire m3 $xcmfb [padbot sink0] [padbot sink3]
 vwire m3 $xvbpc 25.5 $ycb
@@ -480,8 +482,8 @@ port inp m2 0 $yinp
 port inn m2 0 $yinn
 port outp m3 -30.255 50.0
 port outn m3 30.255 50.0
-port foldp m3 $xfp 40.0
-port foldn m3 $xfn 40.0
+port foldp m3 $xfp 31.0
+port foldn m3 $xfn 31.0
 port cmfb m3 $xcmfb 10.0
 port vbcm m3 $xvbcm 40.0
 port ibias m2 [expr {[fx tail 4] + 1.5}] $ygi
