@@ -42,6 +42,12 @@ proc via1 {x y {m1 v} {m2 h}} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc via2 {x y} {
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
@@ -180,9 +186,9 @@ set sinkrows {
     PSNSPSNS FFMFMMF
 }
 set xfp -2.0
-set xvbcm -78.5
+set xvbcm -75.5
 set xfn 2.0
-set xcmfb 78.5
+set xcmfb 75.5
 set xdum 65.73
 
 set r 0
@@ -239,26 +245,25 @@ vwire m1 -75.0 0 24 0.6
 vwire m1 75.0 0 24 0.6
 
 # ---------------------------------------------------------------------------
-# NMOS cascodes and bias, diffusions from y = 25; gates on vbnc share the
-# lower pad row
+# NMOS cascodes and bias beside the foot of the pair, diffusions from
+# y = 25; gates on vbnc share the lower pad row
 set ypb 24.725
-mos ncasp nfet_01v8 8 1.2 1 -31.0 29.0
-mos ncasn nfet_01v8 8 1.2 1 31.0 29.0
 mos nb4 nfet_01v8 2 20 1 -63.71 26.0
 mos nsr nfet_01v8 4 16 1 -44.13 27.0
 mos ncr nfet_01v8 1.7 1.2 1 -33.95 25.85
-mos nb3 nfet_01v8 0.5 20 1 -17.58 25.25
-mos nb3b nfet_01v8 0.5 20 1 4.0 25.25
-mos nb3c nfet_01v8 0.5 12 1 21.58 25.25
+mos ncasp nfet_01v8 8 1.2 1 -15.735 29.0
+mos ncasn nfet_01v8 8 1.2 1 15.735 29.0
+mos nb3 nfet_01v8 0.5 20 1 27.915 25.25
+mos nb3b nfet_01v8 0.5 20 1 49.495 25.25
+mos nb3c nfet_01v8 0.5 12 1 67.075 25.25
 
-# vbnc gate line
-foreach name {ncr ncasp nb3 nb3b nb3c ncasn} {
+# vbnc gate line, under the pair
+foreach name {ncr ncasp ncasn nb3 nb3b nb3c} {
     togate $name 0 $ypb
 }
 tostrip nb3 0 $ypb
 rect m1 [expr {[sx nb3 0] - 0.115}] $ypb [expr {[sx nb3 0] + 0.115}] [dbot nb3]
-set xvbnc 36.575
-hwire m2 $ypb [fx ncr 0] $xvbnc
+hwire m2 $ypb [fx ncr 0] [fx nb3c 0]
 
 # Stack of three: vbnc, nb3, nb3c, VSS
 tostrip nb3 1 25.25
@@ -269,16 +274,15 @@ tostrip nb3c 0 25.25
 hwire m2 25.25 [sx nb3b 1] [sx nb3c 0] 0.26
 torail nb3c 1 24.0
 
-# Cascodes: sources on the fold trunks, drains up to the outputs
-tostrip ncasp 0 27.0
-tostrip ncasn 1 27.0
-hwire m2 27.0 $xfp [sx ncasp 0]
-hwire m2 27.0 [sx ncasn 1] $xfn
-via2 $xfp 27.0
-via2 $xfn 27.0
-foreach {name k} {ncasp 1 ncasn 0} {
-    set x [sx $name $k]
-    tostrip $name $k 30.6
+# Cascodes: sources across to the fold trunks, drains up to the outputs
+foreach {name ks kd xt} {ncasp 1 0 -2.0 ncasn 0 1 2.0} {
+    set x [sx $name $ks]
+    tostrip $name $ks 27.0
+    vwire m2 $x 27.0 27.8 0.28
+    via2 $x 27.8
+    hwire m3 27.8 $x $xt 0.5
+    set x [sx $name $kd]
+    tostrip $name $kd 30.6
     vwire m2 $x 30.6 31.4 0.28
     via2 $x 31.4
 }
@@ -309,11 +313,11 @@ via2 $xvbpc 25.5
 # at each end. inp on the upper pad row, inn on the lower. Metal1 covers
 # only the middle 40 % of each 35 um strip, to keep the drain strips'
 # coupling to the tail strips and gates low; li carries the rest.
-set ypc 53.6
+set ypc 43.6
 mos pair pfet_01v8_lvt 35 0.7 16 0 $ypc viasrc 40 viadrn 40
 mos pdl pfet_01v8_lvt 35 0.7 1 -9.0 $ypc
 mos pdr pfet_01v8_lvt 35 0.7 1 9.0 $ypc
-set ynrail 35.2
+set ynrail 25.2
 dummy pdl $ynrail
 dummy pdr $ynrail
 
@@ -343,8 +347,6 @@ for {set j 0} {$j < 16} {incr j} {
 }
 hwire m2 $yinp [fx pair 0] [fx pair 15]
 hwire m2 $yinn [fx pair 0] [fx pair 15]
-hwire m2 $yt1 [sx pair 0] [sx pair 16]
-hwire m2 $yt2 [sx pair 0] [sx pair 16]
 
 # Fold lines of equal length; both trunks run up to the upper one
 hwire m2 $yfn [sx pair 1] [sx pair 15] 0.3
@@ -352,55 +354,34 @@ hwire m2 $yfp [sx pair 1] [sx pair 15] 0.3
 via2 $xfp $yfp
 via2 $xfn $yfn
 
-# ---------------------------------------------------------------------------
-# PMOS cascodes and the vbpc stack; gates on one upper pad row
-set ycb 74.32
-mos pcasp pfet_01v8_lvt 8 1 2 -31.0 70.0
-mos pcasn pfet_01v8_lvt 8 1 2 31.0 70.0
-mos pb4 pfet_01v8_lvt 2 20 1 -53.3 73.0
-mos pb4b pfet_01v8_lvt 2 8 1 -37.72 73.0
-set ycrail 75.5
-
-foreach name {pcasp pcasn} {
-    togate $name 0 $ycb
-    togate $name 1 $ycb
-}
-togate pb4 0 $ycb
-togate pb4b 0 $ycb
-rect m1 [expr {[sx pb4 0] - 0.115}] [dtop pb4] [expr {[sx pb4 0] + 0.115}] $ycb
-tostrip pb4 0 $ycb
-hwire m2 $ycb [sx pb4 0] [fx pcasn 1]
-via2 $xvbpc $ycb
-tostrip pb4 1 73.0
-tostrip pb4b 0 73.0
-hwire m2 73.0 [sx pb4 1] [sx pb4b 0] 0.3
-torail pb4b 1 $ycrail
-
-# Cascode drains to the outputs, sources up to the top sources
-foreach {name xo} {pcasp -30.255 pcasn 30.255} {
-    tostrip $name 0 67.5
-    tostrip $name 2 67.5
-    hwire m2 67.5 [sx $name 0] [sx $name 2]
-    via2 $xo 67.5
-    vwire m3 $xo 31.4 67.5
-    set x [sx $name 1]
-    tostrip $name 1 72.0
-    vwire m2 $x 72.0 72.9 0.28
-    via2 $x 72.9
-}
+# Tail lines reach out to the left, where the tail source is
+set xtail -11.8
+hwire m2 $yt1 $xtail [sx pair 16]
+hwire m2 $yt2 $xtail [sx pair 16]
+via2 $xtail $yt1
+via2 $xtail $yt2
 
 # ---------------------------------------------------------------------------
-# Mirrors on ibias, tops of the diffusions at y = 88.5, sources to the top rail
-set ytop 88.5
-set ytrail 89.5
-mos tail pfet_01v8_lvt 10 4 9 0 83.5
-mos psrcp pfet_01v8_lvt 12 4 2 -31.0 82.5
-mos psrcn pfet_01v8_lvt 12 4 2 31.0 82.5
-mos pref pfet_01v8_lvt 10 4 1 -38.72 83.5
-mos prep pfet_01v8_lvt 4.74 4 1 -44.3 86.13
-mos pb3 pfet_01v8_lvt 10 20 1 46.72 83.5
+# PMOS beside the pair, in two rows a side. Upper rows: mirrors on ibias,
+# diffusion tops level with the pair's, sources to the top rail. Lower rows:
+# cascodes and the vbpc stack, gates on one pad row.
+set ytrail 62.1
+set ymrail 48.2
+set ytop 61.1
+mos psrcp pfet_01v8_lvt 12 4 2 -15.735 [expr {$ytop - 6}]
+mos psrcn pfet_01v8_lvt 12 4 2 15.735 [expr {$ytop - 6}]
+mos tail pfet_01v8_lvt 10 4 9 -40.62 [expr {$ytop - 5}]
+mos pref pfet_01v8_lvt 10 4 1 -63.36 [expr {$ytop - 5}]
+mos prep pfet_01v8_lvt 4.74 4 1 -68.94 [expr {$ytop - 2.37}]
+mos pb3 pfet_01v8_lvt 10 20 1 31.46 [expr {$ytop - 5}]
+set ycb 47.6
+mos pcasp pfet_01v8_lvt 8 1 2 -15.735 [expr {$ycb - 4.32}]
+mos pcasn pfet_01v8_lvt 8 1 2 15.735 [expr {$ycb - 4.32}]
+mos pb4b pfet_01v8_lvt 2 8 1 -22.46 [expr {$ycb - 1.32}]
+mos pb4 pfet_01v8_lvt 2 20 1 -38.04 [expr {$ycb - 1.32}]
+
+# ibias: a pad-row line each side, joined over the top rail
 set ygi [padtop tail]
-
 for {set j 0} {$j < 9} {incr j} {
     togate tail $j $ygi
 }
@@ -411,64 +392,102 @@ foreach name {psrcp psrcn} {
 foreach name {pref prep pb3} {
     togate $name 0 $ygi
 }
-hwire m2 $ygi [fx prep 0] [fx pb3 0]
+hwire m2 $ygi [fx prep 0] -12.0
+hwire m2 $ygi 12.0 [fx pb3 0]
+vwire m2 -12.0 $ygi $ytrail 0.4
+vwire m2 12.0 $ygi $ytrail 0.4
+hwire m2 $ytrail -12.0 12.0
 
-# Tail: drains on the tail line, trunk down through the pair
+# Tail source: drains on one line, across the top source to the pair
 for {set k 0} {$k <= 9} {incr k} {
     if {$k % 2 == 0} {
-        tostrip tail $k 80.0
+        tostrip tail $k 53.0
     } else {
         torail tail $k $ytrail
     }
 }
-hwire m2 80.0 [sx tail 0] [sx tail 8]
-via2 0 80.0
-via2 0 $yt1
-via2 0 $yt2
-vwire m3 0 35.5 80.0
+hwire m2 53.0 [sx tail 0] $xtail
+via2 $xtail 53.0
+vwire m3 $xtail $yt2 53.0
 
-# Top sources to the cascodes
-foreach {name xo} {psrcp -31.0 psrcn 31.0} {
-    tostrip $name 0 78.0
-    tostrip $name 2 78.0
+# Top sources down to the cascodes; cascode drains down to the NMOS cascodes
+foreach {name casc xo} {psrcp pcasp -16.48 psrcn pcasn 16.48} {
+    tostrip $name 0 50.0
+    tostrip $name 2 50.0
     torail $name 1 $ytrail
-    hwire m2 78.0 [sx $name 0] [sx $name 2]
-    via2 $xo 78.0
-    vwire m3 $xo 72.9 78.0
+    hwire m2 50.0 [sx $name 0] [sx $name 2]
+    set x [sx $name 1]
+    via2 $x 50.0
+    tostrip $casc 1 45.9
+    vwire m2 $x 45.9 46.7 0.28
+    via2 $x 46.7
+    vwire m3 $x 46.7 50.0
+    tostrip $casc 0 40.5
+    tostrip $casc 2 40.5
+    hwire m2 40.5 [sx $casc 0] [sx $casc 2]
+    via2 $xo 40.5
+    vwire m3 $xo 31.4 40.5
 }
 
 # Reference diode, replica source, vbnc source
 rect m1 [expr {[sx pref 0] - 0.115}] [dtop pref] [expr {[sx pref 0] + 0.115}] $ygi
 tostrip pref 0 $ygi
 torail pref 1 $ytrail
-tostrip prep 0 85.0
+tostrip prep 0 58.0
 torail prep 1 $ytrail
-hwire m2 85.0 $xvbcm [sx prep 0]
-via2 $xvbcm 85.0
-tostrip pb3 0 80.6
-vwire m2 $xvbnc 79.8 80.6 0.28
-via2 $xvbnc 79.8
+hwire m2 58.0 $xvbcm [sx prep 0]
+via2 $xvbcm 58.0
+set x [sx pb3 0]
+tostrip pb3 0 54.0
+vwire m2 $x 53.2 54.0 0.28
+via2 $x 53.2
 torail pb3 1 $ytrail
-via2 $xvbnc $ypb
-vwire m3 $xvbnc $ypb 79.8
+via2 $x $ypb
+vwire m3 $x $ypb 53.2
+
+# vbpc: cascode gates, the stack pb4 (vbpc, vbpc, pb4) and pb4b (pb4, vbpc,
+# VDD), joined under the pair's upper half in metal4
+foreach name {pcasp pcasn} {
+    togate $name 0 $ycb
+    togate $name 1 $ycb
+}
+togate pb4 0 $ycb
+togate pb4b 0 $ycb
+rect m1 [expr {[sx pb4 0] - 0.115}] [dtop pb4] [expr {[sx pb4 0] + 0.115}] $ycb
+tostrip pb4 0 $ycb
+tostrip pb4 1 [expr {$ycb - 1.32}]
+tostrip pb4b 0 [expr {$ycb - 1.32}]
+hwire m2 [expr {$ycb - 1.32}] [sx pb4 1] [sx pb4b 0] 0.3
+torail pb4b 1 $ymrail
+hwire m2 $ycb $xvbpc -13.5
+hwire m2 $ycb 13.5 [fx pcasn 1]
+via2 $xvbpc $ycb
+foreach side {-1 1} {
+    via2 [expr {13.5 * $side}] $ycb
+    rect m3 [expr {13.69 * $side}] [expr {$ycb - 0.25}] [expr {12.69 * $side}] [expr {$ycb + 0.25}]
+    via3 [expr {12.9 * $side}] $ycb
+}
+hwire m4 $ycb -12.9 12.9
 
 # ---------------------------------------------------------------------------
-# Well taps, VDD spines, well
-htap n $ynrail -66.3 60.3
-htap n $ycrail -66.3 60.3
-htap n $ytrail -66.3 60.3
+# Well taps and well: rails at the pair's foot, between the PMOS rows and
+# on top, and columns beside the pair that join them
+htap n $ynrail -10.5 10.5
+htap n $ytrail -74.5 74.5
+htap n $ymrail -74.5 -11.0
+htap n $ymrail 11.0 74.5
 foreach x {-10.3 10.3} {
-    vtap n $x [expr {$ynrail + 0.6}] [expr {$ycrail - 0.6}]
-    vwire m1 $x $ynrail $ycrail 0.4
+    vtap n $x [expr {$ynrail + 0.6}] [expr {$ytrail - 0.6}]
+    vwire m1 $x $ynrail $ytrail 0.4
+    hwire m1 $ymrail $x [expr {$x * 1.1}]
 }
-vwire m1 -66.0 $ynrail $ytrail 0.6
-vwire m1 60.0 $ynrail $ytrail 0.6
-rect nwell -66.5 34.8 60.5 89.9
+rect nwell -10.8 24.8 10.8 62.5
+rect nwell -74.8 38.3 74.8 62.5
 
 # Trunks
 vwire m3 $xfp [expr {3.0 - 0.9}] $yfn
 vwire m3 $xfn [expr {3.0 - 0.9}] $yfn
-vwire m3 $xvbcm [padtop sink0] 85.0
+vwire m3 $xvbcm [padtop sink0] 58.0
 vwire m3 $xcmfb [padbot sink0] [padbot sink3]
 vwire m3 $xvbpc 25.5 $ycb
 
@@ -480,14 +499,14 @@ proc port {name layer x y} {
 }
 port inp m2 0 $yinp
 port inn m2 0 $yinn
-port outp m3 -30.255 50.0
-port outn m3 30.255 50.0
-port foldp m3 $xfp 31.0
-port foldn m3 $xfn 31.0
+port outp m3 -16.48 36.0
+port outn m3 16.48 36.0
+port foldp m3 $xfp 6.0
+port foldn m3 $xfn 6.0
 port cmfb m3 $xcmfb 10.0
 port vbcm m3 $xvbcm 40.0
-port ibias m2 [expr {[fx tail 4] + 1.5}] $ygi
-port VDD m1 -66.0 60.0
+port ibias m2 -30.0 $ygi
+port VDD m1 10.45 30.0
 port VSS m1 -75.0 13.5
 
 # ---------------------------------------------------------------------------
