@@ -1,12 +1,6 @@
 # fr_ota1 layout
 
-# Coordinates are in um, with x = 0 on the axis of symmetry.
-# Magic's internal unit here is 5 nm.
-drc off
-snap internal
-load fr_ota1 -silent
-box values 0 0 0 0
-
+# Coordinates in um, x = 0 on the axis of symmetry; Magic's unit is 5 nm
 proc u {x} {
     return [expr {int(round($x * 200.0))}]
 }
@@ -91,8 +85,8 @@ proc vtap {kind x y1 y2} {
     tap $kind [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2
 }
 
-# Devices from the kit's generator, centred at (x, y); the poly contacts
-# cover half of each gate so that strips can pass them in metal1
+# Devices from the kit's generator, centred at (x, y). Poly contacts cover
+# half of each gate, so that strips can pass the pad rows in metal1.
 array set dev {}
 array set made {}
 
@@ -109,7 +103,7 @@ proc mos {name type w l nf x y args} {
     set dev($name) [list $w $l $nf $x $y $gap]
 }
 
-# Strip k (0 to nf), finger j (0 to nf - 1), gate pad rows, diffusion edges
+# Strip k (0 to nf), finger j, pad rows, diffusion edges
 proc sx {name k} {
     lassign $::dev($name) w l nf x
     return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
@@ -160,7 +154,7 @@ proc togate {name j y} {
     via1 [fx $name $j] $y h h
 }
 
-# Dummy of one finger: gate, both strips and pad row shorted to the rail at y
+# One-finger dummy, all shorted to the rail at y
 proc dummy {name y} {
     torail $name 0 $y
     torail $name 1 $y
@@ -171,18 +165,25 @@ proc dummy {name y} {
     }
 }
 
+proc port {name layer x y} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name c $layer
+}
+
+proc draw {} {
 # ---------------------------------------------------------------------------
 # Folding sinks: 4 rows of 7 units, nfet W = 4, L = 16, rows 6 um apart.
 # Strips S (VSS), P (foldp), N (foldn); gates F (vbcm) and M (cmfb).
-# foldp and foldn have one common centroid (the lower rows are the upper
-# rows turned by 180 degrees); vbcm and cmfb on each side differ by 1.3 um.
+# foldp and foldn share one centroid: the lower two rows are the upper two
+# turned by 180 degrees. Seven units a half cannot all be placed that way,
+# so each side's vbcm and cmfb halves lie up to 1.3 um above and below it.
 # Each fold line spans only its own strips, and every one of them crosses
 # the middle finger, where the fold trunks come down. foldp runs beside the
 # vbcm pad row in two rows and beside the cmfb pad row in the other two.
 set sinkrows {
-    SNSPSNSP FMMMFMF
-    SPSNSPSN FMFMFMM
-    NSPSNSPS MMFFFMF
+    SNSPSNSP FMMMMFF
+    SPSNSPSN FMFFFMM
+    NSPSNSPS MMFMFMF
     PSNSPSNS FFMFMMF
 }
 set xfp -2.0
@@ -237,7 +238,7 @@ foreach {strips gates} $sinkrows {
     incr r
 }
 
-# Substrate rails and their VSS spines
+# Substrate rails, VSS spines
 for {set k 0} {$k <= 4} {incr k} {
     htap p [expr {6.0 * $k}] -75.3 75.3
 }
@@ -245,8 +246,8 @@ vwire m1 -75.0 0 24 0.6
 vwire m1 75.0 0 24 0.6
 
 # ---------------------------------------------------------------------------
-# NMOS cascodes and bias beside the foot of the pair, diffusions from
-# y = 25; gates on vbnc share the lower pad row
+# NMOS cascodes and bias beside the foot of the pair; diffusions from
+# y = 25, so that the gates on vbnc share one pad row
 set ypb 24.725
 mos nb4 nfet_01v8 2 20 1 -63.71 26.0
 mos nsr nfet_01v8 4 16 1 -44.13 27.0
@@ -257,7 +258,7 @@ mos nb3 nfet_01v8 0.5 20 1 27.915 25.25
 mos nb3b nfet_01v8 0.5 20 1 49.495 25.25
 mos nb3c nfet_01v8 0.5 12 1 67.075 25.25
 
-# vbnc gate line, under the pair
+# vbnc line under the pair
 foreach name {ncr ncasp ncasn nb3 nb3b nb3c} {
     togate $name 0 $ypb
 }
@@ -265,7 +266,7 @@ tostrip nb3 0 $ypb
 rect m1 [expr {[sx nb3 0] - 0.115}] $ypb [expr {[sx nb3 0] + 0.115}] [dbot nb3]
 hwire m2 $ypb [fx ncr 0] [fx nb3c 0]
 
-# Stack of three: vbnc, nb3, nb3c, VSS
+# vbnc stack
 tostrip nb3 1 25.25
 tostrip nb3b 0 25.25
 hwire m2 25.25 [sx nb3 1] [sx nb3b 0] 0.26
@@ -274,7 +275,7 @@ tostrip nb3c 0 25.25
 hwire m2 25.25 [sx nb3b 1] [sx nb3c 0] 0.26
 torail nb3c 1 24.0
 
-# Cascodes: sources across to the fold trunks, drains up to the outputs
+# NMOS cascodes to fold trunks and outputs
 foreach {name ks kd xt} {ncasp 1 0 -2.0 ncasn 0 1 2.0} {
     set x [sx $name $ks]
     tostrip $name $ks 27.0
@@ -287,7 +288,7 @@ foreach {name ks kd xt} {ncasp 1 0 -2.0 ncasn 0 1 2.0} {
     via2 $x 31.4
 }
 
-# Replica: nsr (VSS, vbcm, rf) and ncr (rf, vbnc, vbcm)
+# Replica
 torail nsr 0 24.0
 tostrip nsr 1 25.5
 tostrip ncr 0 25.5
@@ -300,7 +301,7 @@ togate nb4 0 $ypb
 hwire m2 $ypb $xvbcm [fx nsr 0]
 via2 $xvbcm $ypb
 
-# vbpc sink nb4 (VSS, vbcm, vbpc)
+# vbpc sink
 torail nb4 0 24.0
 set xvbpc -56.0
 tostrip nb4 1 25.5
@@ -348,13 +349,13 @@ for {set j 0} {$j < 16} {incr j} {
 hwire m2 $yinp [fx pair 0] [fx pair 15]
 hwire m2 $yinn [fx pair 0] [fx pair 15]
 
-# Fold lines of equal length; both trunks run up to the upper one
+# Fold lines of equal length; both trunks reach the upper one
 hwire m2 $yfn [sx pair 1] [sx pair 15] 0.3
 hwire m2 $yfp [sx pair 1] [sx pair 15] 0.3
 via2 $xfp $yfp
 via2 $xfn $yfn
 
-# Tail lines reach out to the left, where the tail source is
+# Tail lines out to the tail source
 set xtail -11.8
 hwire m2 $yt1 $xtail [sx pair 16]
 hwire m2 $yt2 $xtail [sx pair 16]
@@ -362,9 +363,8 @@ via2 $xtail $yt1
 via2 $xtail $yt2
 
 # ---------------------------------------------------------------------------
-# PMOS beside the pair, in two rows a side. Upper rows: mirrors on ibias,
-# diffusion tops level with the pair's, sources to the top rail. Lower rows:
-# cascodes and the vbpc stack, gates on one pad row.
+# PMOS beside the pair, two rows a side: mirrors on ibias above, with
+# their sources on the top rail; cascodes and the vbpc stack below
 set ytrail 62.1
 set ymrail 48.2
 set ytop 61.1
@@ -380,7 +380,7 @@ mos pcasn pfet_01v8_lvt 8 1 2 15.735 [expr {$ycb - 4.32}]
 mos pb4b pfet_01v8_lvt 2 8 1 -22.46 [expr {$ycb - 1.32}]
 mos pb4 pfet_01v8_lvt 2 20 1 -38.04 [expr {$ycb - 1.32}]
 
-# ibias: a pad-row line each side, joined over the top rail
+# ibias pad rows, joined over the top rail
 set ygi [padtop tail]
 for {set j 0} {$j < 9} {incr j} {
     togate tail $j $ygi
@@ -398,7 +398,7 @@ vwire m2 -12.0 $ygi $ytrail 0.4
 vwire m2 12.0 $ygi $ytrail 0.4
 hwire m2 $ytrail -12.0 12.0
 
-# Tail source: drains on one line, across the top source to the pair
+# Tail source
 for {set k 0} {$k <= 9} {incr k} {
     if {$k % 2 == 0} {
         tostrip tail $k 53.0
@@ -410,7 +410,7 @@ hwire m2 53.0 [sx tail 0] $xtail
 via2 $xtail 53.0
 vwire m3 $xtail $yt2 53.0
 
-# Top sources down to the cascodes; cascode drains down to the NMOS cascodes
+# Top sources, PMOS cascodes, outputs
 foreach {name casc xo} {psrcp pcasp -16.48 psrcn pcasn 16.48} {
     tostrip $name 0 50.0
     tostrip $name 2 50.0
@@ -429,7 +429,7 @@ foreach {name casc xo} {psrcp pcasp -16.48 psrcn pcasn 16.48} {
     vwire m3 $xo 31.4 40.5
 }
 
-# Reference diode, replica source, vbnc source
+# Reference diode, replica and vbnc sources
 rect m1 [expr {[sx pref 0] - 0.115}] [dtop pref] [expr {[sx pref 0] + 0.115}] $ygi
 tostrip pref 0 $ygi
 torail pref 1 $ytrail
@@ -445,8 +445,7 @@ torail pb3 1 $ytrail
 via2 $x $ypb
 vwire m3 $x $ypb 53.2
 
-# vbpc: cascode gates, the stack pb4 (vbpc, vbpc, pb4) and pb4b (pb4, vbpc,
-# VDD), joined under the pair's upper half in metal4
+# vbpc pad row and stack, joined across the pair in metal4
 foreach name {pcasp pcasn} {
     togate $name 0 $ycb
     togate $name 1 $ycb
@@ -470,8 +469,7 @@ foreach side {-1 1} {
 hwire m4 $ycb -12.9 12.9
 
 # ---------------------------------------------------------------------------
-# Well taps and well: rails at the pair's foot, between the PMOS rows and
-# on top, and columns beside the pair that join them
+# Well taps and n-well
 htap n $ynrail -10.5 10.5
 htap n $ytrail -74.5 74.5
 htap n $ymrail -74.5 -11.0
@@ -491,12 +489,7 @@ vwire m3 $xvbcm [padtop sink0] 58.0
 vwire m3 $xcmfb [padbot sink0] [padbot sink3]
 vwire m3 $xvbpc 25.5 $ycb
 
-# ---------------------------------------------------------------------------
 # Ports
-proc port {name layer x y} {
-    box values [u $x] [u $y] [u $x] [u $y]
-    label $name c $layer
-}
 port inp m2 0 $yinp
 port inn m2 0 $yinn
 port outp m3 -16.48 36.0
@@ -508,8 +501,17 @@ port vbcm m3 $xvbcm 40.0
 port ibias m2 -30.0 $ygi
 port VDD m1 10.45 30.0
 port VSS m1 -75.0 13.5
+}
 
-# ---------------------------------------------------------------------------
+# Draw and write the GDS; any error ends Magic with status 1
+drc off
+snap internal
+cellname create fr_ota1
+load fr_ota1
+if {[catch draw problem]} {
+    puts stderr "fr_ota1.tcl: $problem"
+    exit 1
+}
 select top cell
 file mkdir build/layout
 gds write build/layout/fr_ota1.gds
