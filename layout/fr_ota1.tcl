@@ -171,336 +171,337 @@ proc port {name layer x y} {
 }
 
 proc draw {} {
-# ---------------------------------------------------------------------------
-# Folding sinks: 4 rows of 7 units, nfet W = 4, L = 16, rows 6 um apart.
-# Strips S (VSS), P (foldp), N (foldn); gates F (vbcm) and M (cmfb).
-# foldp and foldn share one centroid: the lower two rows are the upper two
-# turned by 180 degrees. Seven units a half cannot all be placed that way,
-# so each side's vbcm and cmfb halves lie up to 1.3 um above and below it.
-# Each fold line spans only its own strips, and every one of them crosses
-# the middle finger, where the fold trunks come down. foldp runs beside the
-# vbcm pad row in two rows and beside the cmfb pad row in the other two.
-set sinkrows {
-    SNSPSNSP FMMMMFF
-    SPSNSPSN FMFFFMM
-    NSPSNSPS MMFMFMF
-    PSNSPSNS FFMFMMF
-}
-set xfp -2.0
-set xvbcm -75.5
-set xfn 2.0
-set xcmfb 75.5
-set xdum 65.73
-
-set r 0
-foreach {strips gates} $sinkrows {
-    set yc [expr {3.0 + 6 * $r}]
-    set rail [expr {6.0 * $r}]
-    mos sink$r nfet_01v8 4 16 7 0 $yc
-    mos sinkdl$r nfet_01v8 4 16 1 -$xdum $yc
-    mos sinkdr$r nfet_01v8 4 16 1 $xdum $yc
-    dummy sinkdl$r $rail
-    dummy sinkdr$r $rail
-
-    set ygf [padtop sink$r]
-    set ygm [padbot sink$r]
-    set side [expr {$r % 2 ? -0.9 : 0.9}]
-    set yp [expr {$yc + $side}]
-    set yn [expr {$yc - $side}]
-    set span(P) {}
-    set span(N) {}
-    for {set k 0} {$k < 8} {incr k} {
-        set net [string index $strips $k]
-        switch $net {
-            S {torail sink$r $k $rail}
-            P {tostrip sink$r $k $yp}
-            N {tostrip sink$r $k $yn}
-        }
-        lappend span($net) [sx sink$r $k]
+    # -----------------------------------------------------------------------
+    # Folding sinks: 4 rows of 7 units, nfet W = 4, L = 16, rows 6 um apart.
+    # Strips S (VSS), P (foldp), N (foldn); gates F (vbcm) and M (cmfb).
+    # foldp and foldn share one centroid: the lower two rows are the upper two
+    # turned by 180 degrees. Seven units a half cannot all be placed that way,
+    # so each side's vbcm and cmfb halves lie up to 1.3 um above and below it.
+    # Each fold line spans only its own strips, and every one of them crosses
+    # the middle finger, where the fold trunks come down. foldp runs beside the
+    # vbcm pad row in two rows and beside the cmfb pad row in the other two.
+    set sinkrows {
+        SNSPSNSP FMMMMFF
+        SPSNSPSN FMFFFMM
+        NSPSNSPS MMFMFMF
+        PSNSPSNS FFMFMMF
     }
-    for {set j 0} {$j < 7} {incr j} {
-        if {[string index $gates $j] eq "F"} {
-            togate sink$r $j $ygf
+    set xfp -2.0
+    set xvbcm -75.5
+    set xfn 2.0
+    set xcmfb 75.5
+    # Dummies one diffusion space beyond the row
+    set xdum [expr {3.5 * 16.29 + 0.145 + 0.28 + 8.29}]
+
+    set r 0
+    foreach {strips gates} $sinkrows {
+        set yc [expr {3.0 + 6 * $r}]
+        set rail [expr {6.0 * $r}]
+        mos sink$r nfet_01v8 4 16 7 0 $yc
+        mos sinkdl$r nfet_01v8 4 16 1 -$xdum $yc
+        mos sinkdr$r nfet_01v8 4 16 1 $xdum $yc
+        dummy sinkdl$r $rail
+        dummy sinkdr$r $rail
+
+        set ygf [padtop sink$r]
+        set ygm [padbot sink$r]
+        set side [expr {$r % 2 ? -0.9 : 0.9}]
+        set yp [expr {$yc + $side}]
+        set yn [expr {$yc - $side}]
+        set span(P) {}
+        set span(N) {}
+        for {set k 0} {$k < 8} {incr k} {
+            set net [string index $strips $k]
+            switch $net {
+                S {torail sink$r $k $rail}
+                P {tostrip sink$r $k $yp}
+                N {tostrip sink$r $k $yn}
+            }
+            lappend span($net) [sx sink$r $k]
+        }
+        for {set j 0} {$j < 7} {incr j} {
+            if {[string index $gates $j] eq "F"} {
+                togate sink$r $j $ygf
+            } else {
+                togate sink$r $j $ygm
+            }
+        }
+        set xl [sx sink$r 0]
+        set xr [sx sink$r 7]
+        hwire m2 $ygf $xvbcm $xr
+        hwire m2 $ygm $xl $xcmfb
+        hwire m2 $yp [tcl::mathfunc::min {*}$span(P)] [tcl::mathfunc::max {*}$span(P)] 0.3
+        hwire m2 $yn [tcl::mathfunc::min {*}$span(N)] [tcl::mathfunc::max {*}$span(N)] 0.3
+        via2 $xvbcm $ygf
+        via2 $xcmfb $ygm
+        via2 $xfp $yp
+        via2 $xfn $yn
+        incr r
+    }
+
+    # Substrate rails, VSS spines
+    for {set k 0} {$k <= 4} {incr k} {
+        htap p [expr {6.0 * $k}] -75.3 75.3
+    }
+    vwire m1 -75.0 0 24 0.6
+    vwire m1 75.0 0 24 0.6
+
+    # -----------------------------------------------------------------------
+    # NMOS cascodes and bias beside the foot of the pair; diffusions from
+    # y = 25, so that the gates on vbnc share one pad row
+    set ypb 24.725
+    mos nb4 nfet_01v8 2 20 1 -63.71 26.0
+    mos nsr nfet_01v8 4 16 1 -44.13 27.0
+    mos ncr nfet_01v8 1.7 1.2 1 -33.95 25.85
+    mos ncasp nfet_01v8 8 1.2 1 -15.735 29.0
+    mos ncasn nfet_01v8 8 1.2 1 15.735 29.0
+    mos nb3 nfet_01v8 0.5 20 1 27.915 25.25
+    mos nb3b nfet_01v8 0.5 20 1 49.495 25.25
+    mos nb3c nfet_01v8 0.5 12 1 67.075 25.25
+
+    # vbnc line under the pair
+    foreach name {ncr ncasp ncasn nb3 nb3b nb3c} {
+        togate $name 0 $ypb
+    }
+    tostrip nb3 0 $ypb
+    rect m1 [expr {[sx nb3 0] - 0.115}] $ypb [expr {[sx nb3 0] + 0.115}] [dbot nb3]
+    hwire m2 $ypb [fx ncr 0] [fx nb3c 0]
+
+    # vbnc stack
+    tostrip nb3 1 25.25
+    tostrip nb3b 0 25.25
+    hwire m2 25.25 [sx nb3 1] [sx nb3b 0] 0.26
+    tostrip nb3b 1 25.25
+    tostrip nb3c 0 25.25
+    hwire m2 25.25 [sx nb3b 1] [sx nb3c 0] 0.26
+    torail nb3c 1 24.0
+
+    # NMOS cascodes to fold trunks and outputs
+    foreach {name ks kd xt} {ncasp 1 0 -2.0 ncasn 0 1 2.0} {
+        set x [sx $name $ks]
+        tostrip $name $ks 27.0
+        vwire m2 $x 27.0 27.8 0.28
+        via2 $x 27.8
+        hwire m3 27.8 $x $xt 0.5
+        set x [sx $name $kd]
+        tostrip $name $kd 30.6
+        vwire m2 $x 30.6 31.4 0.28
+        via2 $x 31.4
+    }
+
+    # Replica
+    torail nsr 0 24.0
+    tostrip nsr 1 25.5
+    tostrip ncr 0 25.5
+    hwire m2 25.5 [sx nsr 1] [sx ncr 0] 0.3
+    tostrip ncr 1 26.2
+    hwire m2 26.2 $xvbcm [sx ncr 1]
+    via2 $xvbcm 26.2
+    togate nsr 0 $ypb
+    togate nb4 0 $ypb
+    hwire m2 $ypb $xvbcm [fx nsr 0]
+    via2 $xvbcm $ypb
+
+    # vbpc sink
+    torail nb4 0 24.0
+    set xvbpc -56.0
+    tostrip nb4 1 25.5
+    hwire m2 25.5 $xvbpc [sx nb4 1] 0.3
+    via2 $xvbpc 25.5
+
+    # -----------------------------------------------------------------------
+    # Input pair: 16 fingers of W = 35, L = 0.7, drains A B B A A B B A
+    # (A = XMP1: inp, foldn; B = XMP2: inn, foldp), sources on tail, one dummy
+    # at each end. inp on the upper pad row, inn on the lower. Metal1 covers
+    # only the middle 40 % of each 35 um strip, to keep the drain strips'
+    # coupling to the tail strips and gates low; li carries the rest.
+    set ypc 43.6
+    mos pair pfet_01v8_lvt 35 0.7 16 0 $ypc viasrc 40 viadrn 40
+    mos pdl pfet_01v8_lvt 35 0.7 1 -9.0 $ypc
+    mos pdr pfet_01v8_lvt 35 0.7 1 9.0 $ypc
+    set ynrail 25.2
+    dummy pdl $ynrail
+    dummy pdr $ynrail
+
+    set order ABBAABBA
+    set yfn [expr {$ypc + 5.5}]
+    set yfp [expr {$ypc - 5.5}]
+    set yt1 [expr {$ypc + 2.0}]
+    set yt2 [expr {$ypc - 2.0}]
+    for {set k 0} {$k <= 16} {incr k} {
+        if {$k % 2 == 0} {
+            tostrip pair $k $yt1
+            tostrip pair $k $yt2
+        } elseif {[string index $order [expr {($k - 1) / 2}]] eq "A"} {
+            tostrip pair $k $yfn
         } else {
-            togate sink$r $j $ygm
+            tostrip pair $k $yfp
         }
     }
-    set xl [sx sink$r 0]
-    set xr [sx sink$r 7]
-    hwire m2 $ygf $xvbcm $xr
-    hwire m2 $ygm $xl $xcmfb
-    hwire m2 $yp [tcl::mathfunc::min {*}$span(P)] [tcl::mathfunc::max {*}$span(P)] 0.3
-    hwire m2 $yn [tcl::mathfunc::min {*}$span(N)] [tcl::mathfunc::max {*}$span(N)] 0.3
-    via2 $xvbcm $ygf
-    via2 $xcmfb $ygm
-    via2 $xfp $yp
-    via2 $xfn $yn
-    incr r
-}
-
-# Substrate rails, VSS spines
-for {set k 0} {$k <= 4} {incr k} {
-    htap p [expr {6.0 * $k}] -75.3 75.3
-}
-vwire m1 -75.0 0 24 0.6
-vwire m1 75.0 0 24 0.6
-
-# ---------------------------------------------------------------------------
-# NMOS cascodes and bias beside the foot of the pair; diffusions from
-# y = 25, so that the gates on vbnc share one pad row
-set ypb 24.725
-mos nb4 nfet_01v8 2 20 1 -63.71 26.0
-mos nsr nfet_01v8 4 16 1 -44.13 27.0
-mos ncr nfet_01v8 1.7 1.2 1 -33.95 25.85
-mos ncasp nfet_01v8 8 1.2 1 -15.735 29.0
-mos ncasn nfet_01v8 8 1.2 1 15.735 29.0
-mos nb3 nfet_01v8 0.5 20 1 27.915 25.25
-mos nb3b nfet_01v8 0.5 20 1 49.495 25.25
-mos nb3c nfet_01v8 0.5 12 1 67.075 25.25
-
-# vbnc line under the pair
-foreach name {ncr ncasp ncasn nb3 nb3b nb3c} {
-    togate $name 0 $ypb
-}
-tostrip nb3 0 $ypb
-rect m1 [expr {[sx nb3 0] - 0.115}] $ypb [expr {[sx nb3 0] + 0.115}] [dbot nb3]
-hwire m2 $ypb [fx ncr 0] [fx nb3c 0]
-
-# vbnc stack
-tostrip nb3 1 25.25
-tostrip nb3b 0 25.25
-hwire m2 25.25 [sx nb3 1] [sx nb3b 0] 0.26
-tostrip nb3b 1 25.25
-tostrip nb3c 0 25.25
-hwire m2 25.25 [sx nb3b 1] [sx nb3c 0] 0.26
-torail nb3c 1 24.0
-
-# NMOS cascodes to fold trunks and outputs
-foreach {name ks kd xt} {ncasp 1 0 -2.0 ncasn 0 1 2.0} {
-    set x [sx $name $ks]
-    tostrip $name $ks 27.0
-    vwire m2 $x 27.0 27.8 0.28
-    via2 $x 27.8
-    hwire m3 27.8 $x $xt 0.5
-    set x [sx $name $kd]
-    tostrip $name $kd 30.6
-    vwire m2 $x 30.6 31.4 0.28
-    via2 $x 31.4
-}
-
-# Replica
-torail nsr 0 24.0
-tostrip nsr 1 25.5
-tostrip ncr 0 25.5
-hwire m2 25.5 [sx nsr 1] [sx ncr 0] 0.3
-tostrip ncr 1 26.2
-hwire m2 26.2 $xvbcm [sx ncr 1]
-via2 $xvbcm 26.2
-togate nsr 0 $ypb
-togate nb4 0 $ypb
-hwire m2 $ypb $xvbcm [fx nsr 0]
-via2 $xvbcm $ypb
-
-# vbpc sink
-torail nb4 0 24.0
-set xvbpc -56.0
-tostrip nb4 1 25.5
-hwire m2 25.5 $xvbpc [sx nb4 1] 0.3
-via2 $xvbpc 25.5
-
-# ---------------------------------------------------------------------------
-# Input pair: 16 fingers of W = 35, L = 0.7, drains A B B A A B B A
-# (A = XMP1: inp, foldn; B = XMP2: inn, foldp), sources on tail, one dummy
-# at each end. inp on the upper pad row, inn on the lower. Metal1 covers
-# only the middle 40 % of each 35 um strip, to keep the drain strips'
-# coupling to the tail strips and gates low; li carries the rest.
-set ypc 43.6
-mos pair pfet_01v8_lvt 35 0.7 16 0 $ypc viasrc 40 viadrn 40
-mos pdl pfet_01v8_lvt 35 0.7 1 -9.0 $ypc
-mos pdr pfet_01v8_lvt 35 0.7 1 9.0 $ypc
-set ynrail 25.2
-dummy pdl $ynrail
-dummy pdr $ynrail
-
-set order ABBAABBA
-set yfn [expr {$ypc + 5.5}]
-set yfp [expr {$ypc - 5.5}]
-set yt1 [expr {$ypc + 2.0}]
-set yt2 [expr {$ypc - 2.0}]
-for {set k 0} {$k <= 16} {incr k} {
-    if {$k % 2 == 0} {
-        tostrip pair $k $yt1
-        tostrip pair $k $yt2
-    } elseif {[string index $order [expr {($k - 1) / 2}]] eq "A"} {
-        tostrip pair $k $yfn
-    } else {
-        tostrip pair $k $yfp
+    set yinp [padtop pair]
+    set yinn [padbot pair]
+    for {set j 0} {$j < 16} {incr j} {
+        if {[string index $order [expr {$j / 2}]] eq "A"} {
+            togate pair $j $yinp
+        } else {
+            togate pair $j $yinn
+        }
     }
-}
-set yinp [padtop pair]
-set yinn [padbot pair]
-for {set j 0} {$j < 16} {incr j} {
-    if {[string index $order [expr {$j / 2}]] eq "A"} {
-        togate pair $j $yinp
-    } else {
-        togate pair $j $yinn
+    hwire m2 $yinp [fx pair 0] [fx pair 15]
+    hwire m2 $yinn [fx pair 0] [fx pair 15]
+
+    # Fold lines of equal length; both trunks reach the upper one
+    hwire m2 $yfn [sx pair 1] [sx pair 15] 0.3
+    hwire m2 $yfp [sx pair 1] [sx pair 15] 0.3
+    via2 $xfp $yfp
+    via2 $xfn $yfn
+
+    # Tail lines out to the tail source
+    set xtail -11.8
+    hwire m2 $yt1 $xtail [sx pair 16]
+    hwire m2 $yt2 $xtail [sx pair 16]
+    via2 $xtail $yt1
+    via2 $xtail $yt2
+
+    # -----------------------------------------------------------------------
+    # PMOS beside the pair, two rows a side: mirrors on ibias above, with
+    # their sources on the top rail; cascodes and the vbpc stack below
+    set ytrail 62.1
+    set ymrail 48.2
+    set ytop 61.1
+    mos psrcp pfet_01v8_lvt 12 4 2 -15.735 [expr {$ytop - 6}]
+    mos psrcn pfet_01v8_lvt 12 4 2 15.735 [expr {$ytop - 6}]
+    mos tail pfet_01v8_lvt 10 4 9 -40.62 [expr {$ytop - 5}]
+    mos pref pfet_01v8_lvt 10 4 1 -63.36 [expr {$ytop - 5}]
+    mos prep pfet_01v8_lvt 4.74 4 1 -68.94 [expr {$ytop - 2.37}]
+    mos pb3 pfet_01v8_lvt 10 20 1 31.46 [expr {$ytop - 5}]
+    set ycb 47.6
+    mos pcasp pfet_01v8_lvt 8 1 2 -15.735 [expr {$ycb - 4.32}]
+    mos pcasn pfet_01v8_lvt 8 1 2 15.735 [expr {$ycb - 4.32}]
+    mos pb4b pfet_01v8_lvt 2 8 1 -22.46 [expr {$ycb - 1.32}]
+    mos pb4 pfet_01v8_lvt 2 20 1 -38.04 [expr {$ycb - 1.32}]
+
+    # ibias pad rows, joined over the top rail
+    set ygi [padtop tail]
+    for {set j 0} {$j < 9} {incr j} {
+        togate tail $j $ygi
     }
-}
-hwire m2 $yinp [fx pair 0] [fx pair 15]
-hwire m2 $yinn [fx pair 0] [fx pair 15]
-
-# Fold lines of equal length; both trunks reach the upper one
-hwire m2 $yfn [sx pair 1] [sx pair 15] 0.3
-hwire m2 $yfp [sx pair 1] [sx pair 15] 0.3
-via2 $xfp $yfp
-via2 $xfn $yfn
-
-# Tail lines out to the tail source
-set xtail -11.8
-hwire m2 $yt1 $xtail [sx pair 16]
-hwire m2 $yt2 $xtail [sx pair 16]
-via2 $xtail $yt1
-via2 $xtail $yt2
-
-# ---------------------------------------------------------------------------
-# PMOS beside the pair, two rows a side: mirrors on ibias above, with
-# their sources on the top rail; cascodes and the vbpc stack below
-set ytrail 62.1
-set ymrail 48.2
-set ytop 61.1
-mos psrcp pfet_01v8_lvt 12 4 2 -15.735 [expr {$ytop - 6}]
-mos psrcn pfet_01v8_lvt 12 4 2 15.735 [expr {$ytop - 6}]
-mos tail pfet_01v8_lvt 10 4 9 -40.62 [expr {$ytop - 5}]
-mos pref pfet_01v8_lvt 10 4 1 -63.36 [expr {$ytop - 5}]
-mos prep pfet_01v8_lvt 4.74 4 1 -68.94 [expr {$ytop - 2.37}]
-mos pb3 pfet_01v8_lvt 10 20 1 31.46 [expr {$ytop - 5}]
-set ycb 47.6
-mos pcasp pfet_01v8_lvt 8 1 2 -15.735 [expr {$ycb - 4.32}]
-mos pcasn pfet_01v8_lvt 8 1 2 15.735 [expr {$ycb - 4.32}]
-mos pb4b pfet_01v8_lvt 2 8 1 -22.46 [expr {$ycb - 1.32}]
-mos pb4 pfet_01v8_lvt 2 20 1 -38.04 [expr {$ycb - 1.32}]
-
-# ibias pad rows, joined over the top rail
-set ygi [padtop tail]
-for {set j 0} {$j < 9} {incr j} {
-    togate tail $j $ygi
-}
-foreach name {psrcp psrcn} {
-    togate $name 0 $ygi
-    togate $name 1 $ygi
-}
-foreach name {pref prep pb3} {
-    togate $name 0 $ygi
-}
-hwire m2 $ygi [fx prep 0] -12.0
-hwire m2 $ygi 12.0 [fx pb3 0]
-vwire m2 -12.0 $ygi $ytrail 0.4
-vwire m2 12.0 $ygi $ytrail 0.4
-hwire m2 $ytrail -12.0 12.0
-
-# Tail source
-for {set k 0} {$k <= 9} {incr k} {
-    if {$k % 2 == 0} {
-        tostrip tail $k 53.0
-    } else {
-        torail tail $k $ytrail
+    foreach name {psrcp psrcn} {
+        togate $name 0 $ygi
+        togate $name 1 $ygi
     }
-}
-hwire m2 53.0 [sx tail 0] $xtail
-via2 $xtail 53.0
-vwire m3 $xtail $yt2 53.0
+    foreach name {pref prep pb3} {
+        togate $name 0 $ygi
+    }
+    hwire m2 $ygi [fx prep 0] -12.0
+    hwire m2 $ygi 12.0 [fx pb3 0]
+    vwire m2 -12.0 $ygi $ytrail 0.4
+    vwire m2 12.0 $ygi $ytrail 0.4
+    hwire m2 $ytrail -12.0 12.0
 
-# Top sources, PMOS cascodes, outputs
-foreach {name casc xo} {psrcp pcasp -16.48 psrcn pcasn 16.48} {
-    tostrip $name 0 50.0
-    tostrip $name 2 50.0
-    torail $name 1 $ytrail
-    hwire m2 50.0 [sx $name 0] [sx $name 2]
-    set x [sx $name 1]
-    via2 $x 50.0
-    tostrip $casc 1 45.9
-    vwire m2 $x 45.9 46.7 0.28
-    via2 $x 46.7
-    vwire m3 $x 46.7 50.0
-    tostrip $casc 0 40.5
-    tostrip $casc 2 40.5
-    hwire m2 40.5 [sx $casc 0] [sx $casc 2]
-    via2 $xo 40.5
-    vwire m3 $xo 31.4 40.5
-}
+    # Tail source
+    for {set k 0} {$k <= 9} {incr k} {
+        if {$k % 2 == 0} {
+            tostrip tail $k 53.0
+        } else {
+            torail tail $k $ytrail
+        }
+    }
+    hwire m2 53.0 [sx tail 0] $xtail
+    via2 $xtail 53.0
+    vwire m3 $xtail $yt2 53.0
 
-# Reference diode, replica and vbnc sources
-rect m1 [expr {[sx pref 0] - 0.115}] [dtop pref] [expr {[sx pref 0] + 0.115}] $ygi
-tostrip pref 0 $ygi
-torail pref 1 $ytrail
-tostrip prep 0 58.0
-torail prep 1 $ytrail
-hwire m2 58.0 $xvbcm [sx prep 0]
-via2 $xvbcm 58.0
-set x [sx pb3 0]
-tostrip pb3 0 54.0
-vwire m2 $x 53.2 54.0 0.28
-via2 $x 53.2
-torail pb3 1 $ytrail
-via2 $x $ypb
-vwire m3 $x $ypb 53.2
+    # Top sources, PMOS cascodes, outputs
+    foreach {name casc xo} {psrcp pcasp -16.48 psrcn pcasn 16.48} {
+        tostrip $name 0 50.0
+        tostrip $name 2 50.0
+        torail $name 1 $ytrail
+        hwire m2 50.0 [sx $name 0] [sx $name 2]
+        set x [sx $name 1]
+        via2 $x 50.0
+        tostrip $casc 1 45.9
+        vwire m2 $x 45.9 46.7 0.28
+        via2 $x 46.7
+        vwire m3 $x 46.7 50.0
+        tostrip $casc 0 40.5
+        tostrip $casc 2 40.5
+        hwire m2 40.5 [sx $casc 0] [sx $casc 2]
+        via2 $xo 40.5
+        vwire m3 $xo 31.4 40.5
+    }
 
-# vbpc pad row and stack, joined across the pair in metal4
-foreach name {pcasp pcasn} {
-    togate $name 0 $ycb
-    togate $name 1 $ycb
-}
-togate pb4 0 $ycb
-togate pb4b 0 $ycb
-rect m1 [expr {[sx pb4 0] - 0.115}] [dtop pb4] [expr {[sx pb4 0] + 0.115}] $ycb
-tostrip pb4 0 $ycb
-tostrip pb4 1 [expr {$ycb - 1.32}]
-tostrip pb4b 0 [expr {$ycb - 1.32}]
-hwire m2 [expr {$ycb - 1.32}] [sx pb4 1] [sx pb4b 0] 0.3
-torail pb4b 1 $ymrail
-hwire m2 $ycb $xvbpc -13.5
-hwire m2 $ycb 13.5 [fx pcasn 1]
-via2 $xvbpc $ycb
-foreach side {-1 1} {
-    via2 [expr {13.5 * $side}] $ycb
-    rect m3 [expr {13.69 * $side}] [expr {$ycb - 0.25}] [expr {12.69 * $side}] [expr {$ycb + 0.25}]
-    via3 [expr {12.9 * $side}] $ycb
-}
-hwire m4 $ycb -12.9 12.9
+    # Reference diode, replica and vbnc sources
+    rect m1 [expr {[sx pref 0] - 0.115}] [dtop pref] [expr {[sx pref 0] + 0.115}] $ygi
+    tostrip pref 0 $ygi
+    torail pref 1 $ytrail
+    tostrip prep 0 58.0
+    torail prep 1 $ytrail
+    hwire m2 58.0 $xvbcm [sx prep 0]
+    via2 $xvbcm 58.0
+    set x [sx pb3 0]
+    tostrip pb3 0 54.0
+    vwire m2 $x 53.2 54.0 0.28
+    via2 $x 53.2
+    torail pb3 1 $ytrail
+    via2 $x $ypb
+    vwire m3 $x $ypb 53.2
 
-# ---------------------------------------------------------------------------
-# Well taps and n-well
-htap n $ynrail -10.5 10.5
-htap n $ytrail -74.5 74.5
-htap n $ymrail -74.5 -11.0
-htap n $ymrail 11.0 74.5
-foreach x {-10.3 10.3} {
-    vtap n $x [expr {$ynrail + 0.6}] [expr {$ytrail - 0.6}]
-    vwire m1 $x $ynrail $ytrail 0.4
-    hwire m1 $ymrail $x [expr {$x * 1.1}]
-}
-rect nwell -10.8 24.8 10.8 62.5
-rect nwell -74.8 38.3 74.8 62.5
+    # vbpc pad row and stack, joined across the pair in metal4
+    foreach name {pcasp pcasn} {
+        togate $name 0 $ycb
+        togate $name 1 $ycb
+    }
+    togate pb4 0 $ycb
+    togate pb4b 0 $ycb
+    rect m1 [expr {[sx pb4 0] - 0.115}] [dtop pb4] [expr {[sx pb4 0] + 0.115}] $ycb
+    tostrip pb4 0 $ycb
+    tostrip pb4 1 [expr {$ycb - 1.32}]
+    tostrip pb4b 0 [expr {$ycb - 1.32}]
+    hwire m2 [expr {$ycb - 1.32}] [sx pb4 1] [sx pb4b 0] 0.3
+    torail pb4b 1 $ymrail
+    hwire m2 $ycb $xvbpc -13.5
+    hwire m2 $ycb 13.5 [fx pcasn 1]
+    via2 $xvbpc $ycb
+    foreach side {-1 1} {
+        via2 [expr {13.5 * $side}] $ycb
+        hwire m3 $ycb [expr {13.44 * $side}] [expr {12.94 * $side}] 0.5
+        via3 [expr {12.9 * $side}] $ycb
+    }
+    hwire m4 $ycb -12.9 12.9
 
-# Trunks
-vwire m3 $xfp [expr {3.0 - 0.9}] $yfn
-vwire m3 $xfn [expr {3.0 - 0.9}] $yfn
-vwire m3 $xvbcm [padtop sink0] 58.0
-vwire m3 $xcmfb [padbot sink0] [padbot sink3]
-vwire m3 $xvbpc 25.5 $ycb
+    # -----------------------------------------------------------------------
+    # Well taps and n-well
+    htap n $ynrail -10.5 10.5
+    htap n $ytrail -74.5 74.5
+    htap n $ymrail -74.5 -11.0
+    htap n $ymrail 11.0 74.5
+    foreach x {-10.3 10.3} {
+        vtap n $x [expr {$ynrail + 0.6}] [expr {$ytrail - 0.6}]
+        vwire m1 $x $ynrail $ytrail 0.4
+        hwire m1 $ymrail $x [expr {$x * 1.1}]
+    }
+    rect nwell -10.8 24.8 10.8 62.5
+    rect nwell -74.8 38.3 74.8 62.5
 
-# Ports
-port inp m2 0 $yinp
-port inn m2 0 $yinn
-port outp m3 -16.48 36.0
-port outn m3 16.48 36.0
-port foldp m3 $xfp 6.0
-port foldn m3 $xfn 6.0
-port cmfb m3 $xcmfb 10.0
-port vbcm m3 $xvbcm 40.0
-port ibias m2 -30.0 $ygi
-port VDD m1 10.45 30.0
-port VSS m1 -75.0 13.5
+    # Trunks
+    vwire m3 $xfp [expr {3.0 - 0.9}] $yfn
+    vwire m3 $xfn [expr {3.0 - 0.9}] $yfn
+    vwire m3 $xvbcm [padtop sink0] 58.0
+    vwire m3 $xcmfb [padbot sink0] [padbot sink3]
+    vwire m3 $xvbpc 25.5 $ycb
+
+    # Ports
+    port inp m2 0 $yinp
+    port inn m2 0 $yinn
+    port outp m3 -16.48 36.0
+    port outn m3 16.48 36.0
+    port foldp m3 $xfp 6.0
+    port foldn m3 $xfn 6.0
+    port cmfb m3 $xcmfb 10.0
+    port vbcm m3 $xvbcm 40.0
+    port ibias m2 -30.0 $ygi
+    port VDD m1 10.45 30.0
+    port VSS m1 -75.0 13.5
 }
 
 # Draw and write the GDS; any error ends Magic with status 1
