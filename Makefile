@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all conversion test unit signoff pending speed switch-ron blocks crossings clean
+.PHONY: all conversion test unit layout signoff pending speed switch-ron blocks crossings clean
 
 all: conversion
 
@@ -12,14 +12,22 @@ all: conversion
 conversion:
 	$(SIGNOFF) sim signoff/fanrise.toml conversion --corner tt
 
-test: unit signoff
+test: unit layout signoff
+
+# The drawn core: Magic Tcl over the kit's device generators, GDS under build/layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := fr_ota1 fr_int1
+layout: $(DRAWN:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $<
+	test -s $@
 
 unit:
 	python3 -m pytest -q tests
 
 # signoff run on each configuration in signoff/, then the pending list; SIGNOFF FAIL or
 # ERROR (any last line but PASS or OPEN) fails the target
-signoff:
+signoff: layout
 	@mkdir -p build; status=0; for c in $(RUNNABLE); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run -j $$(nproc) $$c | tee build/signoff-$$(basename $$c .toml).log; \
