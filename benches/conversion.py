@@ -105,10 +105,13 @@ def measure(data, p, cycles):
     t_cm = []
     for n in k:
         t_cm += [(N_RESET + n + 0.5) * T - 30e-9, (N_RESET + n + 1) * T - 30e-9]
+    cm_samples, settle = {}, {}
     for name, a, b in (("cm1", "v(xfr.v1p)", "v(xfr.v1n)"), ("cm2", "v(xfr.v2p)", "v(xfr.v2n)")):
         cm = (fm.sample_at(t, fm.column(data, a), t_cm) + fm.sample_at(t, fm.column(data, b), t_cm)) / 2
         # two samples a cycle: index // 2 is the cycle
-        figs.append((f"{name}_settle_cycles", (fm.settle_cycles(cm, p["vcm"], TOL_CM) + 1) // 2))
+        cm_samples[name] = cm
+        settle[name] = (fm.settle_cycles(cm, p["vcm"], TOL_CM) + 1) // 2
+        figs.append((f"{name}_settle_cycles", settle[name]))
     # OTA1 tail Vsd in the first p2 (cycle 0's p2 is [N_RESET + 0.5, N_RESET + 1] T)
     tp2 = [(N_RESET + 0.5) * T + 100e-9 + j * 50e-9 for j in range(60)]
     vtail = fm.sample_at(t, fm.column(data, f"v({p['tail_node']})"), tp2)
@@ -124,6 +127,18 @@ def measure(data, p, cycles):
         if np.any(m):
             exc = max(exc, float(np.max(np.abs(np.concatenate((v1p[m], v1n[m])) - p["vcm"]))))
     figs.append(("ota1_exc_p2_mv", 1e3 * exc))
+    # swings after EN (R3.2): the differential peaks, each side's extremes and the largest
+    # CM deviation of each integrator once its CM has settled
+    run = t >= t0 + T
+    for name, a, b in (("v1", "v(xfr.v1p)", "v(xfr.v1n)"), ("v2", "v(xfr.v2p)", "v(xfr.v2n)")):
+        vp, vn = fm.column(data, a)[run], fm.column(data, b)[run]
+        figs += [(f"{name}_diff_max_mv", 1e3 * float(np.max(np.abs(vp - vn)))),
+                 (f"{name}_side_min_v", float(min(vp.min(), vn.min()))),
+                 (f"{name}_side_max_v", float(max(vp.max(), vn.max())))]
+    for name, cm in cm_samples.items():
+        settled = cm[2 * settle[name]:]
+        dev = float(np.max(np.abs(settled - p["vcm"]))) if settled.size else float("nan")
+        figs.append((f"{name}_dev_max_mv", 1e3 * dev))
     # the first 10 cycles: y and the integrator outputs at the end of p1 (DR6)
     t_p1 = [(N_RESET + n + 0.5) * T - 30e-9 for n in range(min(10, cycles))]
     v1 = fm.sample_at(t, v1p, t_p1) - fm.sample_at(t, v1n, t_p1)
