@@ -59,13 +59,17 @@ switch-ron:
 	$(SIGNOFF) sim crossings/crossings.toml switch_ron --corner ff_hot_lv
 
 # Each block's own bench at the four corners, and at the crossings (outside CI)
-BLOCK_BENCHES := sum cmp trim_dc clkgen dac
-blocks:
+BLOCK_BENCHES := sum cmp trim_dc clkgen dac ota1_ac ota2_ac ota_swing
+CROSSINGS := ss_cold_lv ff_hot_lv ff_rc_high ss_rc_low
+blocks: layout
 	for b in $(BLOCK_BENCHES); do for c in tt ss_hot ss_cold ff_cold; do \
 	  $(SIGNOFF) sim crossings/crossings.toml $$b --corner $$c || exit 1; done; done
-crossings: switch-ron
-	for b in $(BLOCK_BENCHES); do for c in ss_cold_lv ff_hot_lv; do \
-	  $(SIGNOFF) sim crossings/crossings.toml $$b --corner $$c || exit 1; done; done
+crossings: layout switch-ron
+	@mkdir -p build/crossings
+	for b in $(BLOCK_BENCHES); do for c in $(CROSSINGS); do \
+	  $(SIGNOFF) sim crossings/crossings.toml $$b --corner $$c 2>&1 | tee -a build/crossings/$$b.log \
+	    | grep -E "^$$b |^row " || exit 1; done; done
+	for c in $(CROSSINGS); do $(SIGNOFF) sim crossings/core_crossings.toml int1_sampling --corner $$c; done
 
 clean:
 	rm -rf build
