@@ -78,6 +78,10 @@ def deck(p):
     ]
     for k in range(6, -1, -1):
         lines += [f"VT{k} t{k}h 0 DC 0", f"RT{k} t{k}h t{k} 1k"]
+
+    # Tighten the tolerances: the default reltol leaves 0.45 mV on the gates, and one
+    # code solved by gmin stepping came out 0.14 mV off at the OTA's input.
+    lines += ["", ".options reltol=1e-6 vntol=1e-9"]
     lines += ["", ".control", "save v(ginn) v(ginp) v(outp) v(outn)"]
 
     # Solve each code as its own op. A dc sweep of the pins fell back to gmin stepping
