@@ -17,7 +17,8 @@ of OTA1 in int1's p2 configuration (flicker included) plus the sampled kT/C:
      (Cs^2 OSR), OSR = 128.
 
 Cs, Cdac and Cint1 are read from the netlist under test ($SIGNOFF_NETLIST): the
-cap_mim_m3_1 instances XCSP* and XCIP* in subckt fr_int1 and XCDP* in subckt fr_dac.
+cap_mim_m3_1 instances from tpp to bp and from sump to outp in subckt fr_int1 and from
+tpp to bp in subckt fr_dac, found by their nets (an extracted netlist renames them).
 Their values at the corner come from the kit's model, measured in the same ngspice run
 (an AC probe on copies of the units); the nominal 2 fF/um2 (w + 0.15)(l + 0.15) is
 printed beside them.  If any of these capacitors is missing the script fails.
@@ -76,21 +77,23 @@ def _subckt_body(text, name):
     return body
 
 
-def read_caps(text, subckt, prefix):
-    """[(instance, w, l, mult)] of the cap_mim_m3_1 instances named prefix* in subckt.
+def read_caps(text, subckt, top, bottom):
+    """[(instance, w, l, mult)] of the cap_mim_m3_1 instances in subckt with their top
+    plate on net top and their bottom plate on net bottom.  Nets, not instance names,
+    select them, so the schematic and an extracted netlist read alike.
 
     Raises NoiseBenchError when the subckt or the instances are missing, or a w or l
     is not a plain positive number."""
     caps = []
     for line in _subckt_body(text, subckt):
         words = line.split()
-        inst = words[0]
-        if not inst.upper().startswith(prefix.upper()):
-            continue
-        if not inst.upper()[len(prefix):].isdigit():
+        if len(words) < 4 or not words[0].upper().startswith('X'):
             continue
         if not any(w.lower() == 'sky130_fd_pr__cap_mim_m3_1' for w in words):
-            raise NoiseBenchError(f'{subckt}.{inst} is not a sky130_fd_pr__cap_mim_m3_1')
+            continue
+        if (words[1].lower(), words[2].lower()) != (top.lower(), bottom.lower()):
+            continue
+        inst = words[0]
         params = {}
         for w in words[1:]:
             if '=' in w:
@@ -105,7 +108,7 @@ def read_caps(text, subckt, prefix):
             raise NoiseBenchError(f'{subckt}.{inst}: non-positive size ({line.strip()})')
         caps.append((inst, wv, lv, mult))
     if not caps:
-        raise NoiseBenchError(f'no {prefix}* cap_mim_m3_1 instances in subckt {subckt}')
+        raise NoiseBenchError(f'no cap_mim_m3_1 from {top} to {bottom} in subckt {subckt}')
     return caps
 
 
@@ -304,11 +307,11 @@ def main():
         raise NoiseBenchError(f'cannot read {netlist}: {exc}') from exc
     for cell in ('fr_ota1', 'fr_bias'):
         _subckt_body(text, cell)
-    cs = read_caps(text, 'fr_int1', 'XCSP')
-    cint = read_caps(text, 'fr_int1', 'XCIP')
-    cdac = read_caps(text, 'fr_dac', 'XCDP')
+    cs = read_caps(text, 'fr_int1', 'tpp', 'bp')
+    cint = read_caps(text, 'fr_int1', 'sump', 'outp')
+    cdac = read_caps(text, 'fr_dac', 'tpp', 'bp')
     try:
-        cmfb = read_caps(text, 'fr_int1', 'XCCP') + read_caps(text, 'fr_int1', 'XCRP')
+        cmfb = read_caps(text, 'fr_int1', 'cmfb', 'outp') + read_caps(text, 'fr_int1', 'rcp', 'rop')
     except NoiseBenchError:
         cmfb = []
 

@@ -34,10 +34,10 @@ def params_from_env():
 def noise_gain(text):
     """(Cs + Cdac)/Cs from the cap_mim_m3_1 units of fr_int1 and fr_dac, both sides."""
     try:
-        cs = sum(noise.nominal_total(noise.read_caps(text, "fr_int1", prefix))
-                 for prefix in ("XCSP", "XCSN"))
-        cdac = sum(noise.nominal_total(noise.read_caps(text, "fr_dac", prefix))
-                   for prefix in ("XCDP", "XCDN"))
+        cs = sum(noise.nominal_total(noise.read_caps(text, "fr_int1", top, bottom))
+                 for top, bottom in (("tpp", "bp"), ("tpn", "bn")))
+        cdac = sum(noise.nominal_total(noise.read_caps(text, "fr_dac", top, bottom))
+                   for top, bottom in (("tpp", "bp"), ("tpn", "bn")))
     except noise.NoiseBenchError as e:
         raise fm.MeasError(f"capacitors: {e}")
     return (cs + cdac) / cs

@@ -86,8 +86,8 @@ def main():
             p[k] = float(fm.env("SIGNOFF_" + k.upper()))
         try:
             text = open(p["netlist"]).read()
-            cs = noise.nominal_total(noise.read_caps(text, "fr_int1", "XCSP"))
-            cint = noise.nominal_total(noise.read_caps(text, "fr_int1", "XCIP"))
+            cs = noise.nominal_total(noise.read_caps(text, "fr_int1", "tpp", "bp"))
+            cint = noise.nominal_total(noise.read_caps(text, "fr_int1", "sump", "outp"))
         except (OSError, noise.NoiseBenchError) as e:
             raise fm.MeasError(f"capacitors of fr_int1: {e}")
         a1 = cs / cint

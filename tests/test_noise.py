@@ -14,7 +14,7 @@ import noise  # noqa: E402
 
 UNIT = 'sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03'
 
-NETLIST = f"""* a small netlist with the instance names the bench reads
+NETLIST = f"""* a small netlist with the nets the bench reads
 .subckt fr_int2 a b
 XCSP1 a b sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 .ends fr_int2
@@ -36,37 +36,50 @@ XCDP1 tpp bp sky130_fd_pr__cap_mim_m3_1 w=21.21 l=21.21
 
 # ---------------------------------------------------------------- netlist reading
 def test_read_caps_counts_and_sizes():
-    cs = noise.read_caps(NETLIST, 'fr_int1', 'XCSP')
+    cs = noise.read_caps(NETLIST, 'fr_int1', 'tpp', 'bp')
     assert [c[0] for c in cs] == ['XCSP1', 'XCSP2']   # not XCSN1, not fr_int2's XCSP1
     assert all(c[1:] == (11.03, 11.03, 1.0) for c in cs)
-    cint = noise.read_caps(NETLIST, 'fr_int1', 'XCIP')   # continuation line joined
+    cint = noise.read_caps(NETLIST, 'fr_int1', 'sump', 'outp')   # continuation line joined
     assert len(cint) == 2
-    cdac = noise.read_caps(NETLIST, 'fr_dac', 'XCDP')
+    cdac = noise.read_caps(NETLIST, 'fr_dac', 'tpp', 'bp')
     assert cdac == [('XCDP1', 21.21, 21.21, 1.0)]
+    # plates swapped are another capacitor
+    with pytest.raises(noise.NoiseBenchError):
+        noise.read_caps(NETLIST, 'fr_int1', 'bp', 'tpp')
+
+
+def test_read_caps_extracted_names():
+    # an extracted netlist names its devices X0, X1, ... and keeps the nets
+    text = (".subckt fr_int1 tpp bp sump outp\n"
+            f"X0 VSS VSS {UNIT}\nX1 tpp bp {UNIT}\nX2 sump outp {UNIT}\n"
+            f"X3 tpp bp {UNIT}\nX4 tpp p2 sump VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15\n"
+            "C0 tpp bp 11f\n.ends fr_int1\n")
+    assert [c[0] for c in noise.read_caps(text, 'fr_int1', 'tpp', 'bp')] == ['X1', 'X3']
 
 
 def test_read_caps_missing_subckt_fails():
     text = NETLIST.replace('.subckt fr_dac', '.subckt fr_dac_old')
     with pytest.raises(noise.NoiseBenchError):
-        noise.read_caps(text, 'fr_dac', 'XCDP')
+        noise.read_caps(text, 'fr_dac', 'tpp', 'bp')
 
 
 def test_read_caps_missing_instances_fail():
     with pytest.raises(noise.NoiseBenchError):
-        noise.read_caps(NETLIST, 'fr_dac', 'XCSP')
+        noise.read_caps(NETLIST, 'fr_dac', 'tpn', 'bn')
 
 
 def test_read_caps_garbled_size_fails():
     text = NETLIST.replace('XCDP1 tpp bp sky130_fd_pr__cap_mim_m3_1 w=21.21',
                            'XCDP1 tpp bp sky130_fd_pr__cap_mim_m3_1 w=2x1')
     with pytest.raises(noise.NoiseBenchError):
-        noise.read_caps(text, 'fr_dac', 'XCDP')
+        noise.read_caps(text, 'fr_dac', 'tpp', 'bp')
 
 
 def test_read_caps_not_a_mim_fails():
+    # a capacitor of another kind on the nets is not read as one
     text = NETLIST.replace('XCDP1 tpp bp sky130_fd_pr__cap_mim_m3_1', 'XCDP1 tpp bp cap_other')
     with pytest.raises(noise.NoiseBenchError):
-        noise.read_caps(text, 'fr_dac', 'XCDP')
+        noise.read_caps(text, 'fr_dac', 'tpp', 'bp')
 
 
 def test_mim_cap_unit_values():
@@ -74,7 +87,7 @@ def test_mim_cap_unit_values():
     # edge term would show
     assert noise.mim_cap(11.03, 11.03) == pytest.approx(249.98e-15, rel=1e-4)
     assert noise.mim_cap(4.85, 4.85) == pytest.approx(50.0e-15, rel=1e-4)
-    cs = noise.read_caps(NETLIST, 'fr_int1', 'XCSP')
+    cs = noise.read_caps(NETLIST, 'fr_int1', 'tpp', 'bp')
     assert noise.nominal_total(cs) == pytest.approx(2 * 249.98e-15, rel=1e-4)
 
 
