@@ -51,8 +51,16 @@ SAVED = ["v(qh)", "v(ql)", "v(vdd)", "i(VVDD)", "i(VVREFP)", "v(xfr.v1p)", "v(xf
 
 
 
-def deck(p, cycles):
-    """The ngspice deck for parameters p (dict of floats and paths)."""
+# The transient's solver settings: KLU and device bypass for speed; decisions are kept
+# right by the breakpoints of fanrise_deck.strobe_breakpoints (R3.1, R3.4).  KLU needs
+# gmin stepping for the EN-low operating point, so op_direct comes from a separate
+# operating point with the default solver.
+TRAN_OPTIONS = "klu bypass=1"
+
+
+def deck(p, cycles, analysis="tran"):
+    """The ngspice deck for parameters p (dict of floats and paths): the transient, or
+    with analysis "op" the EN-low operating point alone with the default solver."""
     vcm, vin = p["vcm"], p["vin"]
     t_stop = (N_RESET + 1 + cycles) * T + 20e-9
     lines = [
@@ -74,7 +82,10 @@ def deck(p, cycles):
         "XFR inp inn vcm vrefp vrefn ibias clk en cal t6 t5 t4 t3 t2 t1 t0 qh ql vdd 0 fanrise",
         f".save {' '.join(SAVED)} v({p['tail_node']})",
     ]
-    lines += fd.tran_head(t_stop)
+    if analysis == "op":
+        return "\n".join(lines + [".control", "op", "quit", ".endc", ".end"]) + "\n"
+    lines += fd.strobe_breakpoints()
+    lines += fd.tran_head(t_stop, TRAN_OPTIONS)
     lines += [
         "run",
         f"wrdata conv.txt {' '.join(SAVED)} v({p['tail_node']})",
@@ -171,6 +182,20 @@ def measure(data, p, cycles):
 
 
 
+def simulate(work, name, text):
+    """Runs the deck text as name.sp in work; returns its log, or raises on a failure."""
+    with open(os.path.join(work, f"{name}.sp"), "w") as f:
+        f.write(text)
+    r = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"],
+                       cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    path = os.path.join(work, f"{name}.log")
+    log = open(path).read() if os.path.exists(path) else ""
+    if r.returncode != 0:
+        raise fm.MeasError(f"{name}: ngspice exited {r.returncode}")
+    fm.check_sim_log(log)
+    return log
+
+
 def main():
     try:
         cycles = int(os.environ.get("FANRISE_CYCLES", "300"))
@@ -190,18 +215,12 @@ def main():
             "tail_node": "xfr.xota1.tail",
         }
         work = fm.env("SIGNOFF_DIR")
-        with open(os.path.join(work, "conversion.sp"), "w") as f:
-            f.write(deck(p, cycles))
-        wall = time.time()
-        r = subprocess.run(["ngspice", "-b", "-o", "conversion.log", "conversion.sp"],
-                           cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-        wall = time.time() - wall
-        log = open(os.path.join(work, "conversion.log")).read() \
-            if os.path.exists(os.path.join(work, "conversion.log")) else ""
-        if r.returncode != 0:
-            raise fm.MeasError(f"ngspice exited {r.returncode}")
-        fm.check_sim_log(log)
+        log = simulate(work, "conversion_op", deck(p, cycles, "op"))
         op_direct = fm.op_direct(log)
+        wall = time.time()
+        log = simulate(work, "conversion", deck(p, cycles))
+        wall = time.time() - wall
+        fm.op_direct(log)  # KLU may step gmin here; a transient fallback still fails
         data = fm.read_wrdata(os.path.join(work, "conv.txt"))
         figs = measure(data, p, cycles)
         figs.append(("op_direct", op_direct))

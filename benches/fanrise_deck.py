@@ -34,16 +34,30 @@ def host_sources(p, t_en, cal, trim_code):
     return lines
 
 
-def tran_head(t_stop):
+def tran_head(t_stop, options=""):
     """Gear integration, a 100 ns maximum step, and the start of the control block.
 
     Gear: trapezoidal steps rang on the summation's floating top plates and flipped
     comparator decisions (doc/failures.md)."""
     return [
-        ".options method=gear",
+        f".options method=gear {options}".rstrip(),
         f".tran 20n {t_stop:.6e} 0 100n",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
     ]
+
+
+def strobe_breakpoints(start=110e-9, stop=260e-9, spacing=3e-9):
+    """A source on a node of its own whose PWL corners, repeated every clock period, are
+    breakpoints from start to stop after CLK falls, where the slow pc ramp crosses its
+    detector and pc rises (at every corner and crossing).  Each breakpoint cuts the time
+    step, so the simulator cannot step over the strobe or park a held latch on its
+    balance point (doc/failures.md, whole modulator 6)."""
+    n = int(round((stop - start) / spacing)) + 1
+    times = [0.0] + [T / 2 + start + k * spacing for k in range(n)] + [T]
+    pwl = " ".join(f"{t:.6e} 0" for t in times)
+    return ["* breakpoints only: the source drives nothing but its own 1 Gohm load",
+            f"VBRK brk 0 PWL({pwl}) r=0",
+            "RBRK brk 0 1e9"]

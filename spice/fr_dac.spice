@@ -123,9 +123,15 @@ XSNN bn vrefn enp enpb VDD VSS fr_dac_tgr
 XSPN bp vrefn enn ennb VDD VSS fr_dac_tgr
 XSNP bn vrefp enn ennb VDD VSS fr_dac_tgr
 
-* estimated wire loads: bottom-plate bus along 8 units (about 150 um of metal), gate lines
-Cw_bp bp VSS 10f
-Cw_bn bn VSS 10f
+* estimated wire loads, taken from the drawn int1 array's units of the same size (its
+* extracted Cs nets): each 250 fF unit carries 11.7 fF of plate-to-plate wiring (metal4 over
+* the metal3 plate), which keeps Cdac/Cs as drawn; bottom-plate bus 80 fF, top plates 43 fF
+Cw_tpbp tpp bp 93f
+Cw_tnbn tpn bn 93f
+Cw_tpp tpp VSS 43f
+Cw_tpn tpn VSS 43f
+Cw_bp bp VSS 80f
+Cw_bn bn VSS 80f
 Cw_enp enp VSS 2f
 Cw_enpb enpb VSS 2f
 Cw_enn enn VSS 2f
