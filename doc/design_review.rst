@@ -3,9 +3,10 @@ Design review of the plan
 
 The plan (the architecture and the specification) was reviewed before design work, by
 concrete cases worked by hand and by small loop emulations, without a circuit simulator;
-a second review of the plan added case R2.1. Each finding below was fixed in the plan or
-in the first cut. The last column says which test or run covers it and whether it exists
-in this repository yet.
+a second review of the plan added case R2.1, and a review of the landed modulator, by a
+read of its netlists and reruns of its conversion bench, added R3.1 to R3.5. Each finding
+below was fixed in the plan or in the design, or is listed as open. The last column says
+which test or run covers it and whether it exists in this repository yet.
 
 .. list-table::
    :header-rows: 1
@@ -88,5 +89,52 @@ in this repository yet.
      - major
      - Signal switches sized for Ron C <= phase/15 over 0.55 to 1.05 V at ss_cold
        (``fr_int1``: worst 31 kohm with W = 4, tau 95 ns in a 3.9 us phase).
-     - ``benches/switch_ron.sp`` over 0 to VDD (exists); a transistor sampling bench at
-       both full-scale ends feeding the SNDR model (not yet; pending).
+     - ``benches/switch_ron.sp`` over 0 to VDD (exists); ``benches/int1_sampling.sp``, one
+       sample at each full-scale end through the drawn fr_int1 and fr_ota1, row
+       int1_fs_asym in ``signoff/core.toml`` (exists); its error as a term of the SNDR model
+       (not yet: the model comes later; pending).
+   * - R3.1
+     - The comparators decided wrongly in the conversion bench: +20.7 mV latched 0,
+       -145 mV latched 1, and held decisions left QH and QL at mid-level without a strobe.
+       The simulator stepped over the 0.3 ns strobe and, with a step far longer than the
+       latches' regeneration time, Gear holds a latch at its balance point.
+     - blocker
+     - The conversion bench adds breakpoints every 3 ns from 110 to 260 ns after each CLK
+       fall, over the slow pc ramp's crossing and the strobe at every corner, so no long
+       step is taken there; it checks every decision against the comparator's input.
+     - The conversion bench prints decision_errors (wrong beyond 2 mV, or unresolved 20 ns
+       after the strobe) and latch_mid_ns; the project's row decision_errors <= 0 at
+       every corner and at -0.3 V (exists; the measurement has unit tests).
+   * - R3.2
+     - OTA1's p2 excursion reached 0.49 to 0.66 V a side and v2 1.43 V differential near
+       full scale at ff_cold, far beyond the loop's own swings.
+     - major
+     - Follows from R3.1 (lost decisions); the swings are held to each OTA's linear range,
+       measured by ``benches/ota_swing.sp`` (gain within 6 dB of its value at balance).
+     - The conversion bench prints each integrator's differential peak, side extremes and
+       CM deviation; ``make excursions`` runs it near both full-scale ends at every corner
+       (exists; results in ``doc/corners.md``).
+   * - R3.3
+     - The EN-low operating point needed gmin stepping at ss_cold and ff_cold, and
+       converged directly at some inputs and not at others.
+     - major
+     - See ``doc/corners.md`` for the stage found in fr_clkgen and its mending.
+     - op_direct, now from its own operating-point run with the default solver, at every
+       corner (exists).
+   * - R3.4
+     - A 300-cycle run took 40 to 50 minutes beside the others, and the tolerances that
+       decide right cost up to 2.2 times that.
+     - blocker
+     - Breakpoints only around the strobe in place of global tolerances, KLU and device
+       bypass; three attempts are recorded in ``doc/failures.md``.
+     - sec_per_cycle of every conversion run; the 15-minute target stays unmet and listed
+       as dr7_run_time in signoff/pending with its best figure.
+   * - R3.5
+     - No bench showed the phase margin of the OTAs' continuous-time common-mode loops
+       through Cc and cmfb.
+     - major
+     - Copies 3 and 4 of each AC bench break the loop at cmfb and measure it by double
+       injection with int1's or int2's real loads; ``benches/ota2_ac.sp`` now carries
+       fr_int2's actual CMFB capacitors (4 and 2 units, not 2 and 1).
+     - Rows ota1_cm_pm and ota2_cm_pm (>= 60 deg) at every corner (exist; the loop-gain
+       measurement has unit tests).

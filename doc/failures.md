@@ -106,3 +106,103 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    the 15 minutes that the plan set (DR7). Relaxed tolerances (abstol, vntol, reltol)
    gave no speed and more wrong decisions; KLU gave 15 % and broke the operating point.
    Open: listed in signoff/pending.
+6. Wrong and unresolved decisions, and held decisions lost without a strobe (review case
+   R3.1). In a 12-cycle tt run at the bench's settings, 3 of 20 decisions were wrong or
+   unresolved and the SR latches sat at mid-level five times for 4 to 54 ns, always about
+   160 ns into p2 while pc was still low. Cause, read from the node traces: the slow pc ramp
+   (x1) crosses its long-L detector there; the simulator took 16 to 47 ns steps into that
+   event, and with a step far longer than a latch's regeneration time, Gear integration
+   holds a latch at its balance point (it damps the unstable mode), so a held latch moved
+   to mid-level with lab, lbb and rstb all at VDD, then resolved either way. The same long
+   steps across the strobe left the StrongARM at its balance point. Tried, at ff_cold
+   unless said (decisions wrong or unresolved / latch episodes / iterations a cycle):
+   reltol 1e-4 with KLU, 43 cycles: 0 / 0 / 6,300; with device bypass: 0 / 0 / 6,100;
+   chgtol 1e-15 with a 20 ns maximum step: 1 / 1 / 5,600; trapezoidal with xmu 0.4 or
+   0.25: 9 / 0 and 9 / 1 of 20; a 5 ns maximum step: 5 of 20 wrong; at tt, trtol 0.7:
+   0 / 0 at 1.8 times the iterations; reltol 2e-4: 0 wrong but 3 episodes. Fix:
+   breakpoints every 3 ns from 110 to 260 ns after each CLK fall (a source on a node of
+   its own), so no long step is taken over the crossing or the strobe; default
+   tolerances elsewhere. 12 cycles at tt and at ff_cold: 0 / 0, at 1.04 times the
+   iterations of a run without them. The bench now checks every decision
+   (decision_errors, latch_mid_ns).
+7. Run time (DR7, review case R3.4), seconds a cycle and iterations a point, each
+   measured with other runs beside it on the 8 cores:
+   - attempt 1, global tolerances that decide right (reltol 1e-4, KLU), ff_cold,
+     43 cycles: 35 s a cycle, 1,225 time points and 6,300 iterations a cycle (5.1 a
+     point);
+   - attempt 2, attempt 1 with device bypass: 28.5 s a cycle (device load time -25 %),
+     6,100 iterations a cycle;
+   - attempt 3, default tolerances, KLU, bypass and the strobe breakpoints of item 6,
+     ff_cold, 12 cycles: 16 s a cycle, 612 time points and 3,560 iterations a cycle (5.8 a
+     point); tt, 10 cycles: 13.5 s a cycle.
+   A cycle at ff_cold needs about 3,500 Newton iterations even at default tolerances
+   (the clock generator alone takes 500 time points a cycle, about 25 for each edge
+   chain), and an iteration of the 705 MOSFETs with their body networks costs about 4 ms
+   on this machine, so a 300-cycle run stays near an hour against the plan's 15 minutes.
+   Open: dr7_run_time in signoff/pending with the best figure.
+8. Mean code off once int1 was extracted: a DAC step moved v1 by 383 mV in place of
+   400 mV at tt. Cause: Magic extracts 11.7 fF of plate-to-plate wiring (metal4 over the
+   metal3 plate) beside each drawn 250 fF unit, so the drawn Cs and Cint1 grew by 4.6 %
+   while the schematic DAC kept its nominal units: Cdac/Cs fell 4.4 %, a gain error of the
+   whole conversion (1.1 % of span at +0.2 V). Fix: fr_dac's estimated wire loads carry
+   the same plate-to-plate wiring a unit, and its bus and top-plate loads from the same
+   extraction; the step is then 400.6 mV.
+
+## Benches
+
+1. `benches/ota2_ac.sp` loaded OTA2 with 2 units of Cc and 1 of Cr a side after fr_int2
+   had gone to 4 and 2 (whole modulator 3): OTA2's phase margin was read with the wrong
+   CMFB load. Fix: the bench carries fr_int2's capacitors.
+2. fr_ota1's notes put the continuous-time common-mode loop gain near 60 dB. Measured by
+   double injection at cmfb it is 34 to 43 dB: Cc drives about 5 pF of sink gates, so a
+   voltage injection alone reads about six times high. Fix: the AC benches break the loop
+   at cmfb and combine a voltage and a current injection (`benches/loopgain.py`).
+3. The double injection read positive feedback at 0.1 Hz. Cause: below about 1 Hz the
+   bench's 1e15 H servo on cmfb loads the node. Fix: the common-mode runs start at 100 Hz.
+4. The noise, trim and offset benches found no Cs once fr_int1 was extracted. Cause: they
+   picked capacitors by instance name (XCSP*), which extraction renames (X0, X1, ...).
+   Fix: capacitors are picked by their nets (tpp to bp, sump to outp).
+5. The planted fault on fr_ota1's schematic no longer reached any simulation once fr_ota1
+   ran extracted. Fix: the circuit fault moved to OTA2 (ota2_cascode_length, caught by
+   ota2_pm); the drawn cells get a layout fault (int1_missing_via, caught by LVS).
+
+## Offset bench
+
+1. A DC sweep of the trim pins fell back to gmin stepping at almost every point and took
+   3 minutes for 128 codes. Cause: with fr_trim on OTA1's fold nodes, direct Newton
+   reaches NaN even from the previous sweep point; each block alone converges. Fix: one
+   operating point for each of 13 measured codes, the rest built from the segment and LSB
+   weights (code 127 checks the prediction within 0.02 mV).
+2. The largest step read 0.56 mV at ss_hot, seed 15. Cause: at reltol 1e-3 a gate node
+   may err by 0.45 mV, and code 32, solved by gmin stepping, came out 0.14 mV off at OTA1's
+   input. Fix: reltol 1e-6 and vntol 1e-9 in that deck.
+
+## Layout
+
+1. fr_ota1: 427 metal1 spacing errors: the generator's gate pads stayed full width with
+   `polycov 50`, because it sizes the gate metal1 from `viagate`. Fix: `viagate 50` too.
+2. fr_ota1: contact spacing errors where tap columns met the rails (two contact arrays
+   overlapped at the corner). Fix: column contacts stop 0.6 um short, metal1 joins them.
+3. fr_ota1: LVS split vbpc in two: its metal2 line began at the metal3 drop and missed
+   XMPB4's drain strip. Fix: the line starts at the strip.
+4. fr_ota1: diff/tap.3: a middle n-rail 0.195 um from a tap column. Fix: the rail ends
+   0.5 um away and metal1 bridges it.
+5. fr_ota1: extracted phase margin 66.5 deg at ff_cold against 72.7 deg on the schematic.
+   Cause: each fold node carried 128 fF of wiring from fold lines over the full 114 um of
+   every sink row (fringe to the poly, about 90 aF/um whatever the width or level). Fix:
+   fold trunks down the middle of the sink array, row lines only over their own strips,
+   metal1 over the middle 40 % of the pair's strips: 74 fF, 69.1 deg.
+6. fr_ota1: one row of the sink gate map was wrong, which put foldn's vbcm half 2.3 um off
+   the centroid; LVS cannot see it. Found by computing the four centroids from the
+   script's map; fixed.
+7. fr_int1: 222 m5.1 and 185 met5.1 errors: the metal5 landing on via4 was 1.42 um, under
+   the 1.6 um minimum width. Fix: 1.6 um pads.
+8. fr_int1: capm and metal3 spacing errors and LVS shorts (outp-outn, outp-rstb, PMOS gate
+   lines on VSS): the bottom dummy row sat on the PMOS gate lines. Fix: row 0 placed half a
+   unit and 2 um above the turn-down level.
+9. fr_int1: cmfb, rcp and rcn shorted to VSS: the left dummy ring's metal5 tie crossed the
+   middle column's metal5 lines. Fix: each tie paired with its own side.
+10. fr_int1: P/N parasitics to VSS differed by 6 to 9 % on tp, sum, b and out with the
+    lines ordered in P,N pairs. Fix: a line order mirrored about sump/sumn (sump/sumn
+    within 0.1 %), and the middle column's units mirrored with a channel on each side
+    (outp/outn within 1.9 %).
