@@ -43,14 +43,9 @@ speed:
 	FANRISE_CYCLES=20 $(SIGNOFF) sim signoff/fanrise.toml conversion --corner tt
 
 # R3.2: the whole modulator near both full-scale ends at every corner, 300 cycles each,
-# printing the integrators' swings and CM figures (outside CI; recorded in doc/)
-EXC_VIN := 0.38 -0.38
+# with its swings and CM figures held to rows (outside CI; recorded in doc/corners.md)
 excursions: layout
-	@mkdir -p build/excursions
-	for c in tt ss_hot ss_cold ff_cold; do for v in $(EXC_VIN); do \
-	  $(SIGNOFF) sim signoff/fanrise.toml conversion --corner $$c --at vin=$$v \
-	    > build/excursions/$${c}_$${v}.log 2>&1 & \
-	done; done; wait; cat build/excursions/*.log
+	$(SIGNOFF) run -j $$(nproc) crossings/excursions.toml --only spec -v
 
 # DR5 and review case R2.1: T-gate Ron over 0 to VDD at ss_cold, 1.62 V and at the
 # crossing ff, 85 C, 1.62 V (outside CI; the result is recorded in doc/datasheet.md)

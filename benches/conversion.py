@@ -138,14 +138,16 @@ def measure(data, p, cycles):
         if np.any(m):
             exc = max(exc, float(np.max(np.abs(np.concatenate((v1p[m], v1n[m])) - p["vcm"]))))
     figs.append(("ota1_exc_p2_mv", 1e3 * exc))
-    # swings after EN (R3.2): the differential peaks, each side's extremes and the largest
-    # CM deviation of each integrator once its CM has settled
+    # swings after EN (R3.2): each integrator's differential peak over the whole run, each
+    # side's extremes at the ends of the phases (settled, as the OTA's linear range is
+    # measured) and the largest CM deviation once its CM has settled
     run = t >= t0 + T
     for name, a, b in (("v1", "v(xfr.v1p)", "v(xfr.v1n)"), ("v2", "v(xfr.v2p)", "v(xfr.v2n)")):
-        vp, vn = fm.column(data, a)[run], fm.column(data, b)[run]
-        figs += [(f"{name}_diff_max_mv", 1e3 * float(np.max(np.abs(vp - vn)))),
-                 (f"{name}_side_min_v", float(min(vp.min(), vn.min()))),
-                 (f"{name}_side_max_v", float(max(vp.max(), vn.max())))]
+        vp, vn = fm.column(data, a), fm.column(data, b)
+        ends = np.concatenate((fm.sample_at(t, vp, t_cm), fm.sample_at(t, vn, t_cm)))
+        figs += [(f"{name}_diff_max_mv", 1e3 * float(np.max(np.abs(vp[run] - vn[run])))),
+                 (f"{name}_side_min_v", float(ends.min())),
+                 (f"{name}_side_max_v", float(ends.max()))]
     for name, cm in cm_samples.items():
         settled = cm[2 * settle[name]:]
         dev = float(np.max(np.abs(settled - p["vcm"]))) if settled.size else float("nan")
