@@ -1,6 +1,7 @@
 # Fanrise: make runs the main job (the whole modulator at the typical corner);
 # make test runs the unit tests and the sign-off, as CI does.
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 

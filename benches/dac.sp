@@ -4,7 +4,8 @@
 * source (100 ohm) that stands in for int1's summing node and vcmi.
 * References and vcm from the host through 100 ohm. Phases from fr_clkgen with the
 * clkgen bench's loads. qh / ql from a latch stand-in (1 ns edges, 1 kohm), set
-* 240 ns after each CLK fall (after pc and the decision, before pdac1);
+* 140 ns after each CLK fall: inside p2 and ahead of pdac1 at every corner and
+* crossing (at 240 ns, pdac1 of the fast crossings came first);
 * y in the p2 of cycles 0..6: +1 +1 0 0 -1 -1 +1.
 * CLK rises at 0.5 us + k T, falls at 4.40625 us + k T (T = 7.8125 us); EN rises at 2 us.
 * p2 of cycle k: 4.40625 + k T to 8.3125 + k T.
@@ -19,7 +20,7 @@
 * must stay off), ref_charge_pc (largest charge from one reference in one cycle).
 
 .param tper = 7.8125u
-.param tq0 = {4.40625u + 240n}
+.param tq0 = {4.40625u + 140n}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
