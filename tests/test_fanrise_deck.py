@@ -2,6 +2,8 @@
 import os
 import sys
 
+import pytest
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import fanrise_deck as fd  # noqa: E402
 
@@ -30,3 +32,21 @@ def test_code_bits_in_order():
 def test_cal_level():
     assert levels(fd.host_sources(P, 1e-6, cal=True, trim_code=0), "VCAL") == {"VCAL": 1.8}
     assert levels(fd.host_sources(P, 1e-6, cal=False, trim_code=0), "VCAL") == {"VCAL": 0}
+
+
+def test_strobe_breakpoints_cover_the_windows_once_a_period():
+    lines = fd.strobe_breakpoints()
+    pwl = lines[1]
+    assert pwl.startswith("VBRK brk 0 PWL(") and pwl.endswith(") r=0")
+    values = [float(x) for x in pwl[pwl.index("(") + 1:pwl.index(")")].split()]
+    times, levels = values[0::2], values[1::2]
+    # a flat waveform: the source only sets breakpoints
+    assert all(v == 0 for v in levels)
+    assert times[0] == 0 and times[-1] == pytest.approx(fd.T)
+    assert all(b > a for a, b in zip(times, times[1:]))
+    fall = fd.T / 2
+    strobe = [t - fall for t in times if 100e-9 < t - fall < 300e-9]
+    assert strobe[0] == pytest.approx(110e-9) and strobe[-1] == pytest.approx(260e-9)
+    assert max(b - a for a, b in zip(strobe, strobe[1:])) == pytest.approx(3e-9)
+    # the node is loaded by its own resistor and nothing else
+    assert lines[2].split()[1:3] == ["brk", "0"]
