@@ -47,27 +47,49 @@ drawn and extracted yet). Rows not met or not built yet are listed, with their r
 ## Commands
 
     make          # the main job: the whole modulator at the typical corner, printing its figures
-    make test     # the tests: unit tests, then `signoff run` on each configuration in signoff/
+    make test     # the tests: unit tests, the drawn core's GDS, then `signoff run` on each
+                  # configuration in signoff/ and the pending list
 
-`make test` is what CI (`.ci/run`) calls. Other targets, outside CI: `make speed` (a 20-cycle
-run at tt, seconds a cycle), `make switch-ron` (T-gate resistance over the signal range at
-ss_cold and at a crossing), `make crossings` (each block's short bench at the crossings of the
-ranges).
+`make test` is what CI (`.ci/run`) calls; on this 8-core machine it takes about MAKE_TEST_MIN
+minutes, nearly all of it the 300-cycle conversion at ff_cold, and `make` about MAKE_MIN
+minutes. Other targets, outside CI:
+
+| target | what it runs |
+|---|---|
+| `make layout` | the GDS of fr_ota1 and fr_int1 under build/layout (Magic, the kit's generators; seconds) |
+| `make speed` | a 20-cycle conversion at tt, printing seconds a cycle (DR7) |
+| `make switch-ron` | T-gate resistance over the signal range at two crossings |
+| `make blocks` | each block's short bench at the four corners |
+| `make crossings` | each block's short bench at the four crossings of `doc/corners.md` |
+| `make excursions` | the conversion near both full-scale ends at every corner, 300 cycles (R3.2) |
+
+To look at the drawn core, `$PYTHON_EXE layout/plot_layout.py build/layout/fr_int1.gds
+doc/plots/fr_int1_layout.png` draws a GDS as a PNG (`$PYTHON_EXE` has the klayout module).
 
 ## Tools
 
-The project needs ngspice, Python 3 with numpy (and pytest for the tests) and the machine's
-sign-off command `signoff`, which runs every bench at the corners of the locked limits and
-judges each figure; read `signoff help`. Its last line is the verdict: only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice, Magic (with the kit's device generators under `$PDK_ROOT`),
+Python 3 with numpy (and pytest for the tests) and the machine's sign-off command
+`signoff`, which runs every bench at the corners of the locked limits, checks the drawn
+cells' DRC and LVS and extracts them, and judges each figure; read `signoff help`. Its last
+line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed stands in `signoff/pending`.
+
+Python serves where the benches need numpy (the measurements, the loop gain, the offset
+table); the layout scripts are Tcl for Magic, and the layout plot is Python for KLayout.
 
 ## Layout of the repository
 
 - `spice/`: one block a file, hand-written subcircuits with the reasons for their sizes;
   `spice/fanrise.spice` is the top. The port contract is `doc/interfaces.md`.
+- `layout/`: one Magic Tcl script a drawn cell (fr_ota1, fr_int1) and the plot script.
 - `benches/`: ngspice decks and the command benches' scripts; `benches/fanrise_meas.py` holds
   the measurements, tested in `tests/`.
-- `signoff/`: the configuration (`fanrise.toml`), the copy of the locked limits and the pending list.
-- `crossings/`: a configuration of the crossing corners for runs outside CI.
-- `doc/`: the block contract, the review table (`design_review.rst`), the design failures
-  (`failures.md`) and the datasheet.
+- `signoff/`: the configurations (`fanrise.toml` of kind models with every locked row,
+  `core.toml` of kind analog for the drawn core), the copy of the locked limits and the
+  pending list.
+- `crossings/`: configurations for runs outside CI (crossing corners, excursions).
+- `tests/`: unit tests, their inputs in `tests/cases/`, and the planted faults in
+  `tests/faults/`.
+- `doc/`: the block contract, the review table (`design_review.rst`), corners, crossings
+  and mismatch (`corners.md`), the design failures (`failures.md`) and the datasheet.
