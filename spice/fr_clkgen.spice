@@ -1,15 +1,16 @@
 * fr_clkgen: Fanrise two-phase non-overlapping clock generator with p2 delays.
 * Transistor level, own static CMOS gates (fr_clkgen_*), no latch: every node is
 * a static gate output or a ramp node pulled to a rail, so the operating point
-* with EN low is unique (ngspice reaches it directly at tt and ss_cold, and by
-* its true gmin stepping at ss_hot and ff_cold; never by the transient fallback).
+* with EN low is unique. ngspice reaches it by plain Newton at every corner: each
+* node of the loop p1 -> p1d -> p2 -> p2d -> yd -> p1 has an EN-low hold (XH*),
+* and no NMOS finger at L 0.15 is wider than 0.84 um (see the holds below).
 *
 * Phase rules (doc/interfaces.md): at CLK fall p1 falls, p1d falls d_lag later,
 * p2 and p2d rise d_gap after p1d fell; at CLK rise p2 falls, p2d falls d_lag
 * later, p1 and p1d rise d_gap after p2d fell. d_lag and d_gap (5 to 20 ns) are
 * ramps of about 65 fF charged by about 4 uA (mirror of the 0.5 uA that fr_bias
 * sinks at ibias), started from the loaded outputs, so the gaps hold at the pins.
-* Measured (benches/clkgen.sp): 8.4 to 16 ns over the four corners, 7.1 ns at
+* Measured (benches/clkgen.sp): 9.5 to 17 ns over the four corners, 7.4 ns at
 * the ff, 85 C, 1.62 V crossing.
 * In p2, three chained ramps charged by 0.5 uA set pc (about 200 ns after p2),
 * pdac1 (about 90 ns after pc) and pdac2 (about 50 ns after pdac1); t = C Vsw / I,
@@ -18,6 +19,17 @@
 * pdac2 = d3 & p2 (falls with p2, before pdac1: break-before-make).
 * EN low: n1 forced high, n2 forced low: p1 = p1d = 1, p2 = p2d = 0, every
 * p2 ramp held at 0 so pc = pdac1 = pdac2 = 0; rst = 1.
+* EN-low holds: the loop is a positive feedback through 18 stages. Forced only at
+* XG1 and XG4, Newton settles it one or two stages an iteration, and the stages not
+* yet settled throw nodes far off the rails and into cycles (gmin stepping at
+* ss_hot and ff_cold; rings of 12 or more plain gates fail alike). So every loop
+* node also has a hold:
+* a PMOS gated by the en pin itself (exact from the first iteration) where the
+* node is high, an NMOS gated by enb_i where it is low, each sized to outdrive the
+* opposing device of the node's own gate (Idsat at ss_cold). In the EN-low state
+* the gate agrees with its hold, so no hold carries current; with EN high every
+* hold is off. PMOS holds at L 0.18: 79 uA/um at ss_cold, and 1.5 nA/um off at
+* ff, 85 C, 1.62 V against 26 nA/um at L 0.15 (0.44 uW more power there).
 *
 * Device figures used below (kit models, W in um, L = 0.15 unless said):
 *   nfet_01v8 Idsat at Vgs = Vds = VDD: 343 uA/um ss_cold 1.62 V, 703 uA/um ff_cold 1.98 V
@@ -40,9 +52,12 @@ XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 p
 
 * big inverter: 0.4 pF with a 10-90 % edge near 3 ns at ss_cold
 * (Wp 3 x 107 uA/um = 320 uA, 0.7 of it on average: 0.4 pF x 1.3 V / 225 uA = 2.3 ns;
-*  NMOS 1.5 x 343 uA/um = 515 uA, faster); input about 7 fF
+*  NMOS 1.5 x 343 uA/um = 515 uA, faster); input about 7 fF.
+* NMOS in two 0.75 um fingers (drain shared): a single finger wider than about
+* 0.9 um at L 0.15, on with its drain near 0 V, puts ngspice's Newton into a
+* two-point cycle at ff, -20 C, 1.8 to 1.98 V
 .subckt fr_clkgen_invb a y VDD VSS
-XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
 XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends fr_clkgen_invb
 
@@ -56,9 +71,10 @@ XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2
 
 * low-threshold detector for the short ramps: strong NMOS, weak PMOS put the
 * switching point near 0.6 V instead of mid-rail, which shortens the ramp for a
-* given capacitor and keeps the mirror far from triode at 1.62 V
+* given capacitor and keeps the mirror far from triode at 1.62 V; NMOS in two
+* 0.63 um fingers (as in invb)
 .subckt fr_clkgen_invt a y VDD VSS
-XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=2 ad=0.1827 as=0.3654 pd=1.84 ps=3.68
 XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends fr_clkgen_invt
 
@@ -70,11 +86,11 @@ XMP1 y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 
 XMP2 y b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends fr_clkgen_nand2
 
-* 3-input NAND: series NMOS 1.26 (three in series)
+* 3-input NAND: series NMOS 1.26 (three in series), two 0.63 um fingers each
 .subckt fr_clkgen_nand3 a b c y VDD VSS
-XMN1 y a n1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMN2 n1 b n2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMN3 n2 c VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMN1 y a n1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=2 ad=0.1827 as=0.3654 pd=1.84 ps=3.68
+XMN2 n1 b n2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=2 ad=0.1827 as=0.3654 pd=1.84 ps=3.68
+XMN3 n2 c VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=2 ad=0.1827 as=0.3654 pd=1.84 ps=3.68
 XMP1 y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP2 y b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP3 y c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -152,6 +168,8 @@ XICA2 calb_i cal_i VDD VSS fr_clkgen_inv
 * ---- p1: n1 = clk & yd | not en;  n1b = AOI21 -> p1 = not n1b
 XG1 clk_i yd enb_i n1b VDD VSS fr_clkgen_aoi21
 XD1 n1b p1 p1b VDD VSS fr_clkgen_drvl
+* hold p1 high: 8 x 79 = 630 uA against the driver's NMOS 515 uA
+XHp1 p1 en VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- p1d: ramp A runs while p1 is low; p1d = not(ya) falls d_lag after p1.
 * d_lag: about 4 uA into Ca (56 fF MIM + about 12 fF of gates, junctions and
@@ -161,10 +179,17 @@ XD1 n1b p1 p1b VDD VSS fr_clkgen_drvl
 * 14 ns at ss_cold, the middle of 5 to 20 ns on a log scale.
 * 2 x (w+0.15)^2 = 56 fF: w = 5.15
 XRA p1 xa ibias VDD VSS fr_clkgen_rampf
+* hold xa low against the 4 uA ramp current
+XHxa xa enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCA xa VSS sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 XDA1 xa yab VDD VSS fr_clkgen_invt
 XDA2 yab ya VDD VSS fr_clkgen_inv
 XD2 ya p1d p1db VDD VSS fr_clkgen_drvl
+* holds: yab high (7 x 79 = 550 uA against the detector's NMOS 432 uA),
+* ya low (0.42 x 343 = 144 uA against 90 uA), p1d high as p1
+XHyab yab en VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XHya ya enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHp1d p1d en VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * p1x = p1d & not cal, p1c = p1d & cal (complement from a NAND, one big stage)
 XG2 yab calb_i p1xn VDD VSS fr_clkgen_nand2
 XD3 p1xn p1x p1xb VDD VSS fr_clkgen_drvl
@@ -174,27 +199,44 @@ XD4 p1cn p1c p1cb VDD VSS fr_clkgen_drvl
 * ---- p2: ramp B runs while p1d is low; n2 = clk low & yb & en
 * d_gap as d_lag (same ramp and cap), plus NAND3 and driver
 XRB p1d xb ibias VDD VSS fr_clkgen_rampf
+* holds as for ramp A
+XHxb xb enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCBB xb VSS sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 XDB1 xb ybb VDD VSS fr_clkgen_invt
 XDB2 ybb yb VDD VSS fr_clkgen_inv
+XHybb ybb en VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XHyb yb enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XG4 clkb_i yb en_i n2b VDD VSS fr_clkgen_nand3
 XD5 n2b p2 p2b VDD VSS fr_clkgen_drvl
+* hold p2 low: 1.26 x 343 = 432 uA against the driver's PMOS 320 uA
+XHp2 p2 enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=2 ad=0.1827 as=0.3654 pd=1.84 ps=3.68
 
 * ---- p2d: ramp C runs while p2 is low; p2d = not(yc)
 * its detector path drives only p2d's small driver (no NAND fan-out like yab), so
 * it is about 1.5 ns quicker: Cc 68 fF (w = 5.68) in place of 56 fF keeps p2d's lag
 * above 8 ns at the ff, 85 C, 1.62 V crossing (6.2 ns with 56 fF)
 XRC p2 xc ibias VDD VSS fr_clkgen_rampf
+* hold xc high: 2.3 x 79 = 180 uA against the reset NMOS 144 uA
+XHxc xc en VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.18 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
 XCC xc VSS sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
 XDC1 xc ycb VDD VSS fr_clkgen_invt
 XDC2 ycb yc VDD VSS fr_clkgen_inv
 XD6 yc p2d p2db VDD VSS fr_clkgen_drvs
+* holds: ycb low (144 uA against the detector's PMOS 45 uA), yc high (180 against
+* 144 uA), p2d low (0.84 x 343 = 288 uA against the driver's PMOS 180 uA)
+XHycb ycb enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHyc yc en VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.18 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
+XHp2d p2d enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- gap before p1: ramp D runs while p2d is low; yd enables n1
 XRD p2d xd ibias VDD VSS fr_clkgen_rampf
+* holds as for ramp C
+XHxd xd en VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.18 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
 XCD xd VSS sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 XDD1 xd ydb VDD VSS fr_clkgen_invt
 XDD2 ydb yd VDD VSS fr_clkgen_inv
+XHydb ydb enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHyd yd en VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.18 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
 
 * ---- p2 delays: ramp 1 from p2d, 0.5 uA into C1
 * pc delay >= 100 ns at ff_cold: aim near 200 ns at tt:

@@ -116,10 +116,11 @@ source and 2.3 pF, tau = 95 ns, and p1 (3.9 us) is 41 tau (Ron C <= phase/15 hol
 | comparator offset sigma, 20 seeds (mV) | 3.5 | | 3.5 | |
 | trim unit current Iu (nA) | 5.66 | 5.64 | 5.64 | 5.65 |
 | trim carry DNL sigma, 20 seeds (LSB) | | 0.08 | | |
-| clock: p1d lag / gap p1d-p2 (ns) | 10.5 / 9.8 | 11.7 / 11.1 | 15.3 / 14.4 | 9.5 / 9.1 |
+| clock: p1d lag / gap p1d-p2 (ns) | 10.9 / 10.4 | 12.1 / 11.5 | 15.8 / 15.3 | 9.8 / 9.6 |
 | clock: pc after p2 (ns) | 185 | 199 | 201 | 172 |
 | clock: last p2 edge (us) | 0.31 | 0.34 | 0.34 | 0.29 |
 | clock power (uW) | 2.8 | 2.4 | 2.3 | 3.4 |
+| clock: EN-low operating point by plain Newton, alone (default solver and KLU) | yes | yes | yes | yes |
 | DAC levels +1 / 0 / -1 at the bottom plates (mV) | 800 / 0 / -800 | same | same | same |
 
 Empty cells were not run.
