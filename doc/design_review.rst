@@ -118,9 +118,12 @@ which test or run covers it and whether it exists in this repository yet.
      - The EN-low operating point needed gmin stepping at ss_cold and ff_cold, and
        converged directly at some inputs and not at others.
      - major
-     - See ``doc/corners.md`` for the stage found in fr_clkgen and its mending.
+     - fr_clkgen's phase loop, forced by EN at two gates only, defeated Newton; every
+       node of the loop now has an EN-low hold (``doc/failures.md``, fr_clkgen 6). The
+       block converges directly everywhere; the whole modulator still steps gmin at
+       ff_cold (open, listed).
      - op_direct, now from its own operating-point run with the default solver, at every
-       corner (exists).
+       corner (exists; unmet at ff_cold, pending).
    * - R3.4
      - A 300-cycle run took 40 to 50 minutes beside the others, and the tolerances that
        decide right cost up to 2.2 times that.

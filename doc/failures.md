@@ -73,9 +73,33 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    step on 10 ns ramps. Fix: 0.5 ns maximum step in benches/clkgen.sp.
 5. Bench figures did not print: `.meas` results of the netlist were not visible to
    `.control` under signoff's run. Fix: `meas` inside `.control`.
-6. Open: the EN-low operating point of fr_clkgen needs gmin stepping at ss_hot and ff_cold
-   (direct Newton reaches NaN); no single stage was found to cause it. It is the project's
-   row op_direct, pending at those corners.
+6. The EN-low operating point of fr_clkgen needed gmin stepping at ss_hot and ff_cold
+   (review case R3.3; direct Newton reaches NaN). Cause, found by cutting the block and
+   driving the cut nodes with their EN-low values: the phase loop p1, p1d, p2, p2d, yd is an
+   18-stage positive feedback that EN forced at two gates alone (XG1, XG4); Newton settles
+   it a stage or two an iteration, and the stages not yet settled push nodes far off the
+   rails and into cycles (a ring of 12 plain gates with one forcing gate fails alike).
+   Apart from that, one NMOS finger wider than about 0.9 um at L 0.15, on with its drain
+   near 0 V, locks Newton into a two-point cycle at ff, -20 C, 1.8 to 1.98 V. Tried: holds
+   on the four ramp nodes (worse, 7 of 27 points of a corner sweep), PMOS holds up to
+   100 um on yd or n2b, a divider in the loop, more forcing gates from the en pin, holds on
+   every other node, ties on the ramp mirrors' drains (worse), and XG1 as two NAND2 gates
+   on en_i (gmin stepping at all four corners). Fix: a hold on every node of the loop (16
+   devices), each stronger than the node's own gate at ss_cold: a PMOS gated by the en pin
+   where the node is high, an NMOS gated by enb_i where it is low; no current flows in
+   them with EN low, and with EN high they are off. NMOS fingers at L 0.15 are at most
+   0.84 um. The block now converges directly at 27 of 27 points (tt, ss, ff at -20, 27,
+   85 C and 1.62, 1.8, 1.98 V) with either solver; its gaps grew 0.2 to 0.9 ns.
+7. PMOS holds at L 0.15 raised the block's power at ff, 85 C, 1.62 V from 3.99 to 4.43 uW
+   (26 nA/um off-leakage). Fix: L 0.18 (1.5 nA/um), 1.35 times wider; 4.01 uW.
+8. Holds on p1x and p1c broke the EN-low state with CAL high (p1x 1.3 V, p1c 0.18 V): their
+   EN-low level depends on CAL. Fix: those outputs have no holds.
+9. Open: the whole modulator's EN-low point still needs gmin stepping at ff_cold with the
+   default solver (ss_cold now converges directly), and at every corner with KLU. With the
+   clock generator converged, the nodes still moving are in fr_trim's divider (87 at
+   ff_cold), the OTAs and the integrators; with an ideal clock the modulator still fails at
+   ss_hot, and with ideal phases to the other blocks (the transistor clock generator on a
+   supply of its own) it converges. Listed as op_direct at ff_cold in signoff/pending.
 
 ## Whole modulator (conversion bench)
 
