@@ -14,6 +14,9 @@ transient and prints:
   ota1_tail_vsd_mv   OTA1 tail device Vsd in the first p2 (DR4)
   ota1_exc_p2_mv     OTA1's largest output excursion from vcm during p2 (DR9)
   y_cycle_K, v1_cycle_K_mv, v2_cycle_K_mv   the first 10 cycles (DR6)
+  v1_diff_max_mv, v1_side_min_v, v1_side_max_v, cm1_dev_max_mv (and v2, cm2)
+                     each integrator's differential peak, its sides' extremes at the ends
+                     of the phases and its CM deviation once settled (R3.2)
   decision_errors    strobes whose latched code disagrees with the comparator's input
                      (beyond +-2 mV) or has not resolved 20 ns after the strobe (R3.1)
   latch_mid_ns       time that QH or QL spend between logic levels, edges excluded
@@ -48,8 +51,6 @@ MID_MIN = 5e-9          # longer than a QH / QL switching edge
 SAVED = ["v(qh)", "v(ql)", "v(vdd)", "i(VVDD)", "i(VVREFP)", "v(xfr.v1p)", "v(xfr.v1n)",
          "v(xfr.v2p)", "v(xfr.v2n)", "v(xfr.pc)", "v(xfr.shp)", "v(xfr.shn)", "v(xfr.slp)",
          "v(xfr.sln)", "v(xfr.qhb)", "v(xfr.qlb)"]
-
-
 
 # The transient's solver settings: KLU and device bypass for speed; decisions are kept
 # right by the breakpoints of fanrise_deck.strobe_breakpoints (R3.1, R3.4).  KLU needs
