@@ -23,7 +23,8 @@ step into the slow pc ramp's detector crossing, about 40 ns before the strobe, m
 SR latches to mid-level. The conversion bench therefore places breakpoints every 3 ns
 from 110 to 260 ns after each CLK fall (`strobe_breakpoints` in `benches/fanrise_deck.py`),
 which covers that crossing and the strobe at every corner and crossing (pc comes 167 to
-250 ns after the fall). Elsewhere the default tolerances hold, with KLU and device
+250 ns after the fall, at the latest at ff_rc_high; at the four sign-off corners 191 to
+231 ns). Elsewhere the default tolerances hold, with KLU and device
 bypass. The alternatives that were measured are in `doc/failures.md`.
 
 ## Crossings
@@ -49,15 +50,19 @@ core's own bench):
 | ota2_ac, CM loop PM (deg) | 76.3 | 76.2 | 75.4 | 76.8 | >= 60 |
 | ota_swing, OTA1 linear range a side (V) | 0.425-1.175 | 0.500-1.100 | 0.390-1.210 | 0.535-1.065 | holds 0.55-1.05 |
 | ota_swing, OTA2 linear range a side (V) | 0.380-1.220 | 0.458-1.143 | 0.348-1.253 | 0.483-1.118 | holds 0.55-1.05 |
-| cmp, decision time at 1 mV (ns) | 2.45 | 1.32 | 1.26 | CMP_SSRC | < 20 |
-| cmp, kickback on an input (mV) | 7.2 | 5.4 | 4.2 | CMP_SSRCK | |
+| cmp, decision time at 1 mV (ns) | 2.45 | 1.32 | 1.26 | 1.92 | < 20 |
+| cmp, kickback on an input (mV) | 7.2 | 5.4 | 4.2 | 7.5 | |
 | sum, error 10 ns into the share (mV) | 0.045 | 0.008 | 0.078 | 0.072 | < 0.1 |
 | trim_dc, unit (nA) / largest step (LSB) | 5.64 / 1.10 | 5.64 / 1.13 | 5.65 / 1.15 | 5.64 / 1.10 | steps <= 0.35 mV at the input |
 | trim_dc, largest MSB carry DNL (LSB) | 0.004 | 0.012 | 0.018 | 0.005 | sigma <= 0.15 |
 | switch_ron, T-gate worst over 0.5-1.1 V, L 0.15 / 0.5 (kohm) | 19.3 / 12.4 | 0.80 / 0.94 | 0.19 / 0.48 | 2.04 / 1.96 | Ron C <= phase/15 |
-| int1_sampling, gain asymmetry at +-0.4 V (ppm) | INT1_SSC | INT1_FFH | INT1_FFR | 0.43 | within +-400 |
-| dac | DAC_SSC | DAC_FFH | DAC_FFR | DAC_SSR | |
-| clkgen | CLK_SSC | CLK_FFH | CLK_FFR | CLK_SSR | gaps 5-20 ns |
+| int1_sampling, gain asymmetry at +-0.4 V (ppm) | 0.19 | 0.19 | -0.65 | 0.43 | within +-400 |
+| dac, break-before-make margin open / close (ns) | 47.7 / 16.2 | 36.5 / 7.6 | 52.9 / 14.1 | 36.8 / 9.4 | > 0 |
+| dac, reference glitches / charge asymmetry +1 to -1 (ppm) | 0 / 0 | 0 / -0.3 | 0 / -0.3 | 0 / 0 | 0 |
+| clkgen, gaps p2d-p1 / p1d-p2 (ns) | 14.5 / 15.3 | 7.5 / 7.4 | 12.5 / 12.4 | 8.7 / 8.9 | 5 to 20 |
+| clkgen, lags p1d / p2d (ns) | 15.8 / 17.1 | 7.9 / 8.7 | 13.1 / 15.1 | 9.3 / 10.1 | 5 to 20 |
+| clkgen, pc after p2 (ns) / last p2 edge (us) | 201 / 0.34 | 147 / 0.25 | 221 / 0.38 | 155 / 0.26 | >= 100 / < 1 |
+| clkgen, power (uW) / EN-low state errors | 2.32 / 0 | 4.01 / 0 | 3.50 / 0 | 2.35 / 0 | < 5 / 0 |
 
 The OTAs' linear output range is the output of one side, with the other side mirrored
 about VCM, over which the OTA's DC gain stays within 6 dB of its value at balance
@@ -69,3 +74,83 @@ a 0.24 % charge asymmetry between +1 and -1 at ff_rc_high. The bench set qh and 
 after each CLK fall, and at the fast crossings pdac1 came before that, so the decoder saw
 the previous cycle's code; in the modulator the comparators set qh and ql at pc, which
 always leads pdac1. The bench now sets them 140 ns after the fall.
+
+## Common-mode loops and start-up
+
+Each OTA has, besides int1's or int2's switched-capacitor CMFB, a continuous-time
+common-mode loop within a phase: the output common mode moves cmfb through the CMFB
+capacitors (Cc, and Cr in p2), and cmfb drives half of the folding sinks. Copies 3 and 4
+of `benches/ota1_ac.sp` and `benches/ota2_ac.sp` break that loop at cmfb, the OTA's
+cmfb port on one side and the capacitors' plates on the other, with int1's or int2's
+loads of p1 and p2, and measure it by a voltage and a current injection
+(`benches/loopgain.py`: 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti)). The voltage injection
+alone reads the loop about six times high, because Cc drives about 5 pF of sink gates.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| OTA1 CM loop gain, p1 / p2 (dB) | 34.9 / 42.7 | 35.4 / 43.2 | 33.6 / 41.4 | 34.0 / 41.9 |
+| OTA1 CM unity-gain frequency, p1 (kHz) | 748 | 689 | 786 | 792 |
+| OTA1 CM phase margin, worse phase (deg) | 84.6 | 85.0 | 84.7 | 84.1 |
+| OTA2 CM loop gain, p1 / p2 (dB) | 37.6 / 43.1 | 37.8 / 43.2 | 35.4 / 40.9 | 36.9 / 42.4 |
+| OTA2 CM phase margin, worse phase (deg) | 76.2 | 76.9 | 76.3 | 75.3 |
+
+Run: `signoff sim signoff/fanrise.toml ota1_ac` and `ota2_ac` at each corner; fr_ota1
+extracted (OTA1's figures with the schematic fr_ota1 differ by under 0.5 deg), fr_ota2
+schematic. The rows ota1_cm_pm and ota2_cm_pm hold them to 60 deg.
+
+No block of Fanrise is self-biased. fr_bias mirrors the host's IBIAS, and every other
+bias (OTA1 and OTA2 with their cascode and replica lines, the trim's divider, the clock
+generator's ramp currents) is a mirror of fr_bias's sinks, so no bias has a zero-current
+state to leave. What starts from a stored state is the CMFB of both integrators and the
+latches; EN low resets them (DR4), and the start-up from EN is shown by cm1_settle,
+cm2_settle and the first ten cycles that the conversion bench prints.
+
+## EN-low operating point
+
+op_direct is 1 when Newton finds the whole modulator's EN-low operating point with the
+default solver and without gmin or source stepping; the conversion bench solves it in a
+run of its own, because its transient uses KLU, which steps gmin there. fr_clkgen alone
+converges directly at every corner and crossing since every node of its phase loop has an
+EN-low hold (`doc/failures.md`). The whole modulator converges directly at tt, ss_hot and
+ss_cold and still steps gmin at ff_cold, where the nodes still moving when Newton gives up
+are in fr_trim's divider and the OTA and integrator loops; op_direct stays pending there.
+
+## Mismatch
+
+### Offset and the trim's reach
+
+The offset bench (`benches/offset.py`) gives you OTA1's offset at the modulator input
+against the trim code for one mismatch sample, from DC operating points alone. OTA1 with
+fr_trim and fr_bias sits in a bench servo that holds the output common mode at VCM
+through cmfb and feeds each gate from VCMI minus or plus half the differential output, so
+the OTA settles where its output is balanced. The summing-node difference there, times
+the noise gain (Cs + Cdac)/Cs read from the netlist's capacitors, is the offset at the
+modulator input. One ngspice run solves 13 codes for one sample: mid-code, the seven
+segment codes, the four LSB codes and 127; every other code is built from the segments and
+the LSB weights, and code 127 checks that prediction within 0.02 mV. `offset_table()` in
+that file returns the 128-code table, for the calibration bench to run again for each
+seed. The cover margin is the distance from zero to the nearer end of the range between
+the offsets at codes 0 and 127; it is negative when the trim cannot cancel the offset.
+The row offset_cover holds it at or above 0 for 20 seeds at tt and at ss_hot.
+
+Run: `signoff sim signoff/fanrise.toml offset --corner tt --samples 20`, fr_ota1
+extracted, fr_trim and fr_bias schematic: the worst cover margin is OFFSET_TT mV
+(sample OFFSET_TT_S), the offsets at mid-code lie between OFFSET_TT_LO and OFFSET_TT_HI
+mV, and the largest step under mismatch is OFFSET_TT_STEP mV; at ss_hot, OFFSET_SSH mV.
+
+The DC bench leaves out the charge injection and clock feedthrough of int1's switches.
+At nominal models the trim bench, a transient of int1 with its switches, agrees with it at
+mid-code within 1 nV, because the two sides cancel, and at the code ends within 0.07 %,
+which is OTA1's finite gain (the integrator's 1/(A beta), about 1/(3100 x 0.48)). The part
+that switch mismatch leaves was estimated by hand, not simulated: the top-plate switches
+(lvt NMOS W = 2, L = 0.15, about 10 mV sigma of Vt) inject about 0.013 fC a side onto 2 pF,
+about 6 uV, and with geometry mismatch and the p2 switches some tens of uV, under half a
+trim step.
+
+### The trim's unit bench over 20 seeds (DR3)
+
+Run once: `signoff sim crossings/crossings.toml trim_dc --corner ss_hot --samples 20`,
+schematic. The largest step over the 20 seeds is 13.85 nA, 1.22 LSB (seed 5; LSB = 2 Iu
+from the end points), the per-seed largest step 1.04 to 1.22 LSB; the carry DNL sigma is
+0.076 LSB over all 140 carries (0.066 to 0.082 LSB a carry, budget 0.15), the worst single
+carry 0.222 LSB; Iu is 5.61 to 5.68 nA.
