@@ -18,7 +18,8 @@ transient and prints:
                      each integrator's differential peak, its sides' extremes at the ends
                      of the phases and its CM deviation once settled (R3.2)
   decision_errors    strobes whose latched code disagrees with the comparator's input
-                     (beyond +-2 mV) or has not resolved 20 ns after the strobe (R3.1)
+                     (beyond +-2 mV), has not resolved 20 ns after the strobe, or
+                     is left by QH or QL before the next strobe (R3.1)
   latch_mid_ns       time that QH or QL spend between logic levels, edges excluded
   ref_charge_pc      charge from VREFP per cycle (reported apart from power)
   sec_per_cycle      wall time of the one-thread transient per cycle (DR7)

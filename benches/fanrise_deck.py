@@ -51,14 +51,15 @@ def tran_head(t_stop, options=""):
 
 def strobe_breakpoints():
     """A source on a node of its own whose PWL corners, repeated every clock period, are
-    breakpoints: every 3 ns from 110 to 260 ns after CLK falls, where the slow pc ramp
-    crosses its detector and pc rises at every corner and crossing, and every 2 ns over
-    the 32 ns after each CLK edge, where the phase chains switch.  Each breakpoint cuts
-    the time step, so the simulator cannot step over the strobe or park a held latch on
-    its balance point (doc/failures.md, whole modulator 6); at the edges the short steps
-    also save the rejected ones (11 % fewer iterations at ff_cold)."""
+    breakpoints: every 3 ns from 110 to 440 ns after CLK falls, where the slow pc ramp
+    crosses its detector, pc rises and the DAC's phases switch after the decision at every
+    corner and crossing, and every 2 ns over the 32 ns after each CLK edge, where the phase
+    chains switch.  Each breakpoint cuts the time step, so the simulator cannot step over
+    the strobe, park a held latch on its balance point or flip it while the DAC switches
+    (doc/failures.md, whole modulator 6 and 9); at the edges the short steps also save
+    the rejected ones (11 % fewer iterations at ff_cold)."""
     times = {0.0, T}
-    for start, stop, spacing, base in ((110e-9, 260e-9, 3e-9, T / 2),
+    for start, stop, spacing, base in ((110e-9, 440e-9, 3e-9, T / 2),
                                        (0.0, 32e-9, 2e-9, 0.0), (0.0, 32e-9, 2e-9, T / 2)):
         n = int(round((stop - start) / spacing)) + 1
         times.update(base + start + k * spacing for k in range(n))

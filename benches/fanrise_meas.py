@@ -204,7 +204,10 @@ def decision_errors(t, strobe, vin, q, qb, vdd, band, t_resolve):
     At each rising edge of strobe (through vdd/2) the comparator must latch q = 1 for
     vin > 0 and q = 0 for vin < 0; vin is its differential input at the edge.  A decision
     with |vin| > band that disagrees with the sign of vin is wrong; q and qb that are not
-    opposite logic levels (within 10 % of a rail) t_resolve after the edge are unresolved.
+    opposite logic levels (within 10 % of a rail) t_resolve after the edge are unresolved,
+    and a decision that q leaves (q crossing vdd/2) later than t_resolve after its strobe
+    and earlier than t_resolve before the next one is lost; q may move as the next
+    strobe starts to rise, before it reaches vdd/2.
     Returns (count, [(time, vin, q) of each bad strobe])."""
     edges = rising_edges(t, strobe, vdd / 2)
     if edges.size == 0:
@@ -214,11 +217,16 @@ def decision_errors(t, strobe, vin, q, qb, vdd, band, t_resolve):
     q_at = sample_at(t, q, edges + t_resolve)
     qb_at = sample_at(t, qb, edges + t_resolve)
     hi, lo = 0.9 * vdd, 0.1 * vdd
+    t = np.asarray(t, dtype=float)
+    above = np.asarray(q, dtype=float) > vdd / 2
+    flips = t[1:][above[1:] != above[:-1]]
+    ends = np.append(edges[1:] - t_resolve, np.inf)
     bad = []
-    for te, vi, qa, qba in zip(edges, v_at, q_at, qb_at):
+    for te, end, vi, qa, qba in zip(edges, ends, v_at, q_at, qb_at):
         resolved = (qa > hi and qba < lo) or (qa < lo and qba > hi)
         wrong = (vi > band and qa < vdd / 2) or (vi < -band and qa > vdd / 2)
-        if wrong or not resolved:
+        lost = np.any((flips > te + t_resolve) & (flips < end))
+        if wrong or not resolved or lost:
             bad.append((float(te), float(vi), float(qa)))
     return len(bad), bad
 

@@ -45,8 +45,8 @@ def test_strobe_breakpoints_cover_the_windows_once_a_period():
     assert times[0] == 0 and times[-1] == pytest.approx(fd.T)
     assert all(b > a for a, b in zip(times, times[1:]))
     fall = fd.T / 2
-    strobe = [t - fall for t in times if 100e-9 < t - fall < 300e-9]
-    assert strobe[0] == pytest.approx(110e-9) and strobe[-1] == pytest.approx(260e-9)
+    strobe = [t - fall for t in times if 100e-9 < t - fall < 500e-9]
+    assert strobe[0] == pytest.approx(110e-9) and strobe[-1] == pytest.approx(440e-9)
     assert max(b - a for a, b in zip(strobe, strobe[1:])) == pytest.approx(3e-9)
     # the node is loaded by its own resistor and nothing else
     assert lines[2].split()[1:3] == ["brk", "0"]

@@ -207,6 +207,35 @@ def test_decision_errors_known_sequence():
     assert fm.decision_errors(t, pc, vin, q, qb, 1.8, 2e-3, 20e-9)[0] == 3
 
 
+def test_decision_errors_lost_between_strobes():
+    t, pc, vin, q, qb = strobe_record([5e-3, -5e-3, 20e-3], [1, 0, 1])
+    assert fm.decision_errors(t, pc, vin, q, qb, 1.8, 2e-3, 20e-9)[0] == 0
+    # the first decision flips to 0 at 150 ns, before the second strobe at 200 ns
+    k = int(np.searchsorted(t, 150e-9))
+    t = np.insert(t, k, [150e-9, 151e-9])
+    pc, vin = np.insert(pc, k, [0.0, 0.0]), np.insert(vin, k, [5e-3, 5e-3])
+    q, qb = np.insert(q, k, [1.8, 0.0]), np.insert(qb, k, [0.0, 1.8])
+    q[k + 2:k + 3], qb[k + 2:k + 3] = 0.0, 1.8
+    n, bad = fm.decision_errors(t, pc, vin, q, qb, 1.8, 2e-3, 20e-9)
+    assert n == 1 and bad[0][0] == pytest.approx(100e-9)
+
+
+def test_decision_errors_move_as_next_strobe_rises():
+    # q follows the next decision 1 ns before the strobe reaches vdd/2: not a loss
+    t, pc, vin, q, qb = strobe_record([5e-3, -5e-3], [1, 0])
+    k = int(np.searchsorted(t, 199e-9))
+    q[k], qb[k] = 0.0, 1.8
+    assert fm.decision_errors(t, pc, vin, q, qb, 1.8, 2e-3, 20e-9)[0] == 0
+    # the same move 30 ns before that strobe is a loss of the first decision
+    t, pc, vin, q, qb = strobe_record([5e-3, -5e-3], [1, 0])
+    t[k - 1] = 160e-9
+    t = np.insert(t, k, 170e-9)
+    pc, vin = np.insert(pc, k, 0.0), np.insert(vin, k, 5e-3)
+    q, qb = np.insert(q, k, 0.0), np.insert(qb, k, 1.8)
+    n, bad = fm.decision_errors(t, pc, vin, q, qb, 1.8, 2e-3, 20e-9)
+    assert n == 1 and bad[0][0] == pytest.approx(100e-9)
+
+
 def test_decision_errors_unresolved_and_bad_input():
     t, pc, vin, q, qb = strobe_record([5e-3, -5e-3], [1, 0], resolve=False)
     assert fm.decision_errors(t, pc, vin, q, qb, 1.8, 2e-3, 20e-9)[0] == 2

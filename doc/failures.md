@@ -171,6 +171,18 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    whole conversion (1.1 % of span at +0.2 V). Fix: fr_dac's estimated wire loads carry
    the same plate-to-plate wiring a unit, and its bus and top-plate loads from the same
    extraction; the step is then 400.6 mV.
+9. A decision lost after it was made: in a 300-cycle run at ss_cold, -0.38 V (make
+   excursions, breakpoints to 260 ns), the comparators decided right at cycle 85, but both
+   SR latches swapped about 305 ns after CLK fell, while the DAC's phases switched with pc
+   still high, during a 5 to 15 ns step after the breakpoints ended. The DAC applied +1 for
+   -1, and v1 and v2 left their OTAs' linear ranges (v1 0.42 to 1.17 V a side, v2 0.35 to
+   1.27 V) for several cycles. The decision check read the latches only 20 ns after the
+   strobe and did not see it. Fix: decision_errors also counts a decision that QH or QL
+   leaves between 20 ns after its strobe and 20 ns before the next one (test added), and
+   the breakpoints run every 3 ns from 110 to 440 ns after CLK falls, over the DAC's
+   switching at every corner. Rerun, ss_cold, -0.38 V, 100 cycles (past cycle 85): 0
+   decision errors, v1 0.626 to 0.953 V, v2 0.728 to 0.872 V a side, 4.2 s a cycle with
+   one other run beside it (schematic, fr_ota1 and fr_int1 extracted).
 
 ## Benches
 
