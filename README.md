@@ -50,9 +50,9 @@ drawn and extracted yet). Rows not met or not built yet are listed, with their r
     make test     # the tests: unit tests, the drawn core's GDS, then `signoff run` on each
                   # configuration in signoff/ and the pending list
 
-`make test` is what CI (`.ci/run`) calls; on this 8-core machine it takes about MAKE_TEST_MIN
-minutes, nearly all of it the 300-cycle conversion at ff_cold, and `make` about MAKE_MIN
-minutes. Other targets, outside CI:
+`make test` is what CI (`.ci/run`) calls; on this 8-core machine the last whole CI run
+took 67 minutes (4027 s, before the breakpoints were extended to 440 ns), nearly all of it
+the 300-cycle conversions beside each other; `make` alone has not been timed. Other targets, outside CI:
 
 | target | what it runs |
 |---|---|

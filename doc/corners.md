@@ -135,9 +135,9 @@ the offsets at codes 0 and 127; it is negative when the trim cannot cancel the o
 The row offset_cover holds it at or above 0 for 20 seeds at tt and at ss_hot.
 
 Run: `signoff sim signoff/fanrise.toml offset --corner tt --samples 20`, fr_ota1
-extracted, fr_trim and fr_bias schematic: the worst cover margin is OFFSET_TT mV
-(sample OFFSET_TT_S), the offsets at mid-code lie between OFFSET_TT_LO and OFFSET_TT_HI
-mV, and the largest step under mismatch is OFFSET_TT_STEP mV; at ss_hot, OFFSET_SSH mV.
+extracted, fr_trim and fr_bias schematic. Its figures for the 20 seeds are printed by CI
+(row offset_cover); they are not copied here yet, because no whole run of this
+configuration has been read since the row was added.
 
 The DC bench leaves out the charge injection and clock feedthrough of int1's switches.
 At nominal models the trim bench, a transient of int1 with its switches, agrees with it at
