@@ -228,7 +228,6 @@ def test_decision_errors_move_as_next_strobe_rises():
     assert fm.decision_errors(t, pc, vin, q, qb, 1.8, 2e-3, 20e-9)[0] == 0
     # the same move 30 ns before that strobe is a loss of the first decision
     t, pc, vin, q, qb = strobe_record([5e-3, -5e-3], [1, 0])
-    t[k - 1] = 160e-9
     t = np.insert(t, k, 170e-9)
     pc, vin = np.insert(pc, k, 0.0), np.insert(vin, k, 5e-3)
     q, qb = np.insert(q, k, 0.0), np.insert(qb, k, 1.8)

@@ -52,7 +52,8 @@ drawn and extracted yet). Rows not met or not built yet are listed, with their r
 
 `make test` is what CI (`.ci/run`) calls; on this 8-core machine the last whole CI run
 took 67 minutes (4027 s, before the breakpoints were extended to 440 ns), nearly all of it
-the 300-cycle conversions beside each other; `make` alone has not been timed. Other targets, outside CI:
+the 300-cycle conversions beside each other; `make` alone has not been timed. Other
+targets, outside CI:
 
 | target | what it runs |
 |---|---|

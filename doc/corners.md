@@ -23,8 +23,8 @@ step into the slow pc ramp's detector crossing, about 40 ns before the strobe, m
 SR latches to mid-level, and a long step over the DAC's switching after the strobe swapped
 both held latches once. The conversion bench therefore places breakpoints every 3 ns
 from 110 to 440 ns after each CLK fall (`strobe_breakpoints` in `benches/fanrise_deck.py`),
-which covers that crossing, the strobe and the DAC's phases at every corner and crossing (pc comes 167 to
-250 ns after the fall, at the latest at ff_rc_high; at the four sign-off corners 191 to
+which covers that crossing, the strobe and the DAC's phases at every corner and crossing
+(pc comes 167 to 250 ns after the fall, at the latest at ff_rc_high; at the four sign-off corners 191 to
 231 ns). Elsewhere the default tolerances hold, with KLU and device
 bypass. The alternatives that were measured are in `doc/failures.md`.
 
