@@ -183,11 +183,12 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    switching at every corner. Rerun, ss_cold, -0.38 V, 100 cycles (past cycle 85): 0
    decision errors, v1 0.626 to 0.953 V, v2 0.728 to 0.872 V a side, 4.2 s a cycle with
    one other run beside it (schematic, fr_ota1 and fr_int1 extracted).
-10. Open: in a 300-cycle run at ff_cold, +0.2 V, with the breakpoints to 440 ns (fr_ota1
-   and fr_int1 extracted, the rest schematic), OTA1's CM settled within 4 cycles but left
-   the 20 mV band again near cycle 298 (cm1_settle_cycles 299; largest deviation before
-   that 19.58 mV, so the band's margin is thin at this corner). Cause not traced yet;
-   listed as cm1_settle in signoff/pending.
+10. Open: OTA1's CM leaves its 20 mV band late in the 300-cycle runs at +0.2 V after the
+   breakpoints grew to 440 ns (CI run, fr_ota1 and fr_int1 extracted, the rest
+   schematic): cm1_settle_cycles 86 at tt and 299 at ff_cold, largest deviation once
+   settled 19.0 and 19.6 mV (14.4 to 17.5 mV at the other points). The step change moved
+   a figure that sat within 1 mV of its band, so the margin, not the breakpoints, is the
+   fault. Cause in fr_int1's CMFB not traced yet; listed as cm1_settle in signoff/pending.
 
 ## Benches
 
