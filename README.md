@@ -23,26 +23,33 @@ summation, so the integrators carry almost only quantization noise.
 
 ## Results
 
-| row (limit) | figure | bench, corner, netlist |
+| row (limit) | figure | bench, corner |
 |---|---|---|
-| Mean conversion error at -0.3 V, tt (<= 1.5 % of span) | 0.17 % | conversion, tt, schematic |
-| Power, tt, 1.8 V, 27 C (<= 150 uW) | 49.1 uW | conversion, tt, schematic |
-| Mean conversion error at +0.2 V, every corner (<= 1.5 %; extracted int1 pending) | 0 % at all four corners (ss_hot 0, ss_cold 0, ff_cold 0) | conversion, 4 corners, schematic |
-| Integrator CM settling from EN (<= 20 cycles) | at most 1 cycle (cm1 at ff_cold), 0 elsewhere | conversion, 4 corners, schematic |
-| EN-low operating point found directly (project's row, DR4) | met at tt and ss_hot; unmet at ss_cold and ff_cold (gmin stepping), pending | conversion, 4 corners, schematic |
-| First OTA DC gain, ss_hot (>= 60 dB; extracted pending) | 69.7 dB | ota1_ac, ss_hot, schematic |
-| First OTA phase margin, worse of p1 and p2 (>= 60 deg) | 72.3 deg worst (ff_cold) | ota1_ac, 4 corners, schematic |
-| Second OTA phase margin (>= 60 deg) | 74.1 deg worst (ff_cold) | ota2_ac, 4 corners, schematic |
-| In-band input noise, estimate (<= 30 uVrms) | 18.4 uVrms worst (ss_hot) | noise, 4 corners, schematic |
-| Trim reach from mid-code (>= 10 mV) | 14.6 mV worst (ff_cold) | trim, 4 corners, schematic |
-| Largest trim step (<= 0.35 mV) | 0.287 mV worst (ss_hot) | trim, 4 corners, schematic |
+| Mean conversion error at -0.3 V, tt (<= 1.5 % of span) | 0.17 % | conversion, tt |
+| Power, tt, 1.8 V, 27 C (<= 150 uW) | 47.0 uW | conversion, tt |
+| Mean conversion error at +0.2 V, every corner (<= 1.5 %) | 0 % at all four corners | conversion, 4 corners |
+| OTA1 CM settling from EN (<= 20 cycles) | unmet: 86 cycles at tt, 299 at ff_cold (0 at ss_hot, ss_cold); pending | conversion, 4 corners |
+| OTA2 CM settling from EN (<= 20 cycles) | 0 cycles at all four corners | conversion, 4 corners |
+| Decisions wrong, unresolved or lost (project's row, 0) | 0 at all four corners (+0.2 V) and at tt (-0.3 V) | conversion, 4 corners |
+| EN-low operating point found directly (project's row, DR4) | met at tt and ss_cold; unmet at ss_hot and ff_cold (gmin stepping), pending | conversion, 4 corners |
+| First OTA DC gain, ss_hot (>= 60 dB) | 69.7 dB | ota1_ac, ss_hot |
+| First OTA phase margin, worse of p1 and p2 (>= 60 deg) | 69.1 deg worst (ff_cold) | ota1_ac, 4 corners |
+| Second OTA phase margin (>= 60 deg) | 79.1 deg worst (ff_cold) | ota2_ac, 4 corners |
+| OTA1 / OTA2 CM loop phase margin (project's rows, >= 60 deg) | 84.6 / 75.3 deg worst (ff_cold) | ota1_ac, ota2_ac, 4 corners |
+| In-band input noise, estimate (<= 30 uVrms) | 18.4 uVrms worst (ss_hot) | noise, 4 corners |
+| Trim reach from mid-code (>= 10 mV) | 15.8 mV worst (ff_cold) | trim, 4 corners |
+| Largest trim step (<= 0.35 mV) | 0.307 mV worst (ss_hot) | trim, 4 corners |
+| Trim cover margin under mismatch (project's row, >= 0) | 8.48 mV worst (tt, sample 12 of 20) | offset, tt and ss_hot, 20 samples each |
 | Peak SNDR, offset after calibration, model agreement, logic and flow rows | not built yet | pending |
 
-Figures from `signoff run -j 8 signoff/fanrise.toml` (the CI's run); those of the whole
-modulator are 300-cycle runs of the `conversion` bench; "schematic"
-means the hand-written netlists with junction areas and estimated wire loads (no block is
-drawn and extracted yet). Rows not met or not built yet are listed, with their reasons, in
-`signoff/pending`.
+Run: `.ci/run` in a fresh clone of commit c790ba8 (`signoff run` on signoff/fanrise.toml,
+spec 15 of 27 items passed, SIGNOFF OPEN with every failure in `signoff/pending`).
+Netlists: fr_ota1 and fr_int1 drawn and extracted (capacitance only) in every bench
+that includes them (read in each run folder's cells.spice: conversion, noise, offset,
+trim, ota1_ac; signoff's values.csv labels every row "schematic" all the same); the other blocks from their hand-written schematics, with junction
+areas and estimated wire loads. The drawn core's own configuration (signoff/core.toml:
+DRC, LVS, extraction, rows ota1_alone_pm and int1_fs_asym) gave SIGNOFF PASS in the
+same run.
 
 ## Commands
 
@@ -51,8 +58,8 @@ drawn and extracted yet). Rows not met or not built yet are listed, with their r
                   # configuration in signoff/ and the pending list
 
 `make test` is what CI (`.ci/run`) calls; on this 8-core machine the last whole CI run
-took 67 minutes (4027 s, before the breakpoints were extended to 440 ns), nearly all of it
-the 300-cycle conversions beside each other; `make` alone has not been timed. Other
+(commit c790ba8) took 31 minutes, 25 of them the spec check, nearly all of that the
+300-cycle conversions beside each other (4.6 to 4.9 s a cycle); `make` alone has not been timed. Other
 targets, outside CI:
 
 | target | what it runs |
