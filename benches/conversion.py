@@ -53,11 +53,13 @@ SAVED = ["v(qh)", "v(ql)", "v(vdd)", "i(VVDD)", "i(VVREFP)", "v(xfr.v1p)", "v(xf
          "v(xfr.v2p)", "v(xfr.v2n)", "v(xfr.pc)", "v(xfr.shp)", "v(xfr.shn)", "v(xfr.slp)",
          "v(xfr.sln)", "v(xfr.qhb)", "v(xfr.qlb)"]
 
-# The transient's solver settings: KLU and device bypass for speed; decisions are kept
-# right by the breakpoints of fanrise_deck.strobe_breakpoints (R3.1, R3.4).  KLU needs
-# gmin stepping for the EN-low operating point, so op_direct comes from a separate
-# operating point with the default solver.
-TRAN_OPTIONS = "klu bypass=1"
+# The transient's solver settings: KLU for speed, device bypass off (bypass=1 skipped
+# device loads on the floating SC nodes and moved the loop off its charge balance; doc/
+# failures.md, whole modulator 10); decisions are kept right by the breakpoints of
+# fanrise_deck.strobe_breakpoints (R3.1, R3.4).  KLU needs gmin stepping for the EN-low
+# operating point, so op_direct comes from a separate operating point with the default
+# solver.
+TRAN_OPTIONS = "klu bypass=0"
 
 
 def deck(p, cycles, analysis="tran"):

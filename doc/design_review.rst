@@ -128,8 +128,9 @@ which test or run covers it and whether it exists in this repository yet.
      - A 300-cycle run took 40 to 50 minutes beside the others, and the tolerances that
        decide right cost up to 2.2 times that.
      - blocker
-     - Breakpoints only around the strobe in place of global tolerances, KLU and device
-       bypass; three attempts are recorded in ``doc/failures.md``.
+     - Breakpoints only around the strobe in place of global tolerances, and KLU; device
+       bypass was tried and taken out again, as it corrupted the loop's charge (whole
+       modulator 10); three attempts are recorded in ``doc/failures.md``.
      - sec_per_cycle of every conversion run; the 15-minute target stays unmet and listed
        as dr7_run_time in signoff/pending with its best figure.
    * - R3.5

@@ -25,8 +25,9 @@ both held latches once. The conversion bench therefore places breakpoints every 
 from 110 to 440 ns after each CLK fall (`strobe_breakpoints` in `benches/fanrise_deck.py`),
 which covers that crossing, the strobe and the DAC's phases at every corner and crossing
 (pc comes 167 to 250 ns after the fall, at the latest at ff_rc_high; at the four sign-off corners 191 to
-231 ns). Elsewhere the default tolerances hold, with KLU and device
-bypass. The alternatives that were measured are in `doc/failures.md`.
+231 ns). Elsewhere the default tolerances hold, with KLU; device
+bypass stays off, because it moved the loop off its charge balance (`doc/failures.md`,
+whole modulator 10). The alternatives that were measured are in `doc/failures.md`.
 
 ## Crossings
 

@@ -159,6 +159,8 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    - attempt 3, default tolerances, KLU, bypass and the strobe breakpoints of item 6,
      ff_cold, 12 cycles: 16 s a cycle, 612 time points and 3,560 iterations a cycle (5.8 a
      point); tt, 10 cycles: 13.5 s a cycle.
+   Device bypass at the default tolerances moved the loop off its charge balance (item
+   10), so the bench now runs attempt 3 without it, at 1.4 times the time.
    A cycle at ff_cold needs about 3,500 Newton iterations even at default tolerances
    (the clock generator alone takes 500 time points a cycle, about 25 for each edge
    chain), and an iteration of the 705 MOSFETs with their body networks costs about 4 ms
@@ -183,12 +185,29 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    switching at every corner. Rerun, ss_cold, -0.38 V, 100 cycles (past cycle 85): 0
    decision errors, v1 0.626 to 0.953 V, v2 0.728 to 0.872 V a side, 4.2 s a cycle with
    one other run beside it (schematic, fr_ota1 and fr_int1 extracted).
-10. Open: OTA1's CM leaves its 20 mV band late in the 300-cycle runs at +0.2 V after the
-   breakpoints grew to 440 ns (CI run, fr_ota1 and fr_int1 extracted, the rest
-   schematic): cm1_settle_cycles 86 at tt and 299 at ff_cold, largest deviation once
-   settled 19.0 and 19.6 mV (14.4 to 17.5 mV at the other points). The step change moved
-   a figure that sat within 1 mV of its band, so the margin, not the breakpoints, is the
-   fault. Cause in fr_int1's CMFB not traced yet; listed as cm1_settle in signoff/pending.
+10. OTA1's CM left its 20 mV band late in the 300-cycle runs at +0.2 V (CI run of c790ba8,
+   fr_ota1 and fr_int1 extracted, the rest schematic): cm1_settle_cycles 86 at tt and 299
+   at ff_cold, largest deviation once settled 19.0 and 19.6 mV. Traced in a 100-cycle tt
+   run with cmfb1 and the summing nodes saved: every p2 in which the DAC applied +1 or -1
+   moved cmfb1 - (v1p + v1n)/2 by 8 to 12 mV while cmfb1 itself came back to the same
+   0.658 V, so charge had appeared on a floating node; a run of active cycles drove the CM
+   to -22 mV, and idle cycles let the CMFB bring it back at a third a cycle. Cause: the
+   simulator, not the circuit. The same 30-cycle tt deck (scratch runs, the deck of the
+   conversion bench with only `.options` changed) gave:
+   - `klu bypass=1` (the bench's setting since the run-time attempts of item 7): codes
+     `0+0-++000+0000+...`, CM -16 to +4 mV, and at cycle 2 a decision of 0 where the states
+     (v1 -200 mV, v2 +51 mV) call for -1;
+   - `klu bypass=0`, `bypass=0` with the default solver, and `klu` alone (so the default is
+     off): the same codes in all three, `0+-++-+00+-++-+00...`, CM -3 to -1 mV;
+   - `klu bypass=1 reltol=1e-4`: the same codes as without bypass, CM +3 mV.
+   Device bypass skips a device's evaluation when its terminal voltages have moved less
+   than the tolerances; on the floating top plates of fr_sum and fr_int1 the skipped loads
+   leave charge errors that the loop integrates. v1's step each cycle still matched
+   (Cs/Cint1)(vin - 0.8 y) within 1.4 mV in both runs, and the comparators decided as
+   their inputs said, so neither decision_errors nor the mean code showed it. Fix: the
+   conversion bench runs with `klu bypass=0`, at 1.4 times the time of a bypass run. Every
+   conversion figure of earlier runs with bypass (the CI runs since item 7's attempt 2,
+   and make excursions) is void; the CI run that follows this fix replaces them.
 
 ## Benches
 
