@@ -28,7 +28,7 @@ summation, so the integrators carry almost only quantization noise.
 | Mean conversion error at -0.3 V, tt (<= 1.5 % of span) | 0.17 % | conversion, tt |
 | Power, tt, 1.8 V, 27 C (<= 150 uW) | 47.0 uW | conversion, tt |
 | Mean conversion error at +0.2 V, every corner (<= 1.5 %) | 0 % at all four corners | conversion, 4 corners |
-| OTA1 CM settling from EN (<= 20 cycles) | unmet: 86 cycles at tt, 299 at ff_cold (0 at ss_hot, ss_cold); pending | conversion, 4 corners |
+| OTA1 CM settling from EN (<= 20 cycles) | 0 cycles at all four corners (largest deviation 18.9 mV at ff_cold, 3.3 mV at tt) | conversion, 4 corners |
 | OTA2 CM settling from EN (<= 20 cycles) | 0 cycles at all four corners | conversion, 4 corners |
 | Decisions wrong, unresolved or lost (project's row, 0) | 0 at all four corners (+0.2 V) and at tt (-0.3 V) | conversion, 4 corners |
 | EN-low operating point found directly (project's row, DR4) | met at tt and ss_cold; unmet at ss_hot and ff_cold (gmin stepping), pending | conversion, 4 corners |
@@ -42,8 +42,8 @@ summation, so the integrators carry almost only quantization noise.
 | Trim cover margin under mismatch (project's row, >= 0) | 8.48 mV worst (tt, sample 12 of 20) | offset, tt and ss_hot, 20 samples each |
 | Peak SNDR, offset after calibration, model agreement, logic and flow rows | not built yet | pending |
 
-Run: `.ci/run` in a fresh clone of commit c790ba8 (`signoff run` on signoff/fanrise.toml,
-spec 15 of 27 items passed, SIGNOFF OPEN with every failure in `signoff/pending`).
+Run: `.ci/run` in a fresh clone of commit 19c3780 (`signoff run` on signoff/fanrise.toml,
+spec 16 of 27 items passed, SIGNOFF OPEN with every failure in `signoff/pending`).
 Netlists: fr_ota1 and fr_int1 drawn and extracted (capacitance only) in every bench
 that includes them (read in each run folder's cells.spice: conversion, noise, offset,
 trim, ota1_ac; signoff's values.csv labels every row "schematic" all the same); the other blocks from their hand-written schematics, with junction
@@ -58,8 +58,8 @@ same run.
                   # configuration in signoff/ and the pending list
 
 `make test` is what CI (`.ci/run`) calls; on this 8-core machine the last whole CI run
-(commit c790ba8) took 31 minutes, 25 of them the spec check, nearly all of that the
-300-cycle conversions beside each other (4.6 to 4.9 s a cycle); `make` alone has not been timed. Other
+(commit 19c3780) took 35 minutes, almost all of it the spec check (2,072 s) and in that
+the 300-cycle conversions beside each other (6.2 to 6.8 s a cycle); `make` alone has not been timed. Other
 targets, outside CI:
 
 | target | what it runs |

@@ -208,6 +208,10 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    conversion bench runs with `klu bypass=0`, at 1.4 times the time of a bypass run. Every
    conversion figure of earlier runs with bypass (the CI runs since item 7's attempt 2,
    and make excursions) is void; the CI run that follows this fix replaces them.
+   CI run of 19c3780 (300 cycles, +0.2 V): cm1_settle_cycles 0 at all four corners. The
+   largest CM deviation of OTA1 once settled is 3.3 mV at tt but 15.1 (ss_hot), 17.0
+   (ss_cold) and 18.9 mV (ff_cold), and OTA2's 18.3 mV at ff_cold, close to the 20 mV band;
+   the cause of that spread across the corners has not been traced yet.
 
 ## Benches
 
