@@ -29,6 +29,30 @@ which covers that crossing, the strobe and the DAC's phases at every corner and 
 bypass stays off, because it moved the loop off its charge balance (`doc/failures.md`,
 whole modulator 10). The alternatives that were measured are in `doc/failures.md`.
 
+## Near both full-scale ends
+
+`make excursions` (`crossings/excursions.toml`, outside CI) runs the conversion bench at
++0.38 and -0.38 V, 300 cycles, at the four corners, with fr_ota1 and fr_int1 extracted
+and device bypass off. Its rows hold each side of v1 and v2, read at the end of every
+phase, inside the OTAs' linear ranges at ss_hot (benches/ota_swing.sp: OTA1 0.535 to
+1.065 V, OTA2 0.483 to 1.118 V), each CM inside its 20 mV band once settled, and every
+decision right. Run of commit d7b5024, all 8 points passed:
+
+| corner | v1 a side (V) | v2 a side (V) | cm1 / cm2 largest deviation (mV) | decision errors | EN-low point direct at -0.38 / +0.38 V |
+|---|---|---|---|---|---|
+| tt | 0.601 to 0.999 | 0.705 to 0.897 | 3.4 / 6.5 | 0 | yes / yes |
+| ss_hot | 0.617 to 0.990 | 0.715 to 0.882 | 15.1 / 3.9 | 0 | yes / yes |
+| ss_cold | 0.606 to 0.988 | 0.712 to 0.891 | 17.0 / 6.4 | 0 | no / yes |
+| ff_cold | 0.621 to 0.973 | 0.719 to 0.888 | 18.9 / 18.3 | 0 | no / no |
+
+The mean error was 0.17 % of span at every point, and the CM settled within the first
+cycle everywhere. The CM deviations are the same at -0.38, +0.2 and +0.38 V at each
+corner, so they do not grow with the input and come from the first cycles after EN. At
+ff_cold both are within 2 mV of the band; that margin is thin, and its cause has not been
+traced. Nothing stays over. The EN-low operating point depends on the input at ss_cold and
+ss_hot, as the op_direct row in signoff/pending says. 300 cycles took 6.3 to 7.6 s a cycle
+with four runs and three other jobs beside them.
+
 ## Crossings
 
 Each block's shortest bench at the crossings of the ranges, outside CI, by `make
