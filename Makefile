@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all conversion test unit layout signoff pending speed switch-ron blocks crossings excursions clean
+.PHONY: all conversion test unit layout signoff pending speed switch-ron blocks crossings excursions flow cal-logic clean
 
 all: conversion
 
@@ -66,6 +66,14 @@ crossings: layout switch-ron
 	  $(SIGNOFF) sim crossings/crossings.toml $$b --corner $$c 2>&1 | tee -a build/crossings/$$b.log \
 	    | grep -E "^$$b |^row " || exit 1; done; done
 	for c in $(CROSSINGS); do $(SIGNOFF) sim crossings/core_crossings.toml int1_sampling --corner $$c; done
+
+# The calibration logic through the stock OpenROAD flow, results under build/flow
+flow:
+	tclsh flow/run.tcl build/flow
+
+# The calibration logic's self-checking bench and reset test
+cal-logic:
+	$(SIGNOFF) sim signoff/fanrise.toml cal_logic
 
 clean:
 	rm -rf build

@@ -38,6 +38,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fanrise_meas as fm  # noqa: E402
 import numpy as np  # noqa: E402
 import fanrise_deck as fd  # noqa: E402
+import fanrise_model as model  # noqa: E402
 
 T = fd.T                # clock period, 128 kHz
 N_RESET = 2             # whole clock periods with EN low before EN rises
@@ -188,6 +189,15 @@ def measure(data, p, cycles):
 
 
 
+def model_agree_pct(mean_model, mean_transistors):
+    """Model against transistors on the mean code, in % of span (a code unit is the whole
+    span, 0.8 V)."""
+    for value in (mean_model, mean_transistors):
+        if not (np.isfinite(value) and -1.0 <= value <= 1.0):
+            raise fm.MeasError(f"mean code {value} outside -1 .. +1")
+    return 100.0 * abs(mean_model - mean_transistors)
+
+
 def simulate(work, name, text):
     """Runs the deck text as name.sp in work; returns its log, or raises on a failure."""
     with open(os.path.join(work, f"{name}.sp"), "w") as f:
@@ -231,6 +241,14 @@ def main():
         figs = measure(data, p, cycles)
         figs.append(("op_direct", op_direct))
         figs.append(("sec_per_cycle", wall / (cycles + N_RESET + 1)))
+
+        # the model on the same run, from block simulations at this corner
+        params = model.block_parameters(dict(p, dir=work))
+        y_model, _, _ = model.run_dc(params, os.path.join(work, "model"), p["vin"], cycles)
+        mean_model = float(np.mean(y_model))
+        mean_tr = dict(figs)["mean_code"]
+        figs.append(("model_mean_code", mean_model))
+        figs.append(("model_agree_pct", model_agree_pct(mean_model, mean_tr)))
     except fm.MeasError as e:
         print(f"conversion: FAILED: {e}", file=sys.stderr)
         return 1
