@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all conversion test unit layout signoff pending speed switch-ron blocks crossings excursions flow cal-logic clean
+.PHONY: all conversion test unit layout signoff pending speed switch-ron blocks crossings excursions flow cal-logic sndr clean
 
 all: conversion
 
@@ -74,6 +74,10 @@ flow:
 # The calibration logic's self-checking bench and reset test
 cal-logic:
 	$(SIGNOFF) sim signoff/fanrise.toml cal_logic
+
+# The model's SNDR sweep at the typical corner
+sndr:
+	$(SIGNOFF) sim signoff/fanrise.toml sndr --corner tt
 
 clean:
 	rm -rf build

@@ -23,8 +23,12 @@ which test or run covers it and whether it exists in this repository yet.
      - blocker
      - Each search step weights its outputs with a triangle (sinc2) and decides against
        half a nominal step; rounds to nearest.
-     - Directed calibration-logic cases and the offset_cal row (not yet: the
-       calibration logic and model come in a later issue; pending).
+     - The cal_logic bench (``tests/cases/cal_cases.txt``: the two failing cases, residuals
+       of +-0.05 and +-0.20 mV, a weighted sum of exactly 0, both ends of the reach, and
+       sweeps over +-10 mV at 0.20, 0.24 and 0.29 mV a step; row cal_bench_failures) and
+       the calibration bench, 20 seeds at every corner (row offset_cal). The review's
+       figures for the two failing cases fit offsets counted from code 63.5 (-3.49 and
+       +2.49 mV at code 64); the case file holds them both ways.
    * - DR2
      - With the DAC's top plates on OTA1's summing node the trim's gain to the input is
        1, not 2: the step at -20 C is 0.09 mV and the reach 5.7 mV.
@@ -62,7 +66,8 @@ which test or run covers it and whether it exists in this repository yet.
      - The reset of DR4; the model starts from the same state with parameters from
        block simulations.
      - The conversion bench prints y, v1 and v2 of the first 10 cycles beside
-       cm1_settle and cm2_settle (exists); model_agree (pending: no model yet).
+       cm1_settle and cm2_settle, then runs the model on the same cycles from the same
+       reset and prints model_agree_pct (row model_agree).
    * - DR7
      - 300 cycles of the whole modulator take 7 to 25 minutes; CI would need 180 to
        240 CPU-minutes.
@@ -76,7 +81,8 @@ which test or run covers it and whether it exists in this repository yet.
      - Swing bounds assumed abs(e) <= 1/2; at -1 dBFS v2 reaches 1.9 times that bound.
      - minor
      - a2 = 0.5 (C2s = 0.2 pF, Cint2 = 0.4 pF), c2 = 4; both OTAs for +-0.25 V a side.
-     - Model runs at -1 and +1 dBFS (not yet: the model comes later; pending).
+     - The sndr bench prints the model's peaks of v1 and v2 at -1 and +1 dBFS against
+       each OTA's range, max abs(u) and the count of overloads.
    * - DR9
      - OTA1 sees a1 x alone for up to 1 us each cycle before the DAC acts.
      - minor

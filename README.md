@@ -40,7 +40,11 @@ summation, so the integrators carry almost only quantization noise.
 | Trim reach from mid-code (>= 10 mV) | 15.8 mV worst (ff_cold) | trim, 4 corners |
 | Largest trim step (<= 0.35 mV) | 0.307 mV worst (ss_hot) | trim, 4 corners |
 | Trim cover margin under mismatch (project's row, >= 0) | 8.48 mV worst (tt, sample 12 of 20) | offset, tt and ss_hot, 20 samples each |
-| Peak SNDR, offset after calibration, model agreement, logic and flow rows | not built yet | pending |
+| Model against transistors on the 300-cycle mean code (<= 0.8 % of span) | 0 % at tt, +0.2 and -0.3 V, 12 cycles (scratch run, `FANRISE_CYCLES=12 signoff sim signoff/fanrise.toml conversion --corner tt`); 300 cycles in CI | conversion, model |
+| Peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.7 to 83.4 dB at tt, ss_cold and ff_cold, 2 samples each (scratch runs of the sndr bench) | sndr, model |
+| Offset after calibration (<= 0.4 mV) | 0.092 mV worst of 2 seeds at tt (scratch run of the calibration bench) | calibration, transistor offset table and model |
+| Calibration logic: failures of the self-checking bench, unknown outputs after reset (0, 0) | 0 of 383 cases, 0 | cal_logic (scratch run) |
+| Flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; 8.42 / 0.633 ns slow, 9.37 / 0.159 ns fast | flow (scratch run) |
 
 Run: `.ci/run` in a fresh clone of commit 19c3780 (`signoff run` on signoff/fanrise.toml,
 spec 16 of 27 items passed, SIGNOFF OPEN with every failure in `signoff/pending`).
@@ -70,6 +74,9 @@ targets, outside CI:
 | `make blocks` | each block's short bench at the four corners |
 | `make crossings` | each block's short bench at the four crossings of `doc/corners.md` |
 | `make excursions` | the conversion near both full-scale ends at every corner, 300 cycles (R3.2) |
+| `make flow` | the calibration logic through the stock OpenROAD flow, results under build/flow |
+| `make cal-logic` | the calibration logic's self-checking bench and reset test |
+| `make sndr` | the model's SNDR sweep at tt |
 
 To look at the drawn core, `$PYTHON_EXE layout/plot_layout.py build/layout/fr_int1.gds
 doc/plots/fr_int1_layout.png` draws a GDS as a PNG (`$PYTHON_EXE` has the klayout module).
@@ -83,8 +90,16 @@ cells' DRC and LVS and extracts them, and judges each figure; read `signoff help
 line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed stands in `signoff/pending`.
 
-Python serves where the benches need numpy (the measurements, the loop gain, the offset
-table); the layout scripts are Tcl for Magic, and the layout plot is Python for KLayout.
+The calibration logic's benches use Verilator (the search around the model) and Icarus
+Verilog (the reset test), and the flow runs OpenROAD-flow-scripts under `$FLOW_HOME` with
+Yosys and OpenROAD on sky130hd.
+
+Tcl drives what needs no numerical library: the layout scripts for Magic, the flow
+(`flow/run.tcl`) and the benches of the logic and the flow (`benches/cal_logic.tcl`,
+`benches/flow.tcl`). Python with numpy stays where the work is numerical: the
+measurements, the loop gain, the offset table, the model's parameters from block
+simulations, the SNDR's FFT and the calibration and conversion benches; the plots are
+Python (matplotlib, outside CI) and the layout plot Python for KLayout.
 
 ## Layout of the repository
 
@@ -93,6 +108,9 @@ table); the layout scripts are Tcl for Magic, and the layout plot is Python for 
 - `layout/`: one Magic Tcl script a drawn cell (fr_ota1, fr_int1) and the plot script.
 - `benches/`: ngspice decks and the command benches' scripts; `benches/fanrise_meas.py` holds
   the measurements, tested in `tests/`.
+- `model/`: the real-number model (SystemVerilog) and its Verilator top.
+- `rtl/`: the calibration logic (SystemVerilog); `flow/`: its OpenROAD flow script and
+  configuration.
 - `signoff/`: the configurations (`fanrise.toml` of kind models with every locked row,
   `core.toml` of kind analog for the drawn core), the copy of the locked limits and the
   pending list.

@@ -271,3 +271,31 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
     lines ordered in P,N pairs. Fix: a line order mirrored about sump/sumn (sump/sumn
     within 0.1 %), and the middle column's units mirrored with a channel on each side
     (outp/outn within 1.9 %).
+
+## Model (model/fr_model.sv, benches/fanrise_model.py)
+
+1. The input sampling error read -477 ppm of asymmetry. Cause: the first sampling deck
+   took +0.4, -0.4 and 0 V straight after the reset, and the first step after the reset
+   carries about 0.6 mV more offset than the settled ones, which the three-point fit read
+   as a square law. Fix: one settling cycle at 0 V first; tt then reads -8.6 ppm (-0.9 ppm
+   with mismatch off).
+2. The comparator thresholds took 62 s from one 200-strobe ramp. Fix: a coarse pass then
+   a fine pass (30 s), which agree within one coarse step on the same mismatch sample.
+3. Open, not traced: under mismatch the two comparators' thresholds moved together, to
+   about +0.39 and -0.40 units in sample 1 at every corner and about +-0.55 in sample 2,
+   wider than the comparator bench's 3.5 mV offset sigma would give. With mismatch off
+   they sit at +-0.400 V. The model uses them as measured.
+
+## Calibration bench and planted faults
+
+1. The first circuit fault tried for a model row swapped the gates of the trim's 8 Iu and
+   4 Iu legs (t3 and t2). The offset bench's table showed the swap (code 68 moved the
+   offset by 0.97 mV, code 72 by 0.48 mV), but in a scratch run at tt with 6 seeds the
+   calibration still ended within 0.4 mV of zero at every seed (worst -0.34 mV): the
+   permuted binary weights still hold every value of the segment, and the search found a
+   code near the nearest one. Not kept as a planted fault. The fault kept swaps the
+   drains of the trim's steering switch (trim_steer_swap), which reverses the table and
+   was caught by offset_cal in a 3-seed scratch run at tt.
+2. The calibration bench's Verilator build stopped on TIMESCALEMOD: fr_model carries a
+   timescale and fr_cal, being synthesisable RTL, none. Fix: the bench builds with
+   `-Wno-TIMESCALEMOD`.

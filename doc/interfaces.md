@@ -75,5 +75,37 @@ QH and QL change after pc and are read by the host at the rising edge of CLK.
 
 - fr_int1 and fr_dac: 250 fF units (cap_mim_m3_1 w = l = 11.03). Cs = 8 units a side
   (instances XCSP1..8, XCSN1..8), Cint1 = 16 units a side (XCIP1..16, XCIN1..16),
-  Cdac = 8 units a side (XCDP1..8, XCDN1..8). The noise bench reads Cs and Cdac from these names.
+  Cdac = 8 units a side (XCDP1..8, XCDN1..8). The benches pick Cs and Cdac by their nets
+  (tpp to bp, sump to outp), not by these names, which extraction renames.
 - fr_int2: C2s 0.2 pF and Cint2 0.4 pF a side from 50 fF units; fr_sum: 50 fF units.
+
+## Calibration logic (rtl/fr_cal.sv)
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | the modulator clock, 128 kHz; QH and QL are read at its rising edge |
+| en | in | low: reset, asynchronous (cal 0, trim 64, done 0); its rise starts the search two edges later |
+| qh, ql | in | the modulator's outputs, y = qh - ql (both high reads as 0) |
+| cal | out | high while the search runs: the modulator's inputs are shorted |
+| trim[6:0] | out | TRIM[6:0], offset binary, mid-code 64 |
+| done | out | rises once the code is held; cal falls on the same edge |
+
+Parameters: SETTLE_CYCLES (64) before each step's 4096 weighted outputs, HALF_STEP (630,
+half a nominal step in weighted-sum units). The search takes 7 x (64 + 4096) cycles,
+0.23 s at 128 kHz.
+
+## Model (model/fr_model.sv)
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | one modulator cycle a rising edge |
+| en | in | low: the reset of DR4 (v1 = v2 = 0, y = 0) |
+| cal | in | high: the input is shorted (the offset stays) |
+| trim[6:0] | in | the trim code; the offset comes from the table |
+| vin | in (real) | differential input, V |
+| qh, ql | out | y = qh - ql, after each rising edge |
+
+The model reads its parameters from the file named by `+model_params=FILE`, one `name
+value` a line, and its noise seed from `+model_seed=N`; `benches/fanrise_model.py` writes
+the file from block simulations at the bench's corner and sample. A missing or repeated
+name stops the run.
