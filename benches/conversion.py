@@ -1,34 +1,5 @@
 #!/usr/bin/env python3
-"""conversion: the whole modulator on transistors for N cycles from EN, at one corner.
-
-A command bench of signoff (signoff/fanrise.toml): it writes an ngspice deck that
-includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the top spice/fanrise.spice, feeds
-the row's DC input (SIGNOFF_VIN, differential) through 10 kohm a pin, keeps the trim
-at mid-code 64, starts with EN low (the reset with the bias on, DR4), runs the
-transient and prints:
-  error_pct          |mean(y) x 0.8 V - vin| / 0.8 V x 100, over the N cycles
-  invalid_codes      cycles read with QH and QL both high (decoded as 0, as fr_dac does)
-  power_uw           mean power from VDD (IBIAS's 1 uA included) over the N cycles
-  cm1_settle_cycles  cycles after EN until OTA1's output CM stays inside vcm +- 20 mV
-  cm2_settle_cycles  the same for OTA2
-  ota1_tail_vsd_mv   OTA1 tail device Vsd in the first p2 (DR4)
-  ota1_exc_p2_mv     OTA1's largest output excursion from vcm during p2 (DR9)
-  y_cycle_K, v1_cycle_K_mv, v2_cycle_K_mv   the first 10 cycles (DR6)
-  v1_diff_max_mv, v1_side_min_v, v1_side_max_v, cm1_dev_max_mv (and v2, cm2)
-                     each integrator's differential peak, its sides' extremes at the ends
-                     of the phases and its CM deviation once settled (R3.2)
-  decision_errors    strobes whose latched code disagrees with the comparator's input
-                     (beyond +-2 mV), has not resolved 20 ns after the strobe, or
-                     is left by QH or QL before the next strobe (R3.1)
-  latch_mid_ns       time that QH or QL spend between logic levels, edges excluded
-  ref_charge_pc      charge from VREFP per cycle (reported apart from power)
-  sec_per_cycle      wall time of the one-thread transient per cycle (DR7)
-  op_direct          1 when Newton found the operating point with EN low directly, 0 when
-                     it needed gmin or source stepping (DR4; a row of signoff/fanrise.toml)
-Exits non-zero when the simulation fails, its output can't be read, or the operating
-point fell back to a transient one (that leaves latches undefined).
-Environment: SIGNOFF_* from signoff; FANRISE_CYCLES (default 300) for shorter runs.
-"""
+"""conversion: the whole modulator on transistors"""
 import os
 import subprocess
 import sys

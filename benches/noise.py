@@ -1,32 +1,5 @@
 #!/usr/bin/env python3
-"""In-band input-referred noise of Fanrise's first integrator: an ESTIMATE.
-
-ngspice has no periodic noise analysis, so the figure is built from a .noise run
-of OTA1 in int1's p2 configuration (flicker included) plus the sampled kT/C:
-
-  1. OTA1 input noise over 0.5 to 500 Hz (the .noise input-referred spectrum at the
-     OTA's differential input), times the noise gain g = (Cs + Cdac)/Cs = 2: an offset
-     or slow noise vn at the summing node moves (Cs + Cdac) vn of charge per cycle,
-     that is g vn at the modulator input (Cint1 and Cp do not count at low frequency).
-  2. OTA1 sampled wideband noise: the differential summing-node noise of the closed p2
-     loop, integrated from 500 Hz up, is what the top plates leave behind at the end of
-     p2; sampled at fs it folds flat over fs/2, so 1/OSR of it lands in band:
-     g^2 P_sum / OSR.  (Its in-band part is also in term 1: counted twice, a
-     conservative error well under 1 %.)
-  3. kT/C of Cs and Cdac, sampled twice a cycle on both sides: 4 k T (Cs + Cdac) /
-     (Cs^2 OSR), OSR = 128.
-
-Cs, Cdac and Cint1 are read from the netlist under test ($SIGNOFF_NETLIST): the
-cap_mim_m3_1 instances from tpp to bp and from sump to outp in subckt fr_int1 and from
-tpp to bp in subckt fr_dac, found by their nets (an extracted netlist renames them).
-Their values at the corner come from the kit's model, measured in the same ngspice run
-(an AC probe on copies of the units); the nominal 2 fF/um2 (w + 0.15)(l + 0.15) is
-printed beside them.  If any of these capacitors is missing the script fails.
-
-Environment (set by `signoff`): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_VCM, SIGNOFF_IBIAS.  Prints `name = number`
-figures, ending with vn_inband_uv; exits non-zero on any failure.
-"""
+"""noise: in-band input-referred noise, an estimate"""
 import math
 import os
 import re

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""trim: the 7-bit trim measured at the modulator input (DR2), at one corner.
-
-A command bench of signoff.  The deck holds fr_bias, fr_clkgen, fr_int1 with fr_ota1,
-fr_trim and fr_dac, loaded by fr_int2 with fr_ota2 and both fr_sum (the next stages),
-with CAL high (int1's input shorted to vcm) and the DAC's qh = ql = 0 (DAC at zero).
-From EN, int1 integrates only its own offset: v1 moves by a1 x Vos a cycle, Vos being
-the offset at the modulator input, a1 = Cs/Cint1 read from the netlist's capacitors.
-The drift is the least-squares slope of v1 at the end of p1 over cycles 2 to 6.
-Measured codes: mid-code 64, the unary segments 0, 16, ..., 112, the LSB codes 65, 66,
-68, 72, and 127.  Steps come from the weights (fanrise_meas.trim_offsets): the segment
-offsets plus the four LSB weights give all 128 codes; 127 is measured as a check.
-Prints (mV at the modulator input): offset_mid_mv, offset_CODE_mv, span_mv (the smaller
-reach from mid-code), step_max_mv, step_mid_mv (64 -> 65), check127_mv (measured minus
-predicted at 127).  Exits non-zero on a failed simulation or unreadable output.
-"""
+"""trim: the 7-bit trim at the modulator input"""
 import os
 import subprocess
 import sys

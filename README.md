@@ -117,5 +117,5 @@ Python (matplotlib, outside CI) and the layout plot Python for KLayout.
 - `crossings/`: configurations for runs outside CI (crossing corners, excursions).
 - `tests/`: unit tests, their inputs in `tests/cases/`, and the planted faults in
   `tests/faults/`.
-- `doc/`: the block contract, the review table (`design_review.rst`), corners, crossings
+- `doc/`: the block contract, how the benches measure (`benches.md`), the review table (`design_review.rst`), corners, crossings
   and mismatch (`corners.md`), the design failures (`failures.md`) and the datasheet.
