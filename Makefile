@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all conversion test unit layout signoff pending speed switch-ron blocks crossings excursions flow cal-logic sndr clean
+.PHONY: all conversion test unit layout signoff pending speed switch-ron blocks crossings excursions flow cal-logic sndr plots clean
 
 all: conversion
 
@@ -78,6 +78,14 @@ cal-logic:
 # The model's SNDR sweep at the typical corner
 sndr:
 	$(SIGNOFF) sim signoff/fanrise.toml sndr --corner tt
+
+# The datasheet's curves: the sndr, offset and calibration runs, then the generators
+# (matplotlib, outside CI)
+plots: layout
+	$(SIGNOFF) run -j 3 crossings/plots.toml --only spec -v
+	python3 benches/plot_sndr.py doc/plots build/signoff/plots/spec/sndr/*_sample_*
+	python3 benches/plot_offsets.py trim doc/plots/trim_table_tt.png build/signoff/plots/spec/offset/tt_sample_1
+	python3 benches/plot_offsets.py calibration doc/plots/offset_cal_tt.png build/signoff/plots/spec/calibration/tt_sample_*
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """plot_sndr: the datasheet's SNDR sweep and spectrum"""
-import math
 import os
 import re
 import sys
@@ -34,6 +33,8 @@ def figures(text, path):
             out[name] = float(word)
         except ValueError:
             raise fm.MeasError(f"{path}: {name} unparsed: {word}")
+        if not np.isfinite(out[name]):
+            raise fm.MeasError(f"{path}: {name} is not finite")
     return out
 
 
@@ -48,8 +49,9 @@ def read_run(folder):
     except OSError as e:
         raise fm.MeasError(f"no command log: {e}")
     figs = figures(text, path)
-    if "peak_sndr_db" not in figs:
-        raise fm.MeasError(f"{path}: no peak_sndr_db (did the run fail?)")
+    for name in ("peak_sndr_db", "peak_amplitude_dbfs"):
+        if name not in figs:
+            raise fm.MeasError(f"{path}: no {name} (did the run fail?)")
     sweeps = {"model": {}, "ideal": {}}
     for kind, dbfs, word in SWEEP_LINE.findall(text):
         sweeps[kind][int(dbfs)] = float(word)
@@ -98,7 +100,7 @@ def plot_sweep(run, real, ideal, out):
     ax.plot(*zip(*real), "o-", label="model, noise and mismatch from block simulations")
     ax.plot(*zip(*ideal), "s--", label="model, noise and mismatch off")
     ax.axhline(LIMIT_DB, color="k", lw=0.8, ls=":")
-    ax.text(-20, LIMIT_DB + 0.5, f"{LIMIT_DB} dB", fontsize=8)
+    ax.text(-19.8, LIMIT_DB - 1.8, f"{LIMIT_DB} dB", fontsize=8)
     ax.set_xlabel("input amplitude (dBFS, 0 dBFS = 0.4 V differential)")
     ax.set_ylabel("SNDR, 0.5 to 500 Hz (dB)")
     ax.set_title(f"SNDR against amplitude, 50.29 Hz tone, {run['corner']} sample "
@@ -117,7 +119,7 @@ def plot_spectrum(run, value, out):
     ax.semilogx(freq, level, lw=0.4, rasterized=True)
     ax.text(1, 5, "band 0.5 to 500 Hz", fontsize=8)
     ax.set_xlim(freq[0], bench.FS / 2)
-    ax.set_ylim(-180, 10)
+    ax.set_ylim(-160, 10)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("dBFS (Hann, 0.49 Hz bins)")
     ax.set_title(f"Output spectrum at {SPECTRUM_DBFS} dBFS, {run['corner']} sample "
@@ -158,9 +160,6 @@ def main(argv):
         plot_spectrum(worst, value, spectrum_png)
     except (fm.MeasError, OSError) as e:
         print(f"plot_sndr: FAILED: {e}", file=sys.stderr)
-        return 1
-    if not (math.isfinite(value)):
-        print("plot_sndr: FAILED: no SNDR at the spectrum's amplitude", file=sys.stderr)
         return 1
     print(f"plot_sndr: wrote {sweep_png} and {spectrum_png}", file=sys.stderr)
     return 0

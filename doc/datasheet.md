@@ -1,52 +1,143 @@
-# Fanrise datasheet (first cut, schematic)
+# Fanrise datasheet
 
-Every figure names its run: the command, the corner and the netlist. "Schematic" means the
-hand-written netlists of `spice/` with junction areas and estimated wire loads; no block is
-drawn or extracted yet, so no figure here is of an extracted layout. The corners are those
-of `signoff/fanrise.limits.toml`: tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C), ss_cold
-(ss, 1.62 V, -20 C), ff_cold (ff, 1.98 V, -20 C). Nominal device models: no mismatch
-sample was run for any figure below unless it says so.
+Fanrise digitises one biopotential channel. It is a second-order switched-capacitor
+delta-sigma modulator on SKY130 with a 3-level quantizer, a 128 kHz clock and an
+oversampling ratio of 128 for the 0.5 to 500 Hz band, and a full scale of +-0.4 V
+differential. It runs from 1.62 to 1.98 V and from -20 to 85 C. At power-up a state
+machine shorts the inputs, searches a 7-bit trim of the first amplifier and leaves the
+input offset within 0.4 mV. You feed it a clock, a bias current and references, and you
+read a three-level code every clock.
 
-## Whole modulator (conversion bench, 300 cycles from EN, trim at mid-code 64)
+Every figure here names its run: the command, the corner and the netlist. fr_ota1 and
+fr_int1 run extracted from their layouts (capacitance only) in every bench that includes
+them; the other blocks are their hand-written schematics with junction areas and
+estimated wire loads; "model" means the real-number model with its parameters from
+block simulations at the same corner and sample. The corners are tt (1.8 V, 27 C),
+ss_hot (ss, 1.62 V, 85 C), ss_cold (ss, 1.62 V, -20 C) and ff_cold (ff, 1.98 V, -20 C).
 
-Command: `signoff sim signoff/fanrise.toml conversion --corner C` (the rows' inputs are
-vin = +0.2 V at every corner and -0.3 V at tt, through 10 kohm a pin); netlist: schematic.
+## Pins
 
-Run: `signoff run -j 8 signoff/fanrise.toml` (the CI's sign-off run) in the work tree,
-all ten cells as schematics.
+| pin | direction | use |
+|---|---|---|
+| INP, INN | in | differential input, +-0.4 V full scale about VCM; the bench drives each through 10 kohm |
+| VCM | in | 0.8 V, the input and output common mode |
+| VREFP, VREFN | in | 1.2 V and 0.4 V: one DAC unit is VREFP - VREFN = 0.8 V at the input |
+| IBIAS | in | 1 uA sourced into the pin by the host |
+| CLK | in | 128 kHz, 50 % duty; high is the sampling phase |
+| EN | in | low: reset with the bias on; high: convert |
+| CAL | in | high: the inputs are shorted inside (driven by the calibration logic) |
+| TRIM6..TRIM0 | in | the offset trim, offset binary, mid-code 64 |
+| QH, QL | out | the output y = QH - QL in {-1, 0, +1}, read at CLK's rising edge |
+| VDD, VSS | supply | 1.62 to 1.98 V |
 
-| figure | tt, +0.2 V | tt, -0.3 V | ss_hot, +0.2 V | ss_cold, +0.2 V | ff_cold, +0.2 V | limit |
-|---|---|---|---|---|---|---|
-| mean conversion error (% of span) | 0 | 0.17 | 0 | 0 | 0 | <= 1.5 |
-| mean code | 0.2500 | -0.3767 | 0.2500 | 0.2500 | 0.2500 | |
-| power from VDD (uW) | 49.1 | 48.6 | 42.9 | 41.2 | 58.6 | <= 150 at tt |
-| cm1 / cm2 settling from EN (cycles) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 0 | <= 20 |
-| EN-low operating point found directly | yes | yes | yes | no (gmin stepping) | no (gmin stepping) | project row |
-| OTA1 tail Vsd in the first p2 (mV) | 855 | 851 | 724 | 511 | 947 | DR4 |
-| OTA1 largest output excursion from vcm in p2 (mV) | 502 | 493 | 657 | 570 | 559 | DR9, printed |
-| reference charge from VREFP a cycle (pC) | 0.52 | 0.47 | 0.56 | 0.62 | 0.36 | <= 1.6 (plan) |
-| cycles read with QH = QL = 1 (of 300) | 4 | 4 | 5 | 13 | 6 | printed |
-| wall seconds a cycle (up to 8 runs side by side) | 6.5 | 6.9 | 6.1 | 6.7 | 9.0 | plan: 15 min a run |
+The calibration logic (`rtl/fr_cal.sv`) sits in the digital domain beside the modulator.
+Its ports are in `doc/interfaces.md`: it takes CLK, EN, QH and QL, and drives CAL,
+TRIM[6:0] and a done flag.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply VDD | 1.62 to 1.98 V |
+| temperature | -20 to 85 C |
+| clock | 128 kHz |
+| input | +-0.4 V differential about VCM = 0.8 V |
+| IBIAS | 1 uA |
+
+## Clocking and timing
+
+CLK high is p1, in which int1's capacitors sample the input; CLK low is p2, in which the
+integrators take their charge and the summation shares its plates. The comparators strobe
+at least 100 ns into p2, the DAC switches after their decision, and QH and QL change early
+in p2. Read them at the rising edge of CLK: the code read at the end of cycle n is y[n].
+A mean code m stands for m x 0.8 V at the input.
+
+## Power-up and calibration
+
+Hold EN low until the supplies, IBIAS and the references are up: every integrator and
+latch then sits in a defined reset state. Raise EN. The calibration logic raises CAL
+two clock edges later and searches TRIM from the MSB: for each of the 7 bits it waits 64
+cycles, weights 4096 outputs with a triangle and keeps the trial bit when the weighted
+sum lies below half a nominal trim step. After 7 x 4160 cycles (0.23 s) it drops CAL,
+holds the code and raises done; from then on the codes are the input's. Pulling EN low
+restarts the sequence.
+
+## Results
+
+| row (limit) | figure | bench, corner, netlist | run |
+|---|---|---|---|
+| mean conversion error at +0.2 V (<= 1.5 % of span) | 0 % at all four corners | conversion, 300 cycles, transistors | CI run of 19c3780 |
+| mean conversion error at -0.3 V, tt (<= 1.5 %) | 0.17 % | conversion, tt, transistors | CI run of 19c3780 |
+| power, tt (<= 150 uW) | 47.0 uW | conversion, tt, transistors | CI run of 19c3780 |
+| int1 / int2 CM settling from EN (<= 20 cycles) | 0 / 0 cycles at all four corners | conversion, transistors | CI run of 19c3780 |
+| decisions wrong, unresolved or lost (project row, 0) | 0 at every point | conversion, transistors | CI run of 19c3780 |
+| model against transistors, mean code (<= 0.8 % of span) | 0 % at tt, +0.2 and -0.3 V | conversion (12 cycles), tt | scratch run, `FANRISE_CYCLES=12 signoff sim signoff/fanrise.toml conversion --corner tt` |
+| peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.7 dB (tt) to 83.4 dB (ss_cold), at -1 to -3 dBFS | sndr, 2 samples at tt, ss_cold, ff_cold, model | scratch runs of the sndr bench |
+| offset after calibration (<= 0.4 mV) | see the curve below | calibration, tt, transistor offset table and model | scratch run of the calibration bench |
+| OTA1 DC gain, ss_hot (>= 60 dB) | 69.7 dB | ota1_ac, extracted | CI run of 19c3780 |
+| OTA1 phase margin (>= 60 deg) | 69.1 deg worst (ff_cold) | ota1_ac, extracted | CI run of 19c3780 |
+| OTA2 phase margin (>= 60 deg) | 79.1 deg worst (ff_cold) | ota2_ac, schematic | CI run of 19c3780 |
+| in-band input noise, estimate (<= 30 uVrms) | 18.4 uVrms worst (ss_hot) | noise, estimate from .noise plus kT/C | CI run of 19c3780 |
+| trim reach (>= 10 mV) / largest step (<= 0.35 mV) | 15.8 mV (ff_cold) / 0.307 mV (ss_hot) | trim, transistors | CI run of 19c3780 |
+| calibration logic: bench failures / unknown outputs after reset | 0 of 383 cases / 0 | cal_logic, Verilator and Icarus | scratch run |
+| calibration logic through the flow: violations; slack slow, fast | 0; setup 8.42 / hold 0.633 ns slow, 9.37 / 0.159 ns fast | flow, sky130hd, 5 % derate | scratch run |
+
+The EN-low operating point needs gmin stepping at ss_hot and ff_cold (signoff/pending), and
+a 300-cycle transistor run takes 34 minutes rather than the planned 15.
+
+## Curves
+
+The curves come from one run, `signoff run -j 3 crossings/plots.toml --only spec -v`
+(`make plots`, outside CI), with fr_ota1 and fr_int1 extracted and the other blocks
+schematic. It held sndr_peak at 82.4 dB worst (ss_hot, sample 1; 82.4 to 83.4 dB over
+the four corners, 2 samples each), offset_cover at 8.48 mV worst and offset_cal at
+0.119 mV worst (tt, 20 seeds).
+
+![SNDR against amplitude](plots/sndr_ss_hot.png)
+
+SNDR against input amplitude at ss_hot, the worst corner, on the model with its noise
+and capacitor mismatch from block simulations, beside the same loop with noise and
+mismatch off. The peak lies at -1 dBFS, the top of the sweep. The ideal loop reaches
+90.7 dB there, 2.5 dB below the textbook SQNR of a second-order loop with a 3-level
+quantizer at OSR 128 (93.2 dB), because the textbook formula takes the quantization error
+as white within half a step while near full scale the quantizer overloads. With noise the
+SNDR is about 8 dB lower again, set by the 18 uVrms of in-band noise.
+
+![spectrum](plots/spectrum_ss_hot.png)
+
+The output spectrum at -1 dBFS (ss_hot, sample 1, Hann window, 2^18 points): the tone
+at 50.29 Hz and a flat noise floor shaped up above the band. The first bins hold the
+offset at mid-code, which the SNDR leaves out.
+
+![trim table](plots/trim_table_tt.png)
+
+The trim's offset at the modulator input against the code (offset bench, tt, seed 1,
+DC operating points). The circles are the 13 codes that the bench solves; the other 115
+codes are built from the segment and LSB weights. The step is about 0.24 mV.
+
+![offset before and after calibration](plots/offset_cal_tt.png)
+
+Offset before calibration (at mid-code) and after it, for 20 mismatch seeds at tt
+(calibration bench: each seed's offset table from the transistors, then fr_cal around
+the model). Before: -6.12 to +4.10 mV; after: 0.119 mV worst, against 0.4 mV.
 
 ![conversion at tt](plots/conversion_tt.png)
 
-The plot (doc/plots/conversion_tt.png, drawn by `python3 benches/plot_conversion.py
-build/signoff/fanrise/spec/conversion/tt_vin_0.2 0.2 doc/plots/conversion_tt.png` from the
-sign-off run above) shows the first 60 cycles at tt, +0.2 V: v1 reaches 0.8 V
-differential in the first ten cycles, where decisions were lost, and stays within about
-+-0.45 V after; both integrators' CM stay within 7 mV of vcm from EN.
+The transistor conversion at tt, +0.2 V: codes, v1 and v2 over the first cycles after EN
+(`benches/plot_conversion.py`). It was drawn from an earlier sign-off run on the
+schematic and has not been redrawn since the conversion bench's solver settings changed
+(`doc/failures.md`, whole modulator 10).
 
-A mean code of exactly 0.25 at +0.2 V is the ideal answer (0.25 x 0.8 V); at -0.3 V the
-300-cycle mean carries the end-state term (v1[300] - v1[0]) / (a1 300) of the architecture.
-OTA1's output excursion in p2 exceeds the plan's +-0.25 V a side: the transistor loop runs
-with larger v1 than the ideal loop, because some decisions are lost (next paragraph); the
-model, a later issue, will tell the ideal swing.
+![fr_int1 layout](plots/fr_int1_layout.png)
 
-Cycles with QH = QL = 1: in about one strobe in ten or twenty the simulator steps over the
-0.3 ns strobe edge in one implicit step and lands on the latch's unstable symmetric solution
-(la = lb = 0.76 V), which a noiseless simulation then holds for the phase; the comparator
-keeps its last decision. A tighter step at the edge removes it at 1.3 to 1.5 times the run
-time (doc/failures.md). The loop corrects the lost decisions: the mean code holds.
+The drawn first integrator, fr_int1: the common-centroid array of Cs, Cint1 and the CMFB
+capacitors with its dummy ring, and the switches below (`layout/plot_layout.py`).
+
+## Block figures
+
+The tables below come from earlier runs with every block schematic, before fr_ota1 and
+fr_int1 were drawn, and they say so. Where a row of the Results table above covers the
+same figure, the Results table holds the current one.
 
 ## Amplifiers (ota1_ac, ota2_ac) and noise
 
@@ -127,13 +218,8 @@ Empty cells were not run.
 
 ## Simulation time (DR7)
 
-| run | seconds a cycle | what ran beside it |
-|---|---|---|
-| `make speed`: 20 cycles, tt, both inputs | 9.1 and 9.3 | the sign-off run's 8 jobs |
-| 14-cycle deck at tt (scratch, gear, 100 ns maximum step) | 3.4 | none |
-| 14-cycle deck at ff_cold (scratch, same settings) | 6.1 | none |
-| 300-cycle runs of the sign-off run | 6.1 to 9.0 | up to 8 jobs |
-
-About 300 accepted time points a cycle at 13 to 19 ms each for 705 MOSFETs (fr_trim 209,
-fr_clkgen 154). A 300-cycle run therefore takes 30 to 45 minutes, not the plan's 15; the
-sign-off run's spec check took 2722 s on 8 cores. Listed as dr7_run_time in signoff/pending.
+A 300-cycle transistor run takes 6.2 to 6.8 s a cycle with the five conversions of the
+sign-off run side by side on 8 cores (CI run of 19c3780), 34 minutes at ff_cold, against
+the plan's 15 minutes; it is listed as dr7_run_time in signoff/pending. The model's
+parameters take about 40 s of block simulations a run, and the model itself runs 2^18
+cycles in about 1.5 s under Verilator.
