@@ -41,8 +41,8 @@ summation, so the integrators carry almost only quantization noise.
 | Largest trim step (<= 0.35 mV) | 0.307 mV worst (ss_hot) | trim, 4 corners |
 | Trim cover margin under mismatch (project's row, >= 0) | 8.48 mV worst (tt, sample 12 of 20) | offset, tt and ss_hot, 20 samples each |
 | Model against transistors on the 300-cycle mean code (<= 0.8 % of span) | 0 % at tt, +0.2 and -0.3 V, 12 cycles (scratch run, `FANRISE_CYCLES=12 signoff sim signoff/fanrise.toml conversion --corner tt`); 300 cycles in CI | conversion, model |
-| Peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.7 to 83.4 dB at tt, ss_cold and ff_cold, 2 samples each (scratch runs of the sndr bench) | sndr, model |
-| Offset after calibration (<= 0.4 mV) | 0.092 mV worst of 2 seeds at tt (scratch run of the calibration bench) | calibration, transistor offset table and model |
+| Peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.4 dB worst (ss_hot), 82.4 to 83.4 dB over the four corners, 2 samples each (`make plots` run) | sndr, model |
+| Offset after calibration (<= 0.4 mV) | 0.119 mV worst of 20 seeds at tt, from -6.12 to +4.10 mV before (`make plots` run) | calibration, transistor offset table and model |
 | Calibration logic: failures of the self-checking bench, unknown outputs after reset (0, 0) | 0 of 383 cases, 0 | cal_logic (scratch run) |
 | Flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; 8.42 / 0.633 ns slow, 9.37 / 0.159 ns fast | flow (scratch run) |
 
