@@ -40,14 +40,16 @@ summation, so the integrators carry almost only quantization noise.
 | Trim reach from mid-code (>= 10 mV) | 15.8 mV worst (ff_cold) | trim, 4 corners |
 | Largest trim step (<= 0.35 mV) | 0.307 mV worst (ss_hot) | trim, 4 corners |
 | Trim cover margin under mismatch (project's row, >= 0) | 8.48 mV worst (tt, sample 12 of 20) | offset, tt and ss_hot, 20 samples each |
-| Model against transistors on the 300-cycle mean code (<= 0.8 % of span) | 0 % at tt, +0.2 and -0.3 V, 12 cycles (scratch run, `FANRISE_CYCLES=12 signoff sim signoff/fanrise.toml conversion --corner tt`); 300 cycles in CI | conversion, model |
-| Peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.4 dB worst (ss_hot), 82.4 to 83.4 dB over the four corners, 2 samples each (`make plots` run) | sndr, model |
-| Offset after calibration (<= 0.4 mV) | 0.119 mV worst of 20 seeds at tt, from -6.12 to +4.10 mV before (`make plots` run) | calibration, transistor offset table and model |
-| Calibration logic: failures of the self-checking bench, unknown outputs after reset (0, 0) | 0 of 383 cases, 0 | cal_logic (scratch run) |
-| Flow: route violations; setup and hold slack, slow and fast, 5 % derate | 0; 8.42 / 0.633 ns slow, 9.37 / 0.159 ns fast | flow (scratch run) |
+| Model against transistors on the 300-cycle mean code, +0.2 V (<= 0.8 % of span) | 0 % at all four corners (0.33 % at -0.3 V, tt, printed) | conversion, transistors and model |
+| Peak SNDR, 0.5 to 500 Hz (>= 72 dB; stretch 78) | 82.4 dB worst (ss_hot, sample 1 of 3); 82.4 to 83.4 dB | sndr, model, 3 samples at every corner |
+| Offset after calibration (<= 0.4 mV; stretch 0.25) | 0.149 mV worst (ss_hot, sample 11) | calibration, transistor offset table and model, 20 seeds at every corner |
+| Calibration logic: self-checking bench failures, unknown outputs after reset (0, 0) | 0 of 383 cases, 0 | cal_logic, Verilator and Icarus |
+| Flow of the calibration logic: route violations; setup / hold slack (5 % derate) | 0; 8.42 / 0.633 ns slow, 9.37 / 0.159 ns fast | flow, sky130hd, 521 cells |
 
-Run: `.ci/run` in a fresh clone of commit 19c3780 (`signoff run` on signoff/fanrise.toml,
-spec 16 of 27 items passed, SIGNOFF OPEN with every failure in `signoff/pending`).
+Run: `.ci/run` in a fresh clone of commit 45fc926 (`signoff run` on signoff/fanrise.toml,
+spec 26 of 27 items passed, SIGNOFF OPEN with every failure in `signoff/pending`). The
+transistor rows above it were read from the CI run of 19c3780 and came out the same in
+this one.
 Netlists: fr_ota1 and fr_int1 drawn and extracted (capacitance only) in every bench
 that includes them (read in each run folder's cells.spice: conversion, noise, offset,
 trim, ota1_ac; signoff's values.csv labels every row "schematic" all the same); the other blocks from their hand-written schematics, with junction

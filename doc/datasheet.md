@@ -71,16 +71,16 @@ restarts the sequence.
 | power, tt (<= 150 uW) | 47.0 uW | conversion, tt, transistors | CI run of 19c3780 |
 | int1 / int2 CM settling from EN (<= 20 cycles) | 0 / 0 cycles at all four corners | conversion, transistors | CI run of 19c3780 |
 | decisions wrong, unresolved or lost (project row, 0) | 0 at every point | conversion, transistors | CI run of 19c3780 |
-| model against transistors, mean code (<= 0.8 % of span) | 0 % at tt, +0.2 and -0.3 V | conversion (12 cycles), tt | scratch run, `FANRISE_CYCLES=12 signoff sim signoff/fanrise.toml conversion --corner tt` |
-| peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.7 dB (tt) to 83.4 dB (ss_cold), at -1 to -3 dBFS | sndr, 2 samples at tt, ss_cold, ff_cold, model | scratch runs of the sndr bench |
-| offset after calibration (<= 0.4 mV) | see the curve below | calibration, tt, transistor offset table and model | scratch run of the calibration bench |
+| model against transistors, mean code at +0.2 V (<= 0.8 % of span) | 0 % at all four corners (0.33 % at -0.3 V, tt) | conversion, 300 cycles, transistors and model | CI run of 45fc926 |
+| peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.4 dB worst (ss_hot, sample 1), 82.4 to 83.4 dB, at -1 dBFS | sndr, 3 samples at every corner, model | CI run of 45fc926 |
+| offset after calibration (<= 0.4 mV) | 0.149 mV worst (ss_hot, sample 11) | calibration, 20 seeds at every corner, transistor offset table and model | CI run of 45fc926 |
 | OTA1 DC gain, ss_hot (>= 60 dB) | 69.7 dB | ota1_ac, extracted | CI run of 19c3780 |
 | OTA1 phase margin (>= 60 deg) | 69.1 deg worst (ff_cold) | ota1_ac, extracted | CI run of 19c3780 |
 | OTA2 phase margin (>= 60 deg) | 79.1 deg worst (ff_cold) | ota2_ac, schematic | CI run of 19c3780 |
 | in-band input noise, estimate (<= 30 uVrms) | 18.4 uVrms worst (ss_hot) | noise, estimate from .noise plus kT/C | CI run of 19c3780 |
 | trim reach (>= 10 mV) / largest step (<= 0.35 mV) | 15.8 mV (ff_cold) / 0.307 mV (ss_hot) | trim, transistors | CI run of 19c3780 |
-| calibration logic: bench failures / unknown outputs after reset | 0 of 383 cases / 0 | cal_logic, Verilator and Icarus | scratch run |
-| calibration logic through the flow: violations; slack slow, fast | 0; setup 8.42 / hold 0.633 ns slow, 9.37 / 0.159 ns fast | flow, sky130hd, 5 % derate | scratch run |
+| calibration logic: bench failures / unknown outputs after reset | 0 of 383 cases / 0 | cal_logic, Verilator and Icarus | CI run of 45fc926 |
+| calibration logic through the flow: violations; slack slow, fast | 0; setup 8.42 / hold 0.633 ns slow, 9.37 / 0.159 ns fast | flow, sky130hd, 5 % derate | CI run of 45fc926 |
 
 The EN-low operating point needs gmin stepping at ss_hot and ff_cold (signoff/pending), and
 a 300-cycle transistor run takes 34 minutes rather than the planned 15.
