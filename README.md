@@ -64,8 +64,11 @@ same run.
                   # configuration in signoff/ and the pending list
 
 `make test` is what CI (`.ci/run`) calls; on this 8-core machine the last whole CI run
-(commit 19c3780) took 35 minutes, almost all of it the spec check (2,072 s) and in that
-the 300-cycle conversions beside each other (6.2 to 6.8 s a cycle); `make` alone has not been timed. Other
+(commit 45fc926) took 90 minutes: the spec check 3,186 s, led by the 300-cycle
+conversions beside each other (8.1 to 9.2 s a cycle, with a plotting run beside them for
+their first 10 minutes), and the planted faults 2,180 s, nearly all of it trim_steer_swap,
+which reruns the calibration bench's 80 runs. That is inside CI's 120-minute limit and far
+over its 30-minute aim. `make` alone has not been timed. Other
 targets, outside CI:
 
 | target | what it runs |
