@@ -13,29 +13,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fanrise_meas as fm  # noqa: E402
 import fanrise_model as model  # noqa: E402
 import sndr as bench  # noqa: E402
+from plot_offsets import FOLDER, figures  # noqa: E402
 
 USAGE = "usage: python3 benches/plot_sndr.py OUT_DIR SNDR_RUN_FOLDER..."
-FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 SWEEP_LINE = re.compile(r"^sndr: (model|ideal) at (-?\d+) dBFS: (\S+) dB$", re.M)
 SPECTRUM_DBFS = -1
 LIMIT_DB = 72
 AGREE_DB = 0.01
-
-
-def figures(text, path):
-    """{name: value} of the 'name = number' lines; each name once."""
-    out = {}
-    for name, word in FIGURE.findall(text):
-        if name in out:
-            raise fm.MeasError(f"{path}: {name} printed twice")
-        try:
-            out[name] = float(word)
-        except ValueError:
-            raise fm.MeasError(f"{path}: {name} unparsed: {word}")
-        if not np.isfinite(out[name]):
-            raise fm.MeasError(f"{path}: {name} is not finite")
-    return out
 
 
 def read_run(folder):
