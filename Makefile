@@ -3,6 +3,7 @@
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
+CONVERSION_MINUTES := 25
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all conversion test unit layout signoff pending speed switch-ron blocks crossings excursions flow cal-logic sndr plots clean
@@ -10,7 +11,11 @@ RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 all: conversion
 
 # The typical-corner conversion (vin = +0.2 V and -0.3 V), printing its figures
-conversion:
+CONVERSION_RUN := build/signoff/fanrise.sim.conversion/spec/conversion
+conversion: layout
+	@echo "conversion: the whole modulator at tt, +0.2 V and -0.3 V side by side, 300 cycles each,"
+	@echo "conversion: then the model on each; about $(CONVERSION_MINUTES) minutes on an idle 8-core machine."
+	@echo "conversion: each run's progress is in $(CONVERSION_RUN)/tt_vin_*/command.log"
 	$(SIGNOFF) sim signoff/fanrise.toml conversion --corner tt
 
 test: unit layout signoff
@@ -39,8 +44,9 @@ signoff: layout
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
-# DR7: seconds a cycle from a 20-cycle whole-modulator run at tt
-speed:
+# DR7, DR14: seconds, iterations and time points a cycle, ms an iteration and the MOSFET
+# count from a 20-cycle whole-modulator run at tt
+speed: layout
 	FANRISE_CYCLES=20 $(SIGNOFF) sim signoff/fanrise.toml conversion --corner tt
 
 # R3.2: the whole modulator near both full-scale ends at every corner, 300 cycles each,

@@ -23,7 +23,16 @@ DEC_RESOLVE = 20e-9
 MID_MIN = 5e-9          # longer than a QH / QL switching edge
 SAVED = ["v(qh)", "v(ql)", "v(vdd)", "i(VVDD)", "i(VVREFP)", "v(xfr.v1p)", "v(xfr.v1n)",
          "v(xfr.v2p)", "v(xfr.v2n)", "v(xfr.pc)", "v(xfr.shp)", "v(xfr.shn)", "v(xfr.slp)",
-         "v(xfr.sln)", "v(xfr.qhb)", "v(xfr.qlb)"]
+         "v(xfr.sln)", "v(xfr.qhb)", "v(xfr.qlb)", "v(xfr.pdac1)", "v(xfr.pdac2)"]
+EVENTS = ["v(xfr.pc)", "v(xfr.pdac1)", "v(xfr.pdac2)"]
+
+# Breakpoints where the events are: a short run with the first release's comb finds pc,
+# pdac1 and pdac2 at the run's own corner; the long run then forces steps only in windows
+# about them and after the CLK edges, and fails if an edge leaves its window.
+N_EVENT_CYCLES = 2
+EVENT_SPREAD_MAX = 1e-9     # the short run's cycles agree within this
+WINDOW_STEP = float(os.environ.get("FANRISE_WINDOW_STEP_NS", "6")) * 1e-9
+EDGE_STEP = float(os.environ.get("FANRISE_EDGE_STEP_NS", "4")) * 1e-9
 
 # The transient's solver settings: KLU for speed, device bypass off (bypass=1 skipped
 # device loads on the floating SC nodes and moved the loop off its charge balance; doc/
@@ -34,9 +43,11 @@ SAVED = ["v(qh)", "v(ql)", "v(vdd)", "i(VVDD)", "i(VVREFP)", "v(xfr.v1p)", "v(xf
 TRAN_OPTIONS = "klu bypass=0"
 
 
-def deck(p, cycles, analysis="tran"):
-    """The ngspice deck for parameters p (dict of floats and paths): the transient, or
-    with analysis "op" the EN-low operating point alone with the default solver."""
+def deck(p, cycles, analysis="tran", breakpoints=None, saved=None, out="conv.txt"):
+    """The ngspice deck for parameters p (dict of floats and paths): the transient with
+    the given breakpoint lines, or with analysis "op" the EN-low operating point alone with
+    the default solver."""
+    saved = (saved or SAVED) + [f"v({p['tail_node']})"]
     vcm, vin = p["vcm"], p["vin"]
     t_stop = (N_RESET + 1 + cycles) * T + 20e-9
     lines = [
@@ -56,15 +67,16 @@ def deck(p, cycles, analysis="tran"):
         "CQH qh 0 100f",
         "CQL ql 0 100f",
         "XFR inp inn vcm vrefp vrefn ibias clk en cal t6 t5 t4 t3 t2 t1 t0 qh ql vdd 0 fanrise",
-        f".save {' '.join(SAVED)} v({p['tail_node']})",
+        f".save {' '.join(saved)}",
     ]
     if analysis == "op":
         return "\n".join(lines + [".control", "op", "quit", ".endc", ".end"]) + "\n"
-    lines += fd.strobe_breakpoints()
+    lines += breakpoints
     lines += fd.tran_head(t_stop, TRAN_OPTIONS)
     lines += [
         "run",
-        f"wrdata conv.txt {' '.join(SAVED)} v({p['tail_node']})",
+        "rusage all",
+        f"wrdata {out} {' '.join(saved)}",
         "quit",
         ".endc",
         ".end",
@@ -160,6 +172,43 @@ def measure(data, p, cycles):
 
 
 
+def cycle_falls(cycles):
+    """Times of the CLK falls that start cycle n's p2, n = 0 .. cycles - 1."""
+    return [(N_RESET + n + 0.5) * T for n in range(cycles)]
+
+
+def event_delays(data, vdd, cycles):
+    """{pc, pdac1, pdac2: array of delays after each cycle's CLK fall}."""
+    t = fm.column(data, "time")
+    return {name[6:-1]: fm.edge_delays(t, fm.column(data, name), vdd, cycle_falls(cycles))
+            for name in EVENTS}
+
+
+def event_times(delays):
+    """(pc, pdac1, pdac2) from the short run, each the mean of its cycles, which must
+    agree within EVENT_SPREAD_MAX."""
+    out = []
+    for name in ("pc", "pdac1", "pdac2"):
+        d = delays[name]
+        if np.ptp(d) > EVENT_SPREAD_MAX:
+            raise fm.MeasError(f"{name} moved {np.ptp(d) * 1e9:.2f} ns between the short "
+                               "run's cycles")
+        out.append(float(np.mean(d)))
+    return tuple(out)
+
+
+def window_check(delays, times):
+    """Edges outside their windows ([pc - 45, pc + 25] ns for pc, [pdac1 - 25,
+    pdac2 + 25] ns for pdac1 and pdac2) over every cycle, and the largest drift of an edge
+    from the short run's time, s."""
+    pc, pdac1, pdac2 = times
+    windows = {"pc": (pc - 45e-9, pc + 25e-9), "pdac1": (pdac1 - 25e-9, pdac2 + 25e-9),
+               "pdac2": (pdac1 - 25e-9, pdac2 + 25e-9)}
+    outside = sum(fm.edges_outside(delays[k], windows[k]) for k in windows)
+    drift = max(float(np.max(np.abs(delays[k] - v))) for k, v in zip(windows, times))
+    return outside, drift
+
+
 def model_agree_pct(mean_model, mean_transistors):
     """Model against transistors on the mean code, in % of span (a code unit is the whole
     span, 0.8 V)."""
@@ -204,14 +253,47 @@ def main():
         work = fm.env("SIGNOFF_DIR")
         log = simulate(work, "conversion_op", deck(p, cycles, "op"))
         op_direct = fm.op_direct(log)
+
+        # find the strobe and DAC edges at this corner
+        print("conversion: short run for the event times", file=sys.stderr)
+        simulate(work, "events", deck(p, N_EVENT_CYCLES, breakpoints=fd.strobe_breakpoints(),
+                                      saved=EVENTS, out="events.txt"))
+        times = event_times(event_delays(fm.read_wrdata(os.path.join(work, "events.txt")),
+                                         p["vdd"], N_EVENT_CYCLES))
+        try:
+            windows = fd.event_windows(*times)
+            breakpoints = fd.breakpoint_source(windows, WINDOW_STEP, EDGE_STEP)
+        except ValueError as e:
+            raise fm.MeasError(str(e))
+
+        print(f"conversion: {cycles} cycles, log in {work}/conversion.log", file=sys.stderr)
         wall = time.time()
-        log = simulate(work, "conversion", deck(p, cycles))
+        log = simulate(work, "conversion", deck(p, cycles, breakpoints=breakpoints))
         wall = time.time() - wall
         fm.op_direct(log)  # KLU may step gmin here; a transient fallback still fails
         data = fm.read_wrdata(os.path.join(work, "conv.txt"))
+        outside, drift = window_check(event_delays(data, p["vdd"], cycles), times)
+        if outside:
+            raise fm.MeasError(f"{outside} strobe or DAC edges outside their breakpoint "
+                               "windows")
         figs = measure(data, p, cycles)
         figs.append(("op_direct", op_direct))
-        figs.append(("sec_per_cycle", wall / (cycles + N_RESET + 1)))
+        periods = (N_RESET + 1 + cycles) + 20e-9 / T
+        usage = fm.rusage(log)
+        try:
+            text = open(p["netlist"]).read() + open(
+                os.path.join(p["root"], "spice", "fanrise.spice")).read()
+        except OSError as e:
+            raise fm.MeasError(f"netlist: {e}")
+        figs += [("pc_ns", 1e9 * times[0]), ("pdac1_ns", 1e9 * times[1]),
+                 ("pdac2_ns", 1e9 * times[2]), ("edges_outside_windows", outside),
+                 ("edge_drift_ns", 1e9 * drift),
+                 ("sec_per_cycle", wall / periods),
+                 ("iterations_per_cycle", usage["iterations"] / periods),
+                 ("points_per_cycle", usage["points"] / periods),
+                 ("ms_per_iteration", 1e3 * usage["tran_s"] / usage["iterations"]),
+                 ("load_share", usage["load_s"] / usage["tran_s"]),
+                 ("mosfets", fm.mosfet_count(text, "fanrise"))]
 
         # the model on the same run, from block simulations at this corner
         params = model.block_parameters(dict(p, dir=work))

@@ -3,6 +3,8 @@
 Supplies and references come with a source resistance, IBIAS from a current source, and
 CLK, EN, CAL and TRIM[6:0] as 2 ns edges through 1 kohm, as the specification's benches ask.
 """
+import math
+
 T = 7.8125e-6   # clock period, 128 kHz
 
 
@@ -50,18 +52,39 @@ def tran_head(t_stop, options=""):
 
 
 def strobe_breakpoints():
+    """The first release's breakpoint comb, for the short run that finds the events: every
+    3 ns from 110 to 440 ns after CLK falls and every 2 ns over the 32 ns after each CLK
+    edge (doc/failures.md, whole modulator 6 and 9)."""
+    return breakpoint_source([(110e-9, 440e-9)], 3e-9, 2e-9)
+
+
+def event_windows(pc, pdac1, pdac2):
+    """Breakpoint windows after CLK falls around the measured strobe and DAC edges:
+    [pc - 45, pc + 25] ns (the pc ramp crosses its detector before pc rises) and
+    [pdac1 - 25, pdac2 + 25] ns.  Overlapping windows merge."""
+    if not 0 < pc < pdac1 < pdac2 < T / 2:
+        raise ValueError(f"event times out of order: pc {pc}, pdac1 {pdac1}, pdac2 {pdac2}")
+    windows = [(pc - 45e-9, pc + 25e-9), (pdac1 - 25e-9, pdac2 + 25e-9)]
+    if windows[1][0] <= windows[0][1]:
+        windows = [(windows[0][0], windows[1][1])]
+    return windows
+
+
+def breakpoint_source(windows, window_step, edge_step, edge_span=32e-9):
     """A source on a node of its own whose PWL corners, repeated every clock period, are
-    breakpoints: every 3 ns from 110 to 440 ns after CLK falls, where the slow pc ramp
-    crosses its detector, pc rises and the DAC's phases switch after the decision at every
-    corner and crossing, and every 2 ns over the 32 ns after each CLK edge, where the phase
-    chains switch.  Each breakpoint cuts the time step, so the simulator cannot step over
-    the strobe, park a held latch on its balance point or flip it while the DAC switches
-    (doc/failures.md, whole modulator 6 and 9); at the edges the short steps also save
-    the rejected ones (11 % fewer iterations at ff_cold)."""
+    breakpoints: every window_step over each window (times after CLK falls, the last at or just past its end) and every
+    edge_step over edge_span after each CLK edge, where the phase chains switch.  A
+    breakpoint cuts the time step, so the simulator cannot step over the strobe, park a
+    held latch on its balance point or flip it while the DAC switches."""
+    if window_step <= 0 or edge_step <= 0:
+        raise ValueError("breakpoint spacing must be positive")
     times = {0.0, T}
-    for start, stop, spacing, base in ((110e-9, 440e-9, 3e-9, T / 2),
-                                       (0.0, 32e-9, 2e-9, 0.0), (0.0, 32e-9, 2e-9, T / 2)):
-        n = int(round((stop - start) / spacing)) + 1
+    spans = [(start, stop, window_step, T / 2) for start, stop in windows]
+    spans += [(0.0, edge_span, edge_step, 0.0), (0.0, edge_span, edge_step, T / 2)]
+    for start, stop, spacing, base in spans:
+        if not 0 <= start < stop < T / 2:
+            raise ValueError(f"window {start} to {stop} s is outside a half period")
+        n = int(math.ceil((stop - start) / spacing - 1e-9)) + 1
         times.update(base + start + k * spacing for k in range(n))
     pwl = " ".join(f"{t:.7e} 0" for t in sorted(times))
     return ["* breakpoints only: the source drives nothing but its own 1 Gohm load",

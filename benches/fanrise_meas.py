@@ -9,6 +9,7 @@ import re
 import numpy as np
 
 SPAN_V = 0.8  # full-scale span: -0.4 V to +0.4 V differential; y = +-1 stands for +-0.8 V
+HALF_PERIOD = 7.8125e-6 / 2  # half a clock period at 128 kHz
 
 class MeasError(Exception):
     """A measurement that cannot be made."""
@@ -253,3 +254,93 @@ def mid_level_time(t, v, vdd, min_dur):
             total += dur
         k = j + 1
     return float(total)
+
+
+def edge_delays(t, v, vdd, t_falls):
+    """Delay of v's first rising edge (through vdd/2) after each CLK fall in t_falls, taken
+    within the half period that follows it; a half period with no edge fails."""
+    edges = rising_edges(t, v, vdd / 2)
+    out = []
+    for tf in t_falls:
+        inside = edges[(edges > tf) & (edges < tf + HALF_PERIOD)]
+        if inside.size == 0:
+            raise MeasError(f"no rising edge in the half period after {tf:.4e} s")
+        out.append(float(inside[0] - tf))
+    return np.array(out)
+
+
+def edges_outside(delays, window, margin=0.0):
+    """Count of delays that fall outside [window[0] + margin, window[1] - margin]."""
+    d = np.asarray(delays, dtype=float)
+    if d.size == 0:
+        raise MeasError("no edges to check")
+    lo, hi = window[0] + margin, window[1] - margin
+    if not lo < hi:
+        raise MeasError(f"empty window {window} with margin {margin}")
+    return int(np.sum((d < lo) | (d > hi)))
+
+
+RUSAGE_KEYS = {"Transient iterations": "iterations", "Transient timepoints": "points",
+               "Accepted timepoints": "accepted", "Rejected timepoints": "rejected",
+               "Transient analysis time": "tran_s", "Transient load time": "load_s"}
+
+
+def rusage(text):
+    """The transient's counts and times from ngspice's `rusage all` in a log: iterations,
+    points, accepted, rejected, tran_s and load_s.  Each key must be printed once."""
+    out = {}
+    for line in text.splitlines():
+        m = re.match(r"\s*([A-Za-z ]+?)\s*=\s*(\S+)\s*$", line)
+        if not m or m.group(1) not in RUSAGE_KEYS:
+            continue
+        key = RUSAGE_KEYS[m.group(1)]
+        if key in out:
+            raise MeasError(f"rusage: {m.group(1)} printed twice")
+        try:
+            out[key] = float(m.group(2))
+        except ValueError:
+            raise MeasError(f"rusage: unparsed line: {line.strip()}")
+    missing = [k for k in RUSAGE_KEYS if RUSAGE_KEYS[k] not in out]
+    if missing:
+        raise MeasError(f"rusage: {', '.join(missing)} missing from the log")
+    if out["iterations"] <= 0 or out["tran_s"] <= 0:
+        raise MeasError("rusage: no transient iterations")
+    return out
+
+
+def mosfet_count(text, top):
+    """MOSFETs under subcircuit top, flattened, in netlist text (continuation lines
+    joined): instances of the kit's nfet and pfet subcircuits and M elements."""
+    lines = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        elif s and not s.startswith("*"):
+            lines.append(s.split("$")[0])
+    subckts, current = {}, None
+    for line in lines:
+        w = line.lower().split()
+        if w[0] == ".subckt":
+            current = subckts.setdefault(w[1], [])
+        elif w[0] == ".ends":
+            current = None
+        elif current is not None and w[0][0] in "xm":
+            names = [x for x in w[1:] if "=" not in x]
+            if not names:
+                raise MeasError(f"unparsed instance: {line[:80]}")
+            current.append((w[0][0], names[-1]))
+    if top.lower() not in subckts:
+        raise MeasError(f"subcircuit {top} not found")
+
+    def count(name, depth=0):
+        if depth > 20:
+            raise MeasError(f"subcircuit {name} nests too deep")
+        n = 0
+        for kind, model in subckts[name]:
+            if kind == "m" or re.match(r"sky130_fd_pr__[np]fet", model):
+                n += 1
+            elif model in subckts:
+                n += count(model, depth + 1)
+        return n
+    return count(top.lower())
