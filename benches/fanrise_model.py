@@ -40,12 +40,13 @@ SUM_CAPS = {"cx_p": ("outp", "bxp"), "cx_n": ("outn", "bxn"),
             "c2_p": ("outp", "b2p"), "c2_n": ("outn", "b2n"),
             "cth_p": ("outp", "btp"), "cth_n": ("outn", "btn")}
 
-# Quantizer ramps: one strobe every 250 ns; a coarse pass of 10 mV a strobe over
-# +-0.2 V at x about each nominal threshold (the comparator offset is 3.5 mV sigma at its
-# input, 33 mV at x), then a fine pass of 0.5 mV a strobe about the coarse result. The
-# two runs share the mismatch sample: the same instances in the same order and seed.
+# Quantizer ramps: one strobe every 250 ns; three passes about each nominal threshold
+# (the comparator offset is 3.5 mV sigma at its input, 33 mV at x): 20 mV a strobe over
+# +-0.2 V at x, then 2 mV a strobe over +-14 mV and 0.5 mV a strobe over +-3 mV about the
+# result before, each window wider than half the step before by 1.5 mV or more.
+# The runs share the mismatch sample: the same instances in the same order and seed.
 RAMP_PERIOD = 250e-9
-RAMP_PASSES = ((0.2, 41), (0.012, 49))   # (half width at x in V, strobes)
+RAMP_PASSES = ((0.2, 21), (0.014, 15), (0.003, 13))   # (half width at x in V, strobes)
 RAMP_MISREAD_MAX = 2
 
 # Sampling bench: a cycle at 0 V after the reset (its first step carries the reset's
@@ -294,6 +295,8 @@ def quantizer_deck(p, text, centers, half_width, strobes, name):
         "XCMPL slp sln pc rstb ql qlb vdd 0 fr_cmp",
         "* the DAC decoder and a pin on each output",
         "CQH qh 0 120f", "CQHB qhb 0 20f", "CQL ql 0 120f", "CQLB qlb 0 20f",
+        ".save v(xhp) v(xhn) v(xlp) v(xln) v(qh) v(ql) v(qhb) v(qlb)",
+        "* reltol 1e-4: at the default the latches' decisions scatter about the threshold",
         ".options method=gear reltol=1e-4",
         f".tran 1n {t_stop:.6e} 0 5n",
         ".control",

@@ -135,6 +135,57 @@ def test_ramp_threshold_garbled_ramp_fails():
         model.ramp_threshold([0.0, 0.01, 0.02, 0.03], [0, 0, 1], True)
 
 
+# ---------------------------------------------------------------- the passes of the quantizer search
+SUM_TOTALS = {f"xsum{level}:{g}": c for level in ("h", "l")
+              for g, c in (("cx_p", 2e-13), ("cx_n", 2e-13), ("c1_p", 8e-13), ("c1_n", 8e-13),
+                           ("c2_p", 8e-13), ("c2_n", 8e-13), ("cth_p", 1e-13),
+                           ("cth_n", 1e-13))}
+
+
+def ideal_comparators(th_h, th_l, calls):
+    """A quantizer_pass stand-in: ideal comparators at th_h and th_l (V at x), read at
+    the strobes of each ramp as the bench reads them."""
+    def run(p, text, work, centers, half_width, strobes, name):
+        calls.append((centers, half_width, strobes))
+        found = {}
+        for level, center, th in (("h", centers[0], th_h), ("l", centers[1], th_l)):
+            k = np.arange(1, strobes)
+            x = center - half_width + 2 * half_width * k / strobes
+            q = (x > th) if level == "h" else (x < th)
+            found[level] = model.ramp_threshold(x, q.astype(int), level == "h")
+        return found, dict(SUM_TOTALS)
+    return run
+
+
+@pytest.mark.parametrize("th_h, th_l", [(0.4431, -0.4367), (0.3612, -0.4555),
+                                        (0.4000, -0.4000)])
+def test_quantizer_passes_find_known_thresholds(monkeypatch, th_h, th_l):
+    calls = []
+    monkeypatch.setattr(model, "quantizer_pass", ideal_comparators(th_h, th_l, calls))
+    out = model.quantizer({}, "", "")
+    assert len(calls) == len(model.RAMP_PASSES)
+    # within the last pass's strobe spacing, each level with its own sign
+    last = 2 * model.RAMP_PASSES[-1][0] / model.RAMP_PASSES[-1][1]
+    assert last <= 0.5e-3
+    assert abs(out["sum_h_th"] * model.UNIT_V - th_h) <= last / 2 + 1e-12
+    assert abs(out["sum_l_th"] * model.UNIT_V - th_l) <= last / 2 + 1e-12
+    assert out["sum_h_c1"] == pytest.approx(4.0) and out["sum_l_c2"] == pytest.approx(4.0)
+    assert out["sum_h_cth_ratio"] == pytest.approx(0.5)
+
+
+def test_quantizer_passes_overlap():
+    # each window holds the half step of the pass before with 1.5 mV to spare
+    for (hw0, n0), (hw1, n1) in zip(model.RAMP_PASSES, model.RAMP_PASSES[1:]):
+        assert hw1 - 2 * hw1 / n1 >= hw0 / n0 + 1.5e-3
+
+
+@pytest.mark.parametrize("th_h, th_l", [(0.62, -0.40), (0.40, -0.19)])
+def test_quantizer_threshold_outside_the_first_ramp_fails(monkeypatch, th_h, th_l):
+    monkeypatch.setattr(model, "quantizer_pass", ideal_comparators(th_h, th_l, []))
+    with pytest.raises(fm.MeasError):
+        model.quantizer({}, "", "")
+
+
 # ---------------------------------------------------------------- sampling terms
 def sampling_readings(offset_v, g1, g2, leak):
     v = [0.0]
