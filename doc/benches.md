@@ -44,13 +44,30 @@ fr_trim and fr_dac, loaded by fr_int2 with fr_ota2 and both fr_sum (the next sta
 with CAL high (int1's input shorted to vcm) and the DAC's qh = ql = 0 (DAC at zero).
 From EN, int1 integrates only its own offset: v1 moves by a1 x Vos a cycle, Vos being
 the offset at the modulator input, a1 = Cs/Cint1 read from the netlist's capacitors.
-The drift is the least-squares slope of v1 at the end of p1 over cycles 2 to 6.
 Measured codes: mid-code 64, the unary segments 0, 16, ..., 112, the LSB codes 65, 66,
 68, 72, and 127.  Steps come from the weights (fanrise_meas.trim_offsets): the segment
 offsets plus the four LSB weights give all 128 codes; 127 is measured as a check.
+
+One transient from EN, with no reset between codes: the trim pins step through the codes
+(PWL sources through the same 1 kohm, 2 ns edges) in the order 64, 0, 127, 16, 112, 32,
+96, 48, 80, 65, 66, 68, 72, whose offsets alternate in sign and keep v1 within about
++-26 mV.  Mid-code is read at cycles 2 to 4 after EN; each later code steps 100 ns after
+the last reading of the code before, is left one cycle to settle (the step kicks v1 once,
+by about the change of offset), and is read over the next two cycles: 40 cycles in all,
+against 13 runs of 8.85 cycles before.  The drift is the least-squares slope of v1 at the
+end of p1 over the three readings; a code whose two steps of v1 differ by more than
+2e-3 of the drift plus 0.5 uV has not settled and fails the bench.
+
+OTA1's finite gain leaks v1 by about 3e-4 a cycle (3.0e-4 at tt, read from the drift's
+fall as v1 grows), so a drift read at a mean v1 reads low by 3e-4 x v1 / a1 at the input:
+27 uV at code 0 in the earlier bench of 13 separate runs (v1 up to -61 mV), less in this
+one.  At tt the two benches agree at every code within 0.6 uV once that leak is counted
+("Design failures", Trim bench).
+
 Prints (mV at the modulator input): offset_mid_mv, offset_CODE_mv, span_mv (the smaller
 reach from mid-code), step_max_mv, step_mid_mv (64 -> 65), check127_mv (measured minus
-predicted at 127).  Exits non-zero on a failed simulation or unreadable output.
+predicted at 127).  Exits non-zero on a failed simulation, unreadable output or an
+unsettled code.
 
 ## noise.py
 
@@ -98,6 +115,21 @@ offset against code, and the block simulations the rest of the model's parameter
 fr_cal runs around fr_model under Verilator until done. It prints offset_before_mv (the
 offset at mid-code), offset_after_mv (the magnitude at the code found, the row's figure),
 offset_after_signed_mv and the code.
+
+Two rows read offset_after_mv: offset_cal on 20 mismatch seeds at every corner, and the
+project's offset_cal_nominal on the nominal sample (no mismatch) at every corner, 4 runs,
+which the planted fault trim_steer_swap aims at. On the nominal sample the offset at
+mid-code is microvolts (0.63 uV at tt), so the bench lists the figure in as_printed.
+
+The quantizer thresholds (sum_h_th, sum_l_th) come from both fr_sum and fr_cmp pairs in
+one deck, x ramped through each threshold, one strobe every 250 ns, in three passes of
+one run each: 21 strobes over +-0.2 V at x about the nominal thresholds (19 mV apart),
+15 over +-14 mV (1.9 mV) and 13 over +-3 mV (0.46 mV) about the result before. Each
+threshold is the midpoint between the last strobe of one decision and the first of the
+other. The summation weights come from the simulator's capacitor values in the same
+decks. The decks keep reltol 1e-4: at the default the decisions scatter about the
+threshold and no split is found. A pass whose threshold falls outside its ramp fails the
+bench.
 
 ## cal_logic.tcl
 

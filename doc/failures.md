@@ -299,3 +299,36 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
 2. The calibration bench's Verilator build stopped on TIMESCALEMOD: fr_model carries a
    timescale and fr_cal, being synthesisable RTL, none. Fix: the bench builds with
    `-Wno-TIMESCALEMOD`.
+3. trim_steer_swap failed offset_cal, so the faults check reran the calibration bench's
+   80 runs (20 seeds x 4 corners, about 36 CPU-minutes). Fix: the project's row
+   offset_cal_nominal, the same figure on the nominal sample (no mismatch) at every
+   corner, 4 runs; the fault aims at it. At tt the product reads 0.00063 mV (code 64),
+   the patched copy 15.3 mV (code 127).
+4. offset_cal_nominal first came out "not measured": signoff took 0.00063 mV for a figure
+   missing its unit's prefix. Cause: with no mismatch the offset at mid-code is 0.6 uV
+   and the calibration keeps code 64. Fix: the calibration bench lists offset_after_mv
+   in as_printed.
+5. The quantizer's two ramps (41 and 49 strobes) took 33 s of a 60 s calibration run at
+   tt. Default reltol was tried for them: 37 % fewer iterations, but the decisions of the
+   fine ramp scattered about the threshold and no split was found. A 10 ns maximum step
+   saved 4 % of the iterations with the same thresholds, not kept. Fix: three passes of
+   21, 15 and 13 strobes (19, 1.9 and 0.46 mV a strobe), reltol 1e-4 kept, only the read
+   nodes saved: 19 s, thresholds within 0.3 mV of the two passes' on the same sample.
+
+## Trim bench
+
+1. The trim bench took about 13.8 CPU-minutes a corner (829 s at tt): 13 runs of 8.85
+   cycles, each from its own operating point and reset. Fix: one transient with the trim
+   pins stepping through the codes, one cycle to settle and two read after each step, 40
+   cycles (330 s at tt under the same load).
+2. Without a reset between codes, v1 carries the sum of the earlier codes' drifts, and
+   OTA1's finite gain leaks 3.0e-4 of v1 a cycle (tt), which reads as 3e-4 x v1 / a1 of
+   offset. The separate runs carried it too, at their own v1: code 0 read 26.8 uV
+   smaller there than at v1 = 0. Fix: codes ordered by alternating sign (v1 within
+   +-26 mV, mean v1 over a reading at most 26 mV); at tt every code agrees with the
+   separate runs within 0.6 uV once the leak at each run's mean v1 is counted.
+3. A code step kicks v1 once, by about the change of offset (-17.6 mV over the step's
+   cycle from 64 to 0, where the drift is -8.4 mV a cycle). It settles inside that cycle:
+   the two read steps after it differ only by the leak (2.5 uV at code 0). The bench
+   fails when they differ by more than 2e-3 of the drift plus 0.5 uV.
+
