@@ -50,8 +50,8 @@ offsets plus the four LSB weights give all 128 codes; 127 is measured as a check
 
 One transient from EN, with no reset between codes: the trim pins step through the codes
 (PWL sources through the same 1 kohm, 2 ns edges) in the order 64, 0, 127, 16, 112, 32,
-96, 48, 80, 65, 66, 68, 72, whose offsets alternate in sign and keep v1 within about
-+-26 mV.  Mid-code is read at cycles 2 to 4 after EN; each later code steps 100 ns after
+96, 48, 80, 65, 66, 68, 72, whose offsets alternate in sign and keep v1 between -37
+and +10 mV (tt and ss_hot).  Mid-code is read at cycles 2 to 4 after EN; each later code steps 100 ns after
 the last reading of the code before, is left one cycle to settle (the step kicks v1 once,
 by about the change of offset), and is read over the next two cycles: 40 cycles in all,
 against 13 runs of 8.85 cycles before.  The drift is the least-squares slope of v1 at the

@@ -320,13 +320,15 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
 1. The trim bench took about 13.8 CPU-minutes a corner (829 s at tt): 13 runs of 8.85
    cycles, each from its own operating point and reset. Fix: one transient with the trim
    pins stepping through the codes, one cycle to settle and two read after each step, 40
-   cycles (330 s at tt under the same load).
+   cycles (330 s at tt on the same shared machine). A 400 ns maximum step in place of 100 ns
+   gave the same offsets within 0.1 uV for 1 % fewer iterations, not kept.
 2. Without a reset between codes, v1 carries the sum of the earlier codes' drifts, and
    OTA1's finite gain leaks 3.0e-4 of v1 a cycle (tt), which reads as 3e-4 x v1 / a1 of
-   offset. The separate runs carried it too, at their own v1: code 0 read 26.8 uV
-   smaller there than at v1 = 0. Fix: codes ordered by alternating sign (v1 within
-   +-26 mV, mean v1 over a reading at most 26 mV); at tt every code agrees with the
-   separate runs within 0.6 uV once the leak at each run's mean v1 is counted.
+   offset. The separate runs carried it too, at their own v1 (mean -45 mV at code 0).
+   Fix: codes ordered by alternating sign (v1 from -37 to +10 mV at tt and ss_hot, mean
+   over a reading at most 26 mV at tt). At tt the codes read up to 26.8 uV apart from
+   the separate runs (code 127), and every code agrees with them within 0.6 uV once the
+   leak at each run's mean v1 is counted.
 3. A code step kicks v1 once, by about the change of offset (-17.6 mV over the step's
    cycle from 64 to 0, where the drift is -8.4 mV a cycle). It settles inside that cycle:
    the two read steps after it differ only by the leak (2.5 uV at code 0). The bench
