@@ -4,7 +4,7 @@
 *   I(foldp) = c Iu,  I(foldn) = (128 - c) Iu   (one fixed unit always to foldn)
 *   I(foldp) - I(foldn) = 2 (c - 64) Iu: code up -> more current into foldp,
 *   2 Iu more difference per code; 0 at code 64, -128 Iu at 0, +126 Iu at 127.
-*   The sum is 128 Iu (~0.69 uA) at every code: OTA1's folding sinks carry it
+*   The sum is 128 Iu (~0.7 uA) at every code: OTA1's folding sinks carry it
 *   on top of the pair's current.
 *
 * Weights: one current divider, not mirrors. Every divider device is
@@ -25,12 +25,15 @@
 *     steering network (the thermometer of t6..t4); in the 8th the legs go to
 *     t3..t0 and the termination to foldn. BSIM's channel is not an exact
 *     pseudo-resistor, so only identical segments make exact MSB carries.
-*   mirror: the reference is one device, w = 12.3, l = 20: it only sets Iu,
-*     5.34 nA at ss, 85 C to 5.8 nA at ff, -20 C (simulated), a fixed ratio
-*     of fr_bias's current, which tracks OTA1's bias.
+*   mirror: the reference is one device, w = 12.3, l = 20 (it only sets Iu):
+*     Iu = 5.32 nA at ss to 5.68 nA at ff, -20 C (simulated), a fixed ratio of
+*     fr_bias's current, which tracks OTA1's bias. Lowest at ss, 85 C, where
+*     the step is largest: the largest step there is 10 % under the older
+*     block's, and the span is least at ss (670 nA a side at 1.62 V).
 * Matching (DR3): a segment's current is set by its two top units in series
 *   (l = 40 in all, 104 um2) and the ladder's input: a carry errs by
-*   dI_seg(k) - dI_seg(8) + dI_term (benches/trim_dc.sp, 20 seeds at ss_hot).
+*   dI_seg(k) - dI_seg(8) + dI_term: sigma 0.069 to 0.101 LSB a carry
+*   (benches/trim_dc.sp, 20 seeds at ss_hot). One top unit gave up to 0.17.
 * Steering: each output drives one network of complementary switches on the
 *   code's own pins, so there is no decoder: the nfet_01v8 network conducts
 *   to foldp when the segment is on (code >= 16 k), its dual pfet_01v8_lvt
@@ -38,7 +41,7 @@
 *   its leg sits at its Vsg, 0.4 to 0.8 V. An on nfet has its gate at VDD
 *   and puts its leg at the fold voltage (0.2 to 0.45 V), which still leaves
 *   the leg's last unit saturated (drain far below vg + |Vtp|).
-* Static current: 1 uA (reference) + 0.69 uA (divider); no logic current.
+* Static current: 1 uA (reference) + 0.68 to 0.73 uA (divider); no logic.
 * Start-up: fr_bias's 1 uA charges vg's gates; a code change settles in
 *   < 0.1 us.
 
