@@ -27,9 +27,9 @@
 *     pseudo-resistor, so only identical segments make exact MSB carries.
 *   mirror: the reference is one device, w = 12.3, l = 20 (it only sets Iu):
 *     Iu = 5.32 nA at ss to 5.68 nA at ff, -20 C (simulated), a fixed ratio of
-*     fr_bias's current, which tracks OTA1's bias. Lowest at ss, 85 C, where
-*     the step is largest: the largest step there is 10 % under the older
-*     block's, and the span is least at ss (670 nA a side at 1.62 V).
+*     fr_bias's current, which tracks OTA1's bias. Lowest at ss, where the
+*     step was largest: at ss, 85 C the largest step is 0.284 mV (0.307 with
+*     the older block); the least span is 14.9 mV, at ss, -20 C.
 * Matching (DR3): a segment's current is set by its two top units in series
 *   (l = 40 in all, 104 um2) and the ladder's input: a carry errs by
 *   dI_seg(k) - dI_seg(8) + dI_term: sigma 0.069 to 0.101 LSB a carry
