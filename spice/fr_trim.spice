@@ -34,13 +34,15 @@
 *   (l = 40 in all, 104 um2) and the ladder's input: a carry errs by
 *   dI_seg(k) - dI_seg(8) + dI_term: sigma 0.069 to 0.101 LSB a carry
 *   (benches/trim_dc.sp, 20 seeds at ss_hot). One top unit gave up to 0.17.
-* Steering: each output drives one network of complementary switches on the
-*   code's own pins, so there is no decoder: the nfet_01v8 network conducts
-*   to foldp when the segment is on (code >= 16 k), its dual pfet_01v8_lvt
-*   network to foldn otherwise. An on pfet is a cascode with its gate at 0 V:
-*   its leg sits at its Vsg, 0.4 to 0.8 V. An on nfet has its gate at VDD
-*   and puts its leg at the fold voltage (0.2 to 0.45 V), which still leaves
-*   the leg's last unit saturated (drain far below vg + |Vtp|).
+* Steering: each output drives one network of pfet_01v8_lvt switches
+*   (w = 1, l = 0.5) on the code's pins, so there is no thermometer decoder:
+*   the network to foldp takes the complements of the pins and conducts when
+*   the segment is on (code >= 16 k), its dual to foldn takes the pins. An on
+*   switch is a cascode with its gate at 0 V: its leg sits at its Vsg, 0.4 to
+*   0.8 V, and holds the leg's last unit saturated whatever the fold voltage.
+*   An nfet_01v8 on the foldp side (gate on the pin, no complement, 124
+*   devices) worked at DC but the whole modulator's EN-low operating point
+*   then needed gmin stepping at tt; seven inverters buy that back.
 * Static current: 1 uA (reference) + 0.68 to 0.73 uA (divider); no logic.
 * Start-up: fr_bias's 1 uA charges vg's gates; a code change settles in
 *   < 0.1 us.
@@ -53,30 +55,38 @@ Cw_ibias ibias VSS 20f $ estimated wire load: vg runs along the whole divider
 
 * ---- unary MSB segments, 16 Iu each, on when code >= 16 k ----
 XS1 sl1 sl1 sl1 sl1 sl1 ibias VDD fr_trim_seg
-XW1 sl1 t6 t5 t4 foldp foldn VDD VSS fr_trim_or3
+XW1 sl1 t6 t5 t4 t6b t5b t4b foldp foldn VDD VSS fr_trim_or3
 XS2 sl2 sl2 sl2 sl2 sl2 ibias VDD fr_trim_seg
-XW2 sl2 t6 t5 foldp foldn VDD VSS fr_trim_or2
+XW2 sl2 t6 t5 t6b t5b foldp foldn VDD VSS fr_trim_or2
 XS3 sl3 sl3 sl3 sl3 sl3 ibias VDD fr_trim_seg
-XW3 sl3 t5 t4 t6 foldp foldn VDD VSS fr_trim_ao21
+XW3 sl3 t5 t4 t6 t5b t4b t6b foldp foldn VDD VSS fr_trim_ao21
 XS4 sl4 sl4 sl4 sl4 sl4 ibias VDD fr_trim_seg
-XW4 sl4 t6 foldp foldn VDD VSS fr_trim_sw
+XW4 sl4 t6 t6b foldp foldn VDD VSS fr_trim_sw
 XS5 sl5 sl5 sl5 sl5 sl5 ibias VDD fr_trim_seg
-XW5 sl5 t5 t4 t6 foldp foldn VDD VSS fr_trim_oa21
+XW5 sl5 t5 t4 t6 t5b t4b t6b foldp foldn VDD VSS fr_trim_oa21
 XS6 sl6 sl6 sl6 sl6 sl6 ibias VDD fr_trim_seg
-XW6 sl6 t6 t5 foldp foldn VDD VSS fr_trim_and2
+XW6 sl6 t6 t5 t6b t5b foldp foldn VDD VSS fr_trim_and2
 XS7 sl7 sl7 sl7 sl7 sl7 ibias VDD fr_trim_seg
-XW7 sl7 t6 t5 t4 foldp foldn VDD VSS fr_trim_and3
+XW7 sl7 t6 t5 t4 t6b t5b t4b foldp foldn VDD VSS fr_trim_and3
 
 * ---- 8th segment: binary legs 8, 4, 2, 1 Iu for t3..t0, termination 1 Iu ----
 XS8 ll3 ll2 ll1 ll0 ltl ibias VDD fr_trim_seg
-XW8 ll3 t3 foldp foldn VDD VSS fr_trim_sw
-XW9 ll2 t2 foldp foldn VDD VSS fr_trim_sw
-XW10 ll1 t1 foldp foldn VDD VSS fr_trim_sw
-XW11 ll0 t0 foldp foldn VDD VSS fr_trim_sw
+XW8 ll3 t3 t3b foldp foldn VDD VSS fr_trim_sw
+XW9 ll2 t2 t2b foldp foldn VDD VSS fr_trim_sw
+XW10 ll1 t1 t1b foldp foldn VDD VSS fr_trim_sw
+XW11 ll0 t0 t0b foldp foldn VDD VSS fr_trim_sw
 * termination: always to foldn through an on pfet, a cascode like the others
 XWT foldn VSS ltl VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-Cw_foldp foldp VSS 5f $ estimated wire load: 11 switch drains to OTA1's fold node
+* complements of the pins, one inverter each
+XIt6 t6 t6b VDD VSS fr_trim_inv
+XIt5 t5 t5b VDD VSS fr_trim_inv
+XIt4 t4 t4b VDD VSS fr_trim_inv
+XIt3 t3 t3b VDD VSS fr_trim_inv
+XIt2 t2 t2b VDD VSS fr_trim_inv
+XIt1 t1 t1b VDD VSS fr_trim_inv
+XIt0 t0 t0b VDD VSS fr_trim_inv
+Cw_foldp foldp VSS 5f $ estimated wire load: switch drains to OTA1's fold node
 Cw_foldn foldn VSS 5f $ estimated wire load
 .ends fr_trim
 
@@ -101,69 +111,74 @@ XLT ot vg n4 VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=20 nf=1 ad=0.754 as=0.754 p
 .ends fr_trim_seg
 
 * Steering networks: the leg goes to foldp when the network's function of
-* its pins is 1 (nfet_01v8, gates at VDD), to foldn when it is 0 (the dual
-* pfet_01v8_lvt network, gates at 0 V). Switch sizes as in the single pair:
-* nfet w = 0.42, l = 0.5; pfet w = 1, l = 0.5. Off switches: nfet
-* Vgs = -Vfold, pfet Vsg = Vleg - VDD < -0.8 V.
+* its pins is 1 (switches on the complements ab, bb, cb), to foldn when it is
+* 0 (the dual network on the pins). Off switch: Vsg = Vleg - VDD < -0.8 V,
+* leakage << 1 pA.
 
 * f = a (segment 4 and the binary legs)
-.subckt fr_trim_sw leg a foldp foldn VDD VSS
-XN foldp a leg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt fr_trim_sw leg a ab foldp foldn VDD VSS
+XF foldp ab leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP foldn a leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fr_trim_sw
 
 * f = a | b | c (segment 1)
-.subckt fr_trim_or3 leg a b c foldp foldn VDD VSS
-XNA foldp a leg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB foldp b leg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNC foldp c leg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt fr_trim_or3 leg a b c ab bb cb foldp foldn VDD VSS
+XFA foldp ab leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFB foldp bb leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFC foldp cb leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA m1 a leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB m2 b m1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPC foldn c m2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fr_trim_or3
 
 * f = a | b (segment 2)
-.subckt fr_trim_or2 leg a b foldp foldn VDD VSS
-XNA foldp a leg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB foldp b leg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt fr_trim_or2 leg a b ab bb foldp foldn VDD VSS
+XFA foldp ab leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFB foldp bb leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA m1 a leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB foldn b m1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fr_trim_or2
 
 * f = (a & b) | c (segment 3)
-.subckt fr_trim_ao21 leg a b c foldp foldn VDD VSS
-XNA m1 a leg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB foldp b m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNC foldp c leg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt fr_trim_ao21 leg a b c ab bb cb foldp foldn VDD VSS
+XFA m1 ab leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFB foldp bb m1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFC foldp cb leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA m2 a leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB m2 b leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPC foldn c m2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fr_trim_ao21
 
 * f = (a | b) & c (segment 5)
-.subckt fr_trim_oa21 leg a b c foldp foldn VDD VSS
-XNA m1 a leg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB m1 b leg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNC foldp c m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt fr_trim_oa21 leg a b c ab bb cb foldp foldn VDD VSS
+XFA m1 ab leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFB m1 bb leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFC foldp cb m1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA m2 a leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB foldn b m2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPC foldn c leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fr_trim_oa21
 
 * f = a & b (segment 6)
-.subckt fr_trim_and2 leg a b foldp foldn VDD VSS
-XNA m1 a leg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB foldp b m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt fr_trim_and2 leg a b ab bb foldp foldn VDD VSS
+XFA m1 ab leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFB foldp bb m1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA foldn a leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB foldn b leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fr_trim_and2
 
 * f = a & b & c (segment 7)
-.subckt fr_trim_and3 leg a b c foldp foldn VDD VSS
-XNA m1 a leg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB m2 b m1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNC foldp c m2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt fr_trim_and3 leg a b c ab bb cb foldp foldn VDD VSS
+XFA m1 ab leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFB m2 bb m1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFC foldp cb m2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA foldn a leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB foldn b leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPC foldn c leg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends fr_trim_and3
+
+* Inverter for a pin's complement, minimum length: it drives only switch gates
+.subckt fr_trim_inv a y VDD VSS
+XP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends fr_trim_inv

@@ -59,6 +59,15 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    half-length ladder input makes 30 um of length against 40 before. Fix: two top units
    in series (10 devices a segment): 0.069 to 0.101 LSB. The decoder went instead: each
    output's steering is a network of switches on the pins themselves.
+6. With the steering networks' foldp side in nfet_01v8 (gates on the pins, no
+   complements, 124 devices) every trim figure held, but the whole modulator's EN-low
+   operating point needed gmin stepping at tt (op_direct 0 in a 20-cycle conversion run;
+   the same operating-point deck with the older fr_trim, or with the new segments and the
+   older steering, converged directly). Pairs of nfet and pfet alone, without the series
+   networks, also needed it, and so did nfet switches on the binary legs alone. The fold
+   voltage sensitivity also rose sixfold (fold_sens_pct -0.06 %). Cause not traced
+   further. Fix: pfet_01v8_lvt on both sides, the foldp side on the pins' complements
+   (seven inverters, 138 devices): direct at tt, fold_sens_pct back to -0.005 to -0.010 %.
 
 ## fr_cmp
 
