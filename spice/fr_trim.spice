@@ -28,12 +28,13 @@
 *   mirror: the reference is one device, w = 12.3, l = 20 (it only sets Iu):
 *     Iu = 5.32 nA at ss to 5.68 nA at ff, -20 C (simulated), a fixed ratio of
 *     fr_bias's current, which tracks OTA1's bias. Lowest at ss, where the
-*     step was largest: at ss, 85 C the largest step is 0.284 mV (0.307 with
-*     the older block); the least span is 14.9 mV, at ss, -20 C.
+*     step was largest: at ss, 85 C the largest step is 0.288 mV (0.307 with
+*     the older block).
 * Matching (DR3): a segment's current is set by its two top units in series
 *   (l = 40 in all, 104 um2) and the ladder's input: a carry errs by
-*   dI_seg(k) - dI_seg(8) + dI_term: sigma 0.069 to 0.101 LSB a carry
-*   (benches/trim_dc.sp, 20 seeds at ss_hot). One top unit gave up to 0.17.
+*   dI_seg(k) - dI_seg(8) + dI_term: sigma 0.093 to 0.128 LSB a carry
+*   (benches/trim_dc.sp, 20 seeds at ss_hot; 0.066 to 0.082 with the older
+*   14-unit segments). One top unit gave up to 0.17.
 * Steering: each output drives one network of pfet_01v8_lvt switches
 *   (w = 1, l = 0.5) on the code's pins, so there is no thermometer decoder:
 *   the network to foldp takes the complements of the pins and conducts when
