@@ -57,8 +57,9 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    of 0.11 to 0.17 LSB (20 seeds, ss_hot) against 0.15. Cause: the segment current's
    sigma falls with the length of its stack, about 1/L, and one top unit plus the
    half-length ladder input makes 30 um of length against 40 before. Fix: two top units
-   in series (10 devices a segment): 0.069 to 0.101 LSB. The decoder went instead: each
-   output's steering is a network of switches on the pins themselves.
+   in series (10 devices a segment): 0.069 to 0.101 LSB, and 0.093 to 0.128 LSB in the
+   block as kept (item 6; the same segments, another draw of 20 seeds). The decoder went
+   instead: each output's steering is a network of switches on the pins themselves.
 6. With the steering networks' foldp side in nfet_01v8 (gates on the pins, no
    complements, 124 devices) every trim figure held, but the whole modulator's EN-low
    operating point needed gmin stepping at tt (op_direct 0 in a 20-cycle conversion run;
