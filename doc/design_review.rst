@@ -4,7 +4,9 @@ Design review of the plan
 The plan (the architecture and the specification) was reviewed before design work, by
 concrete cases worked by hand and by small loop emulations, without a circuit simulator;
 a second review of the plan added case R2.1, and a review of the landed modulator, by a
-read of its netlists and reruns of its conversion bench, added R3.1 to R3.5. Each finding
+read of its netlists and reruns of its conversion bench, added R3.1 to R3.5. A review of
+the second-release additions added DR10 to DR14; DR14 (run time) is in the table, and the
+others join it with the parts they concern (the decimator and the chopped front end). Each finding
 below was fixed in the plan or in the design, or is listed as open. The last column says
 which test or run covers it and whether it exists in this repository yet.
 
@@ -148,3 +150,16 @@ which test or run covers it and whether it exists in this repository yet.
        fr_int2's actual CMFB capacitors (4 and 2 units, not 2 and 1).
      - Rows ota1_cm_pm and ota2_cm_pm (>= 60 deg) at every corner (exist; the loop-gain
        measurement has unit tests).
+   * - DR14
+     - (Review of the second-release additions.) The run-time budget counted points, not
+       iterations: 3,311 iterations a cycle at 4.6 ms give 52 to 58 minutes a 300-cycle
+       run, and the CI's CPU time about 343 minutes, past 120 minutes on two cores.
+     - major
+     - Breakpoints only in windows about the strobe and DAC edges, found by a short run
+       at the run's own corner (the run fails on an edge outside its window), and fewer
+       MOSFETs (fr_trim 209 to 138, fr_clkgen 170 to 140); targets 1,500 iterations a
+       cycle and 650 MOSFETs.
+     - ``make speed`` and every conversion run print iterations_per_cycle,
+       ms_per_iteration and mosfets; ``.ci/run`` prints its CPU time; the attempts are in
+       ``doc/failures.md`` (run time). Unmet targets stay in dr7_run_time in
+       signoff/pending with their best figures.

@@ -10,8 +10,14 @@ conversion: the whole modulator on transistors for N cycles from EN, at one corn
 A command bench of signoff (signoff/fanrise.toml): it writes an ngspice deck that
 includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the top spice/fanrise.spice, feeds
 the row's DC input (SIGNOFF_VIN, differential) through 10 kohm a pin, keeps the trim
-at mid-code 64, starts with EN low (the reset with the bias on, DR4), runs the
-transient and prints:
+at mid-code 64, starts with EN low (the reset with the bias on, DR4), and runs two
+transients. A short one of 2 cycles, with breakpoints every 3 ns from 110 to 440 ns after
+each CLK fall and every 2 ns over the 32 ns after each CLK edge, finds the rising edges of
+pc, pdac1 and pdac2 after CLK falls at this corner (its cycles must agree within 1 ns).
+The long one forces time steps only in windows about them, every 6 ns over pc - 45 to
+pc + 25 ns and over pdac1 - 25 to pdac2 + 25 ns, and every 4 ns over the 32 ns after each
+CLK edge; the bench fails if any edge of pc, pdac1 or pdac2 in any cycle falls outside its
+window. It prints:
   error_pct          |mean(y) x 0.8 V - vin| / 0.8 V x 100, over the N cycles
   invalid_codes      cycles read with QH and QL both high (decoded as 0, as fr_dac does)
   power_uw           mean power from VDD (IBIAS's 1 uA included) over the N cycles
@@ -28,12 +34,25 @@ transient and prints:
                      is left by QH or QL before the next strobe (R3.1)
   latch_mid_ns       time that QH or QL spend between logic levels, edges excluded
   ref_charge_pc      charge from VREFP per cycle (reported apart from power)
-  sec_per_cycle      wall time of the one-thread transient per cycle (DR7)
+  pc_ns, pdac1_ns, pdac2_ns   the short run's edge times after CLK falls
+  edges_outside_windows       edges of the long run outside their windows (0, or the
+                              bench fails)
+  edge_drift_ns      largest distance of a long-run edge from the short run's time
+  sec_per_cycle      wall time of the one-thread transient per clock period (DR7)
+  iterations_per_cycle, points_per_cycle   Newton iterations and time points (accepted
+                     and rejected) of the transient per clock period, from `rusage all`
+                     (DR14), over every period of the transient, the 3 of reset and
+                     enable included
+  ms_per_iteration   transient analysis time per Newton iteration
+  load_share         share of the transient's time spent loading devices
+  mosfets            MOSFETs of the whole modulator in the run's netlist, flattened
   op_direct          1 when Newton found the operating point with EN low directly, 0 when
                      it needed gmin or source stepping (DR4; a row of signoff/fanrise.toml)
 Exits non-zero when the simulation fails, its output can't be read, or the operating
 point fell back to a transient one (that leaves latches undefined).
-Environment: SIGNOFF_* from signoff; FANRISE_CYCLES (default 300) for shorter runs.
+Environment: SIGNOFF_* from signoff; FANRISE_CYCLES (default 300) for shorter runs;
+FANRISE_WINDOW_STEP_NS and FANRISE_EDGE_STEP_NS (default 6 and 4) for run-time trials
+outside CI.
 
 ## trim.py
 

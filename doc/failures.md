@@ -247,6 +247,71 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    (ss_cold) and 18.9 mV (ff_cold), and OTA2's 18.3 mV at ff_cold, close to the 20 mV band;
    the cause of that spread across the corners has not been traced yet.
 
+11. The EN-low operating point (op_direct, DR4, R3.3) still stepped gmin at ss_hot and
+   ff_cold at +0.2 V, and its outcome moved with the input. Analysis, on the conversion
+   bench's own operating-point deck with gmin and source stepping turned off
+   (`.options gminsteps=0 srcsteps=0`, so a failed Newton shows as the transient
+   fallback), with the solution from a stepped run as the reference:
+   - `.nodeset` on every node of the solution gives a direct point; so does every set
+     that leaves one block out. At ss_hot (first-release netlists) a nodeset on any one of
+     the top-level nets, fr_trim, fr_ota2, fr_int2 or one comparator alone was enough; at
+     ff_cold (second-release netlists) only the whole of fr_clkgen's nodes or all top-level
+     nets were, and no smaller group was (its bias lines, phases, ramp nodes, phase loop,
+     stack nodes or detector outputs, each alone).
+   - A stiff supply (the bench's 1 ohm VDD source resistance at 1 mohm) still fails at
+     ff_cold, so the supply's coupling is not the cause.
+   Newton from the default initial guess is marginal: no single block's nodes hold it,
+   and a small change anywhere tips it either way (a gate added on one node of the phase
+   loop flipped it in fr_clkgen's own check, fr_clkgen 10). Third attempt, fewer nodes in
+   the blocks that moved when Newton stopped: fr_trim's divider with 81 devices in place of
+   121 and no decoder, and fr_clkgen with 140 MOSFETs in place of 170. Scratch operating
+   points with the default solver (the bench's op deck, second-release netlists, fr_ota1 and
+   fr_int1 extracted) at -0.38, -0.3, -0.2, 0, +0.1, +0.2 and +0.38 V: direct at every
+   input at ss_hot and ss_cold; at tt direct except -0.3 V; gmin stepping at ff_cold at
+   every input tried (-0.38, +0.2, +0.38 V). Before (first release): 5 of 12 points of
+   tt, ss_hot, ss_cold and ff_cold at -0.38, +0.2 and +0.38 V stepped gmin. The row stays
+   unmet at ff_cold (signoff/pending).
+
+## Run time (second release, DR14)
+
+The budget is kept in iterations a clock period and milliseconds an iteration, both from
+ngspice's `rusage all` in the conversion run (`make speed`, and every conversion run
+prints iterations_per_cycle, ms_per_iteration and mosfets); an iteration's cost depends on
+the machine's load, so the iteration counts are the figures to compare. Scratch runs used
+the conversion bench's own deck at tt, +0.2 V, with only the breakpoint source changed,
+and compared QH/QL at every read with the reference run.
+
+1. Reference: the first release's breakpoint comb (3 ns over 110 to 440 ns after CLK
+   falls, 2 ns over the 32 ns after each CLK edge), 757 MOSFETs, 20 cycles at tt:
+   3,311 iterations and 992 time points a period (901 accepted), 3.5 ms an iteration with
+   about nine runs beside it.
+2. Attempt 1: breakpoints only in windows about the events that a short run at the same
+   corner finds (pc - 45 to pc + 25 ns, pdac1 - 25 to pdac2 + 25 ns after CLK falls) at
+   3 ns, and 2 ns over the 32 ns after each edge: 2,863 iterations a period (0.86), the same
+   QH/QL at all 20 reads, v1 within 0.04 mV.
+3. Attempt 2: the same windows at 6 ns and 4 ns at the edges: 2,332 iterations a period
+   (0.70), 570 points (481 accepted), the same QH/QL, v1 within 0.04 mV. Over 300 cycles at every
+   corner and at -0.3 V (first-release netlists, five runs side by side with other work, a
+   load near 9): 0 decision errors at all five points, conversion error 0 % at +0.2 V and
+   0.167 % at -0.3 V as before, every pc, pdac1 and pdac2 edge inside its window (largest
+   drift from the short run's time 0.96 ns), 2,436 to 2,925 iterations a period (ff_cold
+   the most), 2.8 to 3.1 ms an iteration, 7.1 to 8.2 s a period. Kept.
+4. Where the iterations go, from a run stopped at marks within each cycle (attempt 2, tt,
+   three cycles): the 32 ns after CLK rises about 850, the 32 ns after it falls about 565,
+   the pc window about 460, the DAC window about 420, the rest of the cycle about 450.
+   Shorter edge trains (16 ns), 9 ns in the windows or 8 ns at the edges changed the count
+   by under 2 %, and `itl4` at 5 or 25 left it exactly the same (no time point reaches the
+   Newton limit; the 90 or so rejected points a period are truncation-error rejections).
+   The events themselves cost the iterations (fr_clkgen's edge chains, the comparators'
+   reset and strobe, the DAC's switching), not the forced points, so breakpoints alone
+   cannot reach 1,500.
+5. Attempt 3: fewer MOSFETs, since an iteration's time scales with the count: fr_trim 209
+   to 138 (fr_trim 4 to 6) and fr_clkgen 170 to 140 (fr_clkgen 10): 757 to 656 in the
+   whole run. A 124-device fr_trim (nfet switches on the foldp side) reached 642 but made
+   the EN-low point less robust (7 of 12 extra scratch points direct at tt, ss_hot and
+   ss_cold, against 11 of 12), so the 138-device block is kept.
+   FIGURES_ATTEMPT_3
+
 ## Benches
 
 1. `benches/ota2_ac.sp` loaded OTA2 with 2 units of Cc and 1 of Cr a side after fr_int2
