@@ -48,6 +48,13 @@ SUM_CAPS = {"cx_p": ("outp", "bxp"), "cx_n": ("outn", "bxn"),
 RAMP_PERIOD = 250e-9
 RAMP_PASSES = ((0.2, 21), (0.014, 15), (0.003, 13))   # (half width at x in V, strobes)
 RAMP_MISREAD_MAX = 2
+# A later pass whose threshold falls outside its window runs again twice as wide, at most
+# twice: the comparator's threshold moves by a mV or two with the strobes before it.
+RAMP_RETRIES = 2
+
+
+class OutsideRamp(fm.MeasError):
+    """The decisions of a ramp do not change inside it."""
 
 # Sampling bench: a cycle at 0 V after the reset (its first step carries the reset's
 # release), then +0.4, -0.4 and 0 V
@@ -333,7 +340,7 @@ def ramp_threshold(x, q, rising):
     misreads = ones_before + zeros_after
     k = int(np.argmin(misreads))
     if k == 0 or k == x.size:
-        raise fm.MeasError("the threshold lies outside the ramp")
+        raise OutsideRamp("the threshold lies outside the ramp")
     if misreads[k] > RAMP_MISREAD_MAX:
         raise fm.MeasError(f"{int(misreads[k])} strobes disagree with the threshold")
     return float((x[k - 1] + x[k]) / 2)
@@ -369,8 +376,16 @@ def quantizer(p, text, work):
     summation's c1, c2 (this sample's capacitors)."""
     centers = (UNIT_V / 2, -UNIT_V / 2)
     for k, (half_width, strobes) in enumerate(RAMP_PASSES):
-        found, totals = quantizer_pass(p, text, work, centers, half_width, strobes,
-                                       f"quantizer{k}")
+        retries = RAMP_RETRIES if k else 0
+        for attempt in range(retries + 1):
+            name = f"quantizer{k}" + (f"_wide{attempt}" if attempt else "")
+            try:
+                found, totals = quantizer_pass(p, text, work, centers,
+                                               half_width * 2 ** attempt, strobes, name)
+                break
+            except OutsideRamp:
+                if attempt == retries:
+                    raise
         centers = (found["h"], found["l"])
     out = {}
     for level, th in zip(("h", "l"), centers):

@@ -179,6 +179,35 @@ def test_quantizer_passes_overlap():
         assert hw1 - 2 * hw1 / n1 >= hw0 / n0 + 1.5e-3
 
 
+def moving_comparators(first, later, calls):
+    """Ideal comparators whose thresholds are first in the first pass and later after it,
+    as a comparator whose threshold moves with the strobes before it."""
+    def run(p, text, work, centers, half_width, strobes, name):
+        th = first if not calls else later
+        return ideal_comparators(*th, calls)(p, text, work, centers, half_width, strobes,
+                                              name)
+    return run
+
+
+def test_quantizer_widens_a_later_pass_that_misses(monkeypatch):
+    # the first pass reads +-0.3997 V, the later ones +-0.4135 V, outside the second window
+    calls = []
+    monkeypatch.setattr(model, "quantizer_pass",
+                        moving_comparators((0.3997, -0.3997), (0.4135, -0.4135), calls))
+    out = model.quantizer({}, "", "")
+    assert len(calls) > len(model.RAMP_PASSES)
+    assert any(hw > model.RAMP_PASSES[1][0] for _, hw, _ in calls[1:])
+    assert out["sum_l_th"] * model.UNIT_V == pytest.approx(-0.4135, abs=1e-3)
+    assert out["sum_h_th"] * model.UNIT_V == pytest.approx(0.4135, abs=1e-3)
+
+
+def test_quantizer_gives_up_after_the_retries(monkeypatch):
+    monkeypatch.setattr(model, "quantizer_pass",
+                        moving_comparators((0.4003, -0.3997), (0.4003, -0.4600), []))
+    with pytest.raises(fm.MeasError):
+        model.quantizer({}, "", "")
+
+
 @pytest.mark.parametrize("th_h, th_l", [(0.62, -0.40), (0.40, -0.19)])
 def test_quantizer_threshold_outside_the_first_ramp_fails(monkeypatch, th_h, th_l):
     monkeypatch.setattr(model, "quantizer_pass", ideal_comparators(th_h, th_l, []))
