@@ -414,6 +414,16 @@ and compared QH/QL at every read with the reference run.
    21, 15 and 13 strobes (19, 1.9 and 0.46 mV a strobe), reltol 1e-4 kept, only the read
    nodes saved: 19 s, thresholds within 0.3 mV of the two passes' on the same sample.
 
+6. The calibration bench failed at ss_cold on the nominal sample: "the threshold lies
+   outside the ramp" in the second quantizer pass. The first pass read QL = 1 at
+   x = -399.7 mV and 0 at -380.6 mV, so the second pass looked within 14 mV of -390.2 mV;
+   there every strobe from -401.3 mV up read 0. The comparator's threshold had moved by
+   at least 1.6 mV between the passes (the strobes before it differ), and the three-pass
+   search (fr_model's parameters, item 5) left only 4 mV of its second window to spare.
+   Fix: a later pass whose threshold falls outside its window runs again twice as wide,
+   at most twice. Rerun at ss_cold, nominal: the second pass ran once more at 28 mV and the
+   calibration ended at code 64, 0.0005 mV.
+
 ## Trim bench
 
 1. The trim bench took about 13.8 CPU-minutes a corner (829 s at tt): 13 runs of 8.85
