@@ -421,7 +421,8 @@ and compared QH/QL at every read with the reference run.
    at least 1.6 mV between the passes (the strobes before it differ), and the three-pass
    search (fr_model's parameters, item 5) left only 4 mV of its second window to spare.
    Fix: a later pass whose threshold falls outside its window runs again twice as wide,
-   at most twice. Rerun at ss_cold, nominal: the second pass ran once more at 28 mV and the
+   at most twice. Rerun at ss_cold, nominal: the second and the third pass each ran once
+   more, twice as wide, and the
    calibration ended at code 64, 0.0005 mV.
 
 ## Trim bench
