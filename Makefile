@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
-CONVERSION_MINUTES := 25
+CONVERSION_MINUTES := 35
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all conversion test unit layout signoff pending speed switch-ron blocks crossings excursions flow cal-logic sndr plots clean
@@ -14,7 +14,7 @@ all: conversion
 CONVERSION_RUN := build/signoff/fanrise.sim.conversion/spec/conversion
 conversion: layout
 	@echo "conversion: the whole modulator at tt, +0.2 V and -0.3 V side by side, 300 cycles each,"
-	@echo "conversion: then the model on each; about $(CONVERSION_MINUTES) minutes on an idle 8-core machine."
+	@echo "conversion: then the model on each; about $(CONVERSION_MINUTES) minutes."
 	@echo "conversion: each run's progress is in $(CONVERSION_RUN)/tt_vin_*/command.log"
 	$(SIGNOFF) sim signoff/fanrise.toml conversion --corner tt
 

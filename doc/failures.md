@@ -299,8 +299,9 @@ and compared QH/QL at every read with the reference run.
 4. Where the iterations go, from a run stopped at marks within each cycle (attempt 2, tt,
    three cycles): the 32 ns after CLK rises about 850, the 32 ns after it falls about 565,
    the pc window about 460, the DAC window about 420, the rest of the cycle about 450.
-   Shorter edge trains (16 ns), 9 ns in the windows or 8 ns at the edges changed the count
-   by under 2 %, and `itl4` at 5 or 25 left it exactly the same (no time point reaches the
+   Over 8 cycles, against attempt 2's 23,794 iterations: edge trains over 16 ns 23,612, over
+   8 ns 24,617, 8 ns apart 24,363, and 9 ns in the windows 23,342 (all with the same
+   QH/QL), and `itl4` at 5 or 25 left it exactly the same (no time point reaches the
    Newton limit; the 90 or so rejected points a period are truncation-error rejections).
    The events themselves cost the iterations (fr_clkgen's edge chains, the comparators'
    reset and strobe, the DAC's switching), not the forced points, so breakpoints alone
@@ -311,6 +312,17 @@ and compared QH/QL at every read with the reference run.
    the EN-low point less robust (7 of 12 extra scratch points direct at tt, ss_hot and
    ss_cold, against 11 of 12), so the 138-device block is kept.
    FIGURES_ATTEMPT_3
+6. A decision lost at the CLK edge with attempt 2's 4 ns edge trains: in the 300-cycle run
+   at tt, +0.2 V, on the second-release netlists (`make` in a fresh clone), QH latched 0
+   for -25.7 mV at 480.674 us as it should, then flipped to 1 at the next CLK rise
+   (484.376 us), as pc fell, and held 1 until the next strobe. The simulator stepped
+   1.3 ns across pc's falling edge there (the first step after a 4 ns breakpoint train
+   starts at 0.4 ns), and a latch that a long implicit step crosses can land on the wrong
+   side, as in whole modulator 6; decision_errors counted it (1 of 600). The first-release
+   netlists had shown no such decision over 300 cycles at five points with the same
+   setting. Fix: back to 2 ns over the 32 ns after each CLK edge, windows kept at 6 ns
+   (sparser edge trains saved no iterations, item 4).
+   FIGURES_62
 
 ## Benches
 
