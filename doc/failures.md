@@ -124,16 +124,6 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    ff_cold), the OTAs and the integrators; with an ideal clock the modulator still fails at
    ss_hot, and with ideal phases to the other blocks (the transistor clock generator on a
    supply of its own) it converges. Listed as op_direct at ff_cold in signoff/pending.
-10. With fewer devices (p2d's driver gone, its detector output driving ramp D and pdac1's
-    NAND; rst and rstb taken from the EN buffers), the EN-low point stepped gmin with KLU
-    at 85 C and 1.62 V (all three processes, CLK low; at 1.8 V too with medium EN
-    buffers); the default solver converged. Cause: XG4 was enabled by rstb, two inverters
-    behind the en pin; with CLK low its clkb input is high, so until rstb settled n2b
-    followed yb and the loop ran unforced at XG4 in Newton's first iterations. A nodeset
-    on en_i alone, or on any node of the loop, removed the stepping, and one gate more on
-    a loop node (no DC current) was enough to flip the outcome with KLU. Fix: XG4's
-    enable is the en pin itself, exact from the first iteration; 216 of 216 points direct
-    and correct (27 points, both solvers, CAL and CLK high and low).
 
 ## Whole modulator (conversion bench)
 
