@@ -125,6 +125,20 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    ss_hot, and with ideal phases to the other blocks (the transistor clock generator on a
    supply of its own) it converges. Listed as op_direct at ff_cold in signoff/pending.
 
+10. A clock generator with 140 MOSFETs in place of 170 (second release, for run time:
+   p2d, p2db and pcb no longer ports, pc from one inverter, rst and rstb from the EN input
+   buffers, CAL and CLK through one inverter each, pdac1b and pdac2b straight from their
+   NANDs, XG4 enabled by the en pin because with rstb it stepped gmin with KLU at 85 C,
+   1.62 V) kept every rule of its own bench at the four corners and the crossings, and its
+   EN-low point at 216 of 216 points. In the whole modulator at tt, +0.2 V (300 cycles), a
+   StrongARM's regenerated latch flipped at a CLK rise while pc was still high: in one
+   0.9 ns step la went from 0 to 1.63 V and lb from 1.8 to 0.18 V, and QH followed, in two
+   runs of two (with 4 ns and with 2 ns breakpoints after the CLK edges; a 12-cycle rerun
+   of the same deck repeats it). Newton landed the bistable on its other state as the clock
+   edge moved many nodes at once; what in the changed block sets it off was not traced.
+   The first-release block had shown no such flip over 300 cycles at five points. The
+   block went back to the first release's (170 MOSFETs).
+
 ## Whole modulator (conversion bench)
 
 1. Comparator decisions flipped by tens to hundreds of mV in a trapezoidal run with a
@@ -245,22 +259,26 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    - `.nodeset` on every node of the solution gives a direct point; so does every set
      that leaves one block out. At ss_hot (first-release netlists) a nodeset on any one of
      the top-level nets, fr_trim, fr_ota2, fr_int2 or one comparator alone was enough; at
-     ff_cold (second-release netlists) only the whole of fr_clkgen's nodes or all top-level
-     nets were, and no smaller group was (its bias lines, phases, ramp nodes, phase loop,
-     stack nodes or detector outputs, each alone).
+     ff_cold (with fr_trim of 138 and fr_clkgen of 140 MOSFETs) only the whole of
+     fr_clkgen's nodes or all top-level nets were, and no smaller group was (its bias
+     lines, phases, ramp nodes, phase loop, stack nodes or detector outputs, each alone).
    - A stiff supply (the bench's 1 ohm VDD source resistance at 1 mohm) still fails at
      ff_cold, so the supply's coupling is not the cause.
    Newton from the default initial guess is marginal: no single block's nodes hold it,
    and a small change anywhere tips it either way (a gate added on one node of the phase
    loop flipped it in fr_clkgen's own check, fr_clkgen 10). Third attempt, fewer nodes in
    the blocks that moved when Newton stopped: fr_trim's divider with 81 devices in place of
-   121 and no decoder, and fr_clkgen with 140 MOSFETs in place of 170. Scratch operating
-   points with the default solver (the bench's op deck, second-release netlists, fr_ota1 and
-   fr_int1 extracted) at -0.38, -0.3, -0.2, 0, +0.1, +0.2 and +0.38 V: direct at every
-   input at ss_hot and ss_cold; at tt direct except -0.3 V; gmin stepping at ff_cold at
-   every input tried (-0.38, +0.2, +0.38 V). Before (first release): 5 of 12 points of
-   tt, ss_hot, ss_cold and ff_cold at -0.38, +0.2 and +0.38 V stepped gmin. The row stays
-   unmet at ff_cold (signoff/pending).
+   121 and no decoder (and, tried, fr_clkgen with 140 MOSFETs). Scratch operating points
+   with the default solver (the bench's op deck, fr_ota1 and fr_int1 extracted) at -0.38,
+   +0.2 and +0.38 V:
+   - first release: gmin stepping at 5 of 12 points (ss_hot at +0.2 V, ss_cold at
+     -0.38 V, ff_cold at all three);
+   - fr_trim of 138 with the first-release fr_clkgen (as kept): direct at every input at
+     tt and ss_cold, gmin stepping at every input at ss_hot and ff_cold;
+   - with fr_clkgen of 140 as well: direct at every input at tt, ss_hot and ss_cold (and
+     at -0.3, -0.2, 0 and +0.1 V there, but for tt at -0.3 V), gmin stepping at ff_cold;
+     that block went back for another reason (fr_clkgen 10).
+   The row stays unmet at ss_hot and ff_cold (signoff/pending).
 
 ## Run time (second release, DR14)
 
@@ -297,21 +315,19 @@ and compared QH/QL at every read with the reference run.
    reset and strobe, the DAC's switching), not the forced points, so breakpoints alone
    cannot reach 1,500.
 5. Attempt 3: fewer MOSFETs, since an iteration's time scales with the count: fr_trim 209
-   to 138 (fr_trim 4 to 6) and fr_clkgen 170 to 140 (fr_clkgen 10): 757 to 656 in the
-   whole run. A 124-device fr_trim (nfet switches on the foldp side) reached 642 but made
-   the EN-low point less robust (7 of 12 extra scratch points direct at tt, ss_hot and
-   ss_cold, against 11 of 12), so the 138-device block is kept.
+   to 138 (fr_trim 4 to 6): 757 to 686 in the whole run. A 124-device fr_trim (nfet
+   switches on the foldp side) would have reached 672 but made the EN-low point less
+   robust (with the reduced clock generator, 7 of 12 extra scratch points direct at tt,
+   ss_hot and ss_cold, against 11 of 12), so the 138-device block is kept. A 140-MOSFET
+   fr_clkgen (656 in all) lost decisions at the CLK edge and was taken back (fr_clkgen 10).
    FIGURES_ATTEMPT_3
-6. A decision lost at the CLK edge with attempt 2's 4 ns edge trains: in the 300-cycle run
-   at tt, +0.2 V, on the second-release netlists (`make` in a fresh clone), QH latched 0
-   for -25.7 mV at 480.674 us as it should, then flipped to 1 at the next CLK rise
-   (484.376 us), as pc fell, and held 1 until the next strobe. The simulator stepped
-   1.3 ns across pc's falling edge there (the first step after a 4 ns breakpoint train
-   starts at 0.4 ns), and a latch that a long implicit step crosses can land on the wrong
-   side, as in whole modulator 6; decision_errors counted it (1 of 600). The first-release
-   netlists had shown no such decision over 300 cycles at five points with the same
-   setting. Fix: back to 2 ns over the 32 ns after each CLK edge, windows kept at 6 ns
-   (sparser edge trains saved no iterations, item 4).
+6. A decision lost at the CLK edge: in the 300-cycle run at tt, +0.2 V, with the 140-MOSFET
+   clock generator (`make` in a fresh clone), QH latched 0 for -25.7 mV at 480.674 us as it
+   should, then flipped to 1 at the next CLK rise (484.376 us) and held 1 until the next
+   strobe; decision_errors counted it (1 of 600). The edge trains were 4 ns apart then;
+   with 2 ns the same run lost one at 93.751 us. Cause and fix in fr_clkgen 10 (the block
+   went back to the first release's). The edge trains stay 2 ns apart, as in the first
+   release, and the windows 6 ns (sparser edge trains saved no iterations, item 4).
    FIGURES_62
 
 ## Benches
