@@ -200,11 +200,11 @@ source and 2.3 pF, tau = 95 ns, and p1 (3.9 us) is 41 tau (Ron C <= phase/15 hol
 ## Block benches (outside CI: `make blocks`, `make crossings`)
 
 `benches/sum.sp`, `benches/cmp.sp`, `benches/trim_dc.sp`, `benches/clkgen.sp` and
-`benches/dac.sp` at the four corners, schematic. The trim rows come from
-`signoff sim crossings/crossings.toml trim_dc --corner tt,ss_hot,ss_cold,ff_cold` at commit
-5888e3f (the 20-seed carry sigma from the trim_dc bench with `--samples 20` at ss_hot on
-the same block); the summation, comparator, clock and DAC rows are the first release's
-runs, and those blocks have not changed since:
+`benches/dac.sp` at the four corners, schematic. The trim and clock rows come from
+`signoff sim crossings/crossings.toml trim_dc clkgen --corner tt,ss_hot,ss_cold,ff_cold` at
+commit 5888e3f (the 20-seed carry sigma from the trim_dc bench with `--samples 20` at
+ss_hot on the same block); the summation, comparator and DAC rows are the first release's
+runs, and those blocks have not changed since (the DAC's phases moved by under 1 ns):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -215,10 +215,10 @@ runs, and those blocks have not changed since:
 | trim unit current Iu (nA) | 5.51 | 5.33 | 5.32 | 5.68 |
 | trim largest DNL, nominal (LSB) | 0.070 | 0.076 | 0.081 | 0.113 |
 | trim carry DNL sigma, 20 seeds (LSB) | | 0.09 to 0.13 | | |
-| clock: p1d lag / gap p1d-p2 (ns) | 10.9 / 10.4 | 12.1 / 11.5 | 15.8 / 15.3 | 9.8 / 9.6 |
-| clock: pc after p2 (ns) | 185 | 199 | 201 | 172 |
+| clock: p1d lag / gap p1d-p2 (ns) | 10.9 / 10.5 | 12.0 / 11.4 | 15.8 / 15.3 | 9.8 / 9.2 |
+| clock: pc after p2 (ns) | 185 | 198 | 201 | 172 |
 | clock: last p2 edge (us) | 0.31 | 0.34 | 0.34 | 0.29 |
-| clock power (uW) | 2.8 | 2.4 | 2.3 | 3.4 |
+| clock power (uW) | 2.7 | 2.3 | 2.2 | 3.2 |
 | clock: EN-low operating point by plain Newton, alone (default solver and KLU) | yes | yes | yes | yes |
 | DAC levels +1 / 0 / -1 at the bottom plates (mV) | 800 / 0 / -800 | same | same | same |
 
