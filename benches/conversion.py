@@ -32,7 +32,7 @@ EVENTS = ["v(xfr.pc)", "v(xfr.pdac1)", "v(xfr.pdac2)"]
 N_EVENT_CYCLES = 2
 EVENT_SPREAD_MAX = 1e-9     # the short run's cycles agree within this
 WINDOW_STEP = float(os.environ.get("FANRISE_WINDOW_STEP_NS", "6")) * 1e-9
-EDGE_STEP = float(os.environ.get("FANRISE_EDGE_STEP_NS", "2")) * 1e-9
+EDGE_STEP = float(os.environ.get("FANRISE_EDGE_STEP_NS", "4")) * 1e-9
 
 # The transient's solver settings: KLU for speed, device bypass off (bypass=1 skipped
 # device loads on the floating SC nodes and moved the loop off its charge balance; doc/

@@ -157,8 +157,9 @@ which test or run covers it and whether it exists in this repository yet.
      - major
      - Breakpoints only in windows about the strobe and DAC edges, found by a short run
        at the run's own corner (the run fails on an edge outside its window), and fewer
-       MOSFETs (fr_trim 209 to 138; a 140-MOSFET fr_clkgen lost decisions and went back);
-       targets 1,500 iterations a cycle and 650 MOSFETs.
+       MOSFETs (fr_trim of 138 and fr_clkgen of 140 were tried and went back after lost
+       decisions in the whole modulator); targets 1,500 iterations a cycle and 650
+       MOSFETs.
      - ``make speed`` and every conversion run print iterations_per_cycle,
        ms_per_iteration and mosfets; ``.ci/run`` prints its CPU time; the attempts are in
        ``doc/failures.md`` (run time). Unmet targets stay in dr7_run_time in

@@ -43,13 +43,23 @@ summation, so the integrators carry almost only quantization noise.
 | Model against transistors on the 300-cycle mean code, +0.2 V (<= 0.8 % of span) | 0 % at all four corners (0.33 % at -0.3 V, tt, printed) | conversion, transistors and model |
 | Peak SNDR, 0.5 to 500 Hz (>= 72 dB; stretch 78) | 82.4 dB worst (ss_hot, sample 1 of 3); 82.4 to 83.4 dB | sndr, model, 3 samples at every corner |
 | Offset after calibration (<= 0.4 mV; stretch 0.25) | 0.149 mV worst (ss_hot, sample 11) | calibration, transistor offset table and model, 20 seeds at every corner |
+| Offset after calibration, nominal sample (project's row, <= 0.4 mV) | 0.0006 mV at tt | calibration, model, no mismatch |
+| Whole-modulator run time (DR14; 1,500 iterations a period, 650 MOSFETs) | 2,436 to 2,925 iterations a period, 757 MOSFETs, unmet, pending | conversion, 300 cycles, five points |
 | Calibration logic: self-checking bench failures, unknown outputs after reset (0, 0) | 0 of 383 cases, 0 | cal_logic, Verilator and Icarus |
 | Flow of the calibration logic: route violations; setup / hold slack (5 % derate) | 0; 8.42 / 0.633 ns slow, 9.37 / 0.159 ns fast | flow, sky130hd, 521 cells |
 
 Run: `.ci/run` in a fresh clone of commit 45fc926 (`signoff run` on signoff/fanrise.toml,
-spec 26 of 27 items passed, SIGNOFF OPEN with every failure in `signoff/pending`). The
-transistor rows above it were read from the CI run of 19c3780 and came out the same in
-this one.
+spec 26 of 27 items passed, SIGNOFF OPEN with every failure in `signoff/pending`), on the
+same netlists as now. The transistor rows above it were read from the CI run of 19c3780
+and came out the same in that one. Since then the conversion bench forces time steps only
+in windows about the strobe and DAC edges (doc/failures.md, run time): 300-cycle runs at
+the five points with these settings and netlists (`signoff sim signoff/fanrise.toml
+conversion`, all corners, first-release netlists) gave 0 decision errors, 0 % error at
++0.2 V and 0.167 % at -0.3 V, and 2,436 to 2,925 Newton iterations a clock period against
+3,311 before. The row offset_cal_nominal (the calibration on the nominal sample, at most
+0.4 mV) read 0.0006 mV at tt (`signoff sim signoff/fanrise.toml calibration --corner tt
+--samples 0`); its other corners ran only with the trim that was taken back (0.0005 to
+0.0006 mV). The submitted commit itself was not run through CI here.
 Netlists: fr_ota1 and fr_int1 drawn and extracted (capacitance only) in every bench
 that includes them (read in each run folder's cells.spice: conversion, noise, offset,
 trim, ota1_ac; signoff's values.csv labels every row "schematic" all the same); the other blocks from their hand-written schematics, with junction
@@ -63,18 +73,24 @@ same run.
     make test     # the tests: unit tests, the drawn core's GDS, then `signoff run` on each
                   # configuration in signoff/ and the pending list
 
-`make test` is what CI (`.ci/run`) calls; on this 8-core machine the last whole CI run
-(commit 45fc926) took 90 minutes: the spec check 3,186 s, led by the 300-cycle
-conversions beside each other (8.1 to 9.2 s a cycle, with a plotting run beside them for
-their first 10 minutes), and the planted faults 2,180 s, nearly all of it trim_steer_swap,
-which reruns the calibration bench's 80 runs. That is inside CI's 120-minute limit and far
-over its 30-minute aim. `make` alone has not been timed. Other
-targets, outside CI:
+`make test` is what CI (`.ci/run`) calls; `.ci/run` prints its wall time and the CPU time of
+all its processes at the end. The last whole CI run here, in a fresh clone of 0b81eae
+(fr_trim of 138 devices, since taken back), took 54 minutes wall and 371 CPU-minutes on
+the 8 cores, far over the 30-minute and 180-CPU-minute targets (dr7_run_time in
+signoff/pending; at that CPU time a 2-core machine would need about 185 minutes). It
+failed on one lost decision at ff_cold and passed every other row (spec 26 of 28 items
+with op_direct pending, faults 3 of 3, signoff/core.toml SIGNOFF PASS).
+
+`make` (the conversion at tt, two 300-cycle runs side by side, then the model on each)
+says at its start how long it takes and where each run's progress is logged. In a fresh
+clone of commit 8a89b87 (with fr_trim of 138 and fr_clkgen of 140 MOSFETs, both later taken back) it
+took 36 minutes (2,145 s) with other simulations beside it on the 8 cores; that run ended
+on the lost decision of doc/failures.md, run time 6. Other targets, outside CI:
 
 | target | what it runs |
 |---|---|
 | `make layout` | the GDS of fr_ota1 and fr_int1 under build/layout (Magic, the kit's generators; seconds) |
-| `make speed` | a 20-cycle conversion at tt, printing seconds a cycle (DR7) |
+| `make speed` | a 20-cycle conversion at tt, printing seconds, Newton iterations and time points a clock period, milliseconds an iteration and the run's MOSFET count (DR7, DR14) |
 | `make switch-ron` | T-gate resistance over the signal range at two crossings |
 | `make blocks` | each block's short bench at the four corners |
 | `make crossings` | each block's short bench at the four crossings of `doc/corners.md` |

@@ -15,7 +15,7 @@ transients. A short one of 2 cycles, with breakpoints every 3 ns from 110 to 440
 each CLK fall and every 2 ns over the 32 ns after each CLK edge, finds the rising edges of
 pc, pdac1 and pdac2 after CLK falls at this corner (its cycles must agree within 1 ns).
 The long one forces time steps only in windows about them, every 6 ns over pc - 45 to
-pc + 25 ns and over pdac1 - 25 to pdac2 + 25 ns, and every 2 ns over the 32 ns after each
+pc + 25 ns and over pdac1 - 25 to pdac2 + 25 ns, and every 4 ns over the 32 ns after each
 CLK edge; the bench fails if any edge of pc, pdac1 or pdac2 in any cycle falls outside its
 window. It prints:
   error_pct          |mean(y) x 0.8 V - vin| / 0.8 V x 100, over the N cycles
@@ -51,7 +51,7 @@ window. It prints:
 Exits non-zero when the simulation fails, its output can't be read, or the operating
 point fell back to a transient one (that leaves latches undefined).
 Environment: SIGNOFF_* from signoff; FANRISE_CYCLES (default 300) for shorter runs;
-FANRISE_WINDOW_STEP_NS and FANRISE_EDGE_STEP_NS (default 6 and 2) for run-time trials
+FANRISE_WINDOW_STEP_NS and FANRISE_EDGE_STEP_NS (default 6 and 4) for run-time trials
 outside CI.
 
 ## trim.py

@@ -46,6 +46,14 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
 3. The trim's transient check rang: fold-source currents alternated by +-5 nA a step
    (trapezoidal ringing). Fix: gear integration in that check.
 
+4. A 138-device fr_trim (run time 5) kept its own figures, but the whole modulator with it
+   lost a decision at ff_cold in a CI run, and it went back to the 209-device block. On
+   the way: an nf = 2, w = 5.2 device carried +54 % to -4 % of two parallel w = 2.6 units
+   over vsg and w = 1.3 carried 0.58 to 0.50 of a unit, while l = 10 against two units in
+   parallel stayed within -0.6 to +0.9 % (so a ladder R may differ from 2R in length
+   only); one top unit a segment gave a carry sigma up to 0.17 LSB; nfet switches on the
+   foldp side made the EN-low point step gmin at tt.
+
 ## fr_cmp
 
 1. Hysteresis: with the NAND latch straight on the StrongARM outputs, its state-dependent
@@ -249,11 +257,12 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    +0.2 and +0.38 V:
    - first release: gmin stepping at 5 of 12 points (ss_hot at +0.2 V, ss_cold at
      -0.38 V, ff_cold at all three);
-   - fr_trim of 138 with the first-release fr_clkgen (as kept): direct at every input at
+   - fr_trim of 138 with the first-release fr_clkgen (tried): direct at every input at
      tt and ss_cold, gmin stepping at every input at ss_hot and ff_cold;
    - with fr_clkgen of 140 as well: direct at every input at tt, ss_hot and ss_cold (and
      at -0.3, -0.2, 0 and +0.1 V there, but for tt at -0.3 V), gmin stepping at ff_cold;
-     that block went back for another reason (fr_clkgen 10).
+     both blocks went back for lost decisions (run time 5 and 6), so the row stands as
+     in the first release.
    The row stays unmet at ss_hot and ff_cold (signoff/pending).
 
 ## Run time (second release, DR14)
@@ -290,21 +299,27 @@ and compared QH/QL at every read with the reference run.
    The events themselves cost the iterations (fr_clkgen's edge chains, the comparators'
    reset and strobe, the DAC's switching), not the forced points, so breakpoints alone
    cannot reach 1,500.
-5. Attempt 3: fewer MOSFETs, since an iteration's time scales with the count: fr_trim 209
-   to 138 (fr_trim 4 to 6): 757 to 686 in the whole run. A 124-device fr_trim (nfet
-   switches on the foldp side) would have reached 672 but made the EN-low point less
-   robust (with the reduced clock generator, 7 of 12 extra scratch points direct at tt,
-   ss_hot and ss_cold, against 11 of 12), so the 138-device block is kept. A 140-MOSFET
-   fr_clkgen (656 in all) lost decisions at the CLK edge and was taken back (fr_clkgen 10).
-   FIGURES_ATTEMPT_3
+5. Attempt 3: fewer MOSFETs, since an iteration's time scales with the count. Tried:
+   fr_trim with 138 devices in place of 209 (one reference device, segments of 10 units
+   with l = 9.6 half units in the ladder, pfet steering networks on the pins in place of
+   the decoder; its own figures held: trim span 14.9 mV worst, largest step 0.293 mV worst,
+   carry sigma 0.09 to 0.13 LSB at ss_hot) and fr_clkgen with 140 in place of 170
+   (fr_clkgen 10). With both, 656 MOSFETs, the tt run lost a decision (item 6); with
+   fr_trim of 138 alone, 686 MOSFETs, the CI run of 0b81eae (windows 6 ns, edges 2 ns)
+   gave 0 decision errors at tt (both points), ss_hot and ss_cold but 1 at ff_cold (QH
+   latched right for +13.45 mV at 238.471 us and was lost before the next strobe), with
+   2,471 (ss_hot) to 3,006 (ff_cold) iterations a period, 3.28 to 3.45 ms an iteration
+   and 8.5 to 9.9 s a period beside the CI's other runs; that CI took 54 minutes and
+   371 CPU-minutes. Why the smaller blocks let a latch flip was not traced. Both blocks
+   went back to the first release's (757 MOSFETs) and the bench to attempt 2's settings
+   (6 ns windows, 4 ns edge trains), which 300 cycles at five points had shown free of
+   errors on those netlists.
 6. A decision lost at the CLK edge: in the 300-cycle run at tt, +0.2 V, with the 140-MOSFET
-   clock generator (`make` in a fresh clone), QH latched 0 for -25.7 mV at 480.674 us as it
-   should, then flipped to 1 at the next CLK rise (484.376 us) and held 1 until the next
-   strobe; decision_errors counted it (1 of 600). The edge trains were 4 ns apart then;
-   with 2 ns the same run lost one at 93.751 us. Cause and fix in fr_clkgen 10 (the block
-   went back to the first release's). The edge trains stay 2 ns apart, as in the first
-   release, and the windows 6 ns (sparser edge trains saved no iterations, item 4).
-   FIGURES_62
+   clock generator and fr_trim of 138 (`make` in a fresh clone of 8a89b87), QH latched 0
+   for -25.7 mV at 480.674 us as it should, then flipped to 1 at the next CLK rise
+   (484.376 us) and held 1 until the next strobe; decision_errors counted it (1 of 600).
+   The edge trains were 4 ns apart then; with 2 ns the same netlists lost one at
+   93.751 us. Traced in fr_clkgen 10.
 
 ## Benches
 
