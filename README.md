@@ -43,7 +43,7 @@ summation, so the integrators carry almost only quantization noise.
 | Model against transistors on the 300-cycle mean code, +0.2 V (<= 0.8 % of span) | 0 % at all four corners (0.33 % at -0.3 V, tt, printed) | conversion, transistors and model |
 | Peak SNDR, 0.5 to 500 Hz (>= 72 dB; stretch 78) | 82.4 dB worst (ss_hot, sample 1 of 3); 82.4 to 83.4 dB | sndr, model, 3 samples at every corner |
 | Offset after calibration (<= 0.4 mV; stretch 0.25) | 0.149 mV worst (ss_hot, sample 11) | calibration, transistor offset table and model, 20 seeds at every corner |
-| Offset after calibration, nominal sample (project's row, <= 0.4 mV) | 0.0006 mV at tt | calibration, model, no mismatch |
+| Offset after calibration, nominal sample (project's row, <= 0.4 mV) | 0.00063 mV worst (tt) | calibration, model, no mismatch, 4 corners |
 | Whole-modulator run time (DR14; 1,500 iterations a period, 650 MOSFETs) | 2,436 to 2,925 iterations a period, 757 MOSFETs, unmet, pending | conversion, 300 cycles, five points |
 | Calibration logic: self-checking bench failures, unknown outputs after reset (0, 0) | 0 of 383 cases, 0 | cal_logic, Verilator and Icarus |
 | Flow of the calibration logic: route violations; setup / hold slack (5 % derate) | 0; 8.42 / 0.633 ns slow, 9.37 / 0.159 ns fast | flow, sky130hd, 521 cells |
@@ -57,9 +57,10 @@ the five points with these settings and netlists (`signoff sim signoff/fanrise.t
 conversion`, all corners, first-release netlists) gave 0 decision errors, 0 % error at
 +0.2 V and 0.167 % at -0.3 V, and 2,436 to 2,925 Newton iterations a clock period against
 3,311 before. The row offset_cal_nominal (the calibration on the nominal sample, at most
-0.4 mV) read 0.0006 mV at tt (`signoff sim signoff/fanrise.toml calibration --corner tt
---samples 0`); its other corners ran only with the trim that was taken back (0.0005 to
-0.0006 mV). The submitted commit itself was not run through CI here.
+0.4 mV) read 0.00062 to 0.00063 mV at the four corners (`signoff sim signoff/fanrise.toml
+calibration --samples 0`, commit d026821), and 14.5 to 16.5 mV with the planted fault
+trim_steer_swap applied to a copy (ss_hot, ss_cold, ff_cold). The submitted commit itself
+was not run through a whole CI here.
 Netlists: fr_ota1 and fr_int1 drawn and extracted (capacitance only) in every bench
 that includes them (read in each run folder's cells.spice: conversion, noise, offset,
 trim, ota1_ac; signoff's values.csv labels every row "schematic" all the same); the other blocks from their hand-written schematics, with junction
