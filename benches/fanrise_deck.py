@@ -10,7 +10,8 @@ T = 7.8125e-6   # clock period, 128 kHz
 
 def host_sources(p, t_en, cal, trim_code):
     """Lines for VDD, VCM, VREFP, VREFN, IBIAS, CLK, EN (rising at t_en), CAL (0 or 1)
-    and the trim pins t6..t0 at trim_code."""
+    and the trim pins t6..t0 at trim_code; with trim_code None the pins' sources are left
+    to the bench, and only their 1 kohm resistors are written."""
     vdd = p["vdd"]
     lines = [
         "* supplies and references from the host, each with a source resistance",
@@ -32,7 +33,9 @@ def host_sources(p, t_en, cal, trim_code):
         "RCAL calh cal 1k",
     ]
     for k in range(6, -1, -1):
-        lines += [f"VT{k} t{k}h 0 DC {vdd if trim_code >> k & 1 else 0}", f"RT{k} t{k}h t{k} 1k"]
+        if trim_code is not None:
+            lines.append(f"VT{k} t{k}h 0 DC {vdd if trim_code >> k & 1 else 0}")
+        lines.append(f"RT{k} t{k}h t{k} 1k")
     return lines
 
 

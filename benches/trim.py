@@ -69,10 +69,8 @@ def deck(p, plan):
         f".include {p['header']}",
         f".include {p['netlist']}",
     ]
-    # the host's sources, the trim pins' DC sources replaced by the code steps
-    pins = {f"VT{k}" for k in range(7)}
-    lines += [ln for ln in fd.host_sources(p, t_en, cal=True, trim_code=plan[0][0])
-              if ln.split()[0] not in pins]
+    # the host's sources, the trim pins driven by the code steps
+    lines += fd.host_sources(p, t_en, cal=True, trim_code=None)
     lines += trim_pwl(plan, p["vdd"])
     lines += [
         "* the input pins through 10 kohm at vcm (CAL high shorts int1's input anyway)",

@@ -50,3 +50,10 @@ def test_strobe_breakpoints_cover_the_windows_once_a_period():
     assert max(b - a for a, b in zip(strobe, strobe[1:])) == pytest.approx(3e-9)
     # the node is loaded by its own resistor and nothing else
     assert lines[2].split()[1:3] == ["brk", "0"]
+
+
+def test_trim_pins_left_to_the_bench():
+    lines = fd.host_sources(P, 1e-6, cal=True, trim_code=None)
+    assert not [ln for ln in lines if ln.startswith("VT")]
+    assert sorted(ln.split()[0] for ln in lines if ln.startswith("RT")) == [
+        f"RT{k}" for k in range(7)]
