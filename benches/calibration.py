@@ -28,17 +28,17 @@ def params_from_env():
 
 
 def build(work):
-    """fr_cal with fr_model under Verilator; returns the executable."""
-    obj = os.path.join(work, "obj_dir")
-    r = subprocess.run(["verilator", "--binary", "-j", "1", "-Wno-TIMESCALEMOD", "--top-module", "calibration_tb",
-                        "-Mdir", obj] + SOURCES, cwd=work, stdin=subprocess.DEVNULL,
-                       capture_output=True, text=True)
-    with open(os.path.join(work, "verilator.log"), "w") as f:
+    """fr_cal with fr_model under Icarus; returns the command that runs it.  Icarus
+    compiles in under a second, where Verilator took about 10 s of each run's minute
+    (the search itself runs under a second in either)."""
+    vvp = os.path.join(work, "calibration.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-s", "calibration_tb", "-o", vvp] + SOURCES,
+                       cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    with open(os.path.join(work, "iverilog.log"), "w") as f:
         f.write(r.stdout + r.stderr)
-    exe = os.path.join(obj, "Vcalibration_tb")
-    if r.returncode != 0 or not os.path.isfile(exe):
-        raise fm.MeasError(f"Verilator build failed: {r.stderr.strip()[-300:]}")
-    return exe
+    if r.returncode != 0 or not os.path.isfile(vvp):
+        raise fm.MeasError(f"Icarus build failed: {(r.stdout + r.stderr).strip()[-300:]}")
+    return ["vvp", "-n", vvp]
 
 
 def parse_result(text):
@@ -68,7 +68,7 @@ def main():
         exe = build(work)
         param_path = os.path.join(work, "model.params")
         model.write_parameters(params, param_path)
-        r = subprocess.run([exe, f"+model_params={param_path}", "+model_seed=1"], cwd=work,
+        r = subprocess.run(exe + [f"+model_params={param_path}", "+model_seed=1"], cwd=work,
                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
         with open(os.path.join(work, "run.log"), "w") as f:
             f.write(r.stdout + r.stderr)

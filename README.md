@@ -113,7 +113,8 @@ line is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means that ev
 that failed stands in `signoff/pending`.
 
 The calibration logic's benches use Verilator (the search around the model) and Icarus
-Verilog (the reset test), and the flow runs OpenROAD-flow-scripts under `$FLOW_HOME` with
+Verilog (the reset test); the calibration bench runs fr_cal around the model under Icarus
+(it compiles in under a second), and the flow runs OpenROAD-flow-scripts under `$FLOW_HOME` with
 Yosys and OpenROAD on sky130hd.
 
 Tcl drives what needs no numerical library: the layout scripts for Magic, the flow

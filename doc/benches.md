@@ -131,7 +131,7 @@ against each OTA's range, the largest u and the count of overloads (DR8).
 
 For one mismatch sample, the offset bench's transistor run gives the trim's table of
 offset against code, and the block simulations the rest of the model's parameters. Then
-fr_cal runs around fr_model under Verilator until done. It prints offset_before_mv (the
+fr_cal runs around fr_model under Icarus Verilog until done. It prints offset_before_mv (the
 offset at mid-code), offset_after_mv (the magnitude at the code found, the row's figure),
 offset_after_signed_mv and the code.
 
