@@ -2,7 +2,9 @@
 * CLK 128 kHz, 50 %, 1 ns edges through 1 kohm (host driver); EN and CAL host
 * levels through 1 kohm; the 0.5 uA that fr_bias sinks from ibias as a current
 * sink {ibias}/2 with 50 fF of line capacitance. Outputs loaded by the switch
-* gates that they drive (estimates from the interface's loads).
+* gates that they drive (estimates from the interface's loads); p2d is internal,
+* read as xdut.p2d. 10-90 % edges of p1x, p2, pc, pdac1, pdac2 (and complements)
+* in cycle 1, of rst and rstb at EN's rise.
 * Timeline: CLK rises at 0.5 us + k T, falls at 4.40625 us + k T (T = 7.8125 us).
 * CAL high 1.0 to 1.6 us while EN is low (EN-low state with CAL high); EN rises
 * at 2.0 us, during CLK high. Edges are measured in the p2 of cycle 1
@@ -22,8 +24,8 @@ Rcal cals cal 1k
 Iib ib 0 {ibias/2}
 Cib ib 0 50f
 
-XDUT clk en cal ib p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b p2d p2db
-+ pc pcb pdac1 pdac1b pdac2 pdac2b rst rstb vdd vss fr_clkgen
+XDUT clk en cal ib p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b
++ pc pdac1 pdac1b pdac2 pdac2b rst rstb vdd vss fr_clkgen
 
 * loads: gate capacitance of the switches each phase drives
 CLp1x p1x 0 0.4p
@@ -36,10 +38,7 @@ CLp1d p1d 0 0.3p
 CLp1db p1db 0 0.3p
 CLp2 p2 0 0.4p
 CLp2b p2b 0 0.4p
-CLp2d p2d 0 0.1p
-CLp2db p2db 0 0.1p
 CLpc pc 0 0.05p
-CLpcb pcb 0 0.05p
 CLpd1 pdac1 0 0.15p
 CLpd1b pdac1b 0 0.15p
 CLpd2 pdac2 0 0.15p
@@ -48,7 +47,7 @@ CLrst rst 0 0.1p
 CLrstb rstb 0 0.1p
 
 
-.save v(vdd) v(p1) v(p1d) v(p1x) v(p1xb) v(p1c) v(p2) v(p2b) v(p2d) v(pc) v(pdac1) v(pdac2) v(rst) i(Vdd)
+.save v(vdd) v(p1) v(p1d) v(p1x) v(p1xb) v(p1c) v(p2) v(p2b) v(xdut.p2d) v(pc) v(pdac1) v(pdac1b) v(pdac2) v(pdac2b) v(rst) v(rstb) i(Vdd)
 * max step 0.5 ns: the 10 ns ramps read about 1 ns short with a 2 ns step
 .tran 0.1n 32.2u 0 0.5n
 
@@ -66,7 +65,7 @@ meas tran s0_p1d find v(p1d) at=0.8u
 meas tran s0_p1x find v(p1x) at=0.8u
 meas tran s0_p1c find v(p1c) at=0.8u
 meas tran s0_p2 find v(p2) at=0.8u
-meas tran s0_p2d find v(p2d) at=0.8u
+meas tran s0_p2d find v(xdut.p2d) at=0.8u
 meas tran s0_pc find v(pc) at=0.8u
 meas tran s0_pdac1 find v(pdac1) at=0.8u
 meas tran s0_pdac2 find v(pdac2) at=0.8u
@@ -76,7 +75,7 @@ meas tran s1_p1c find v(p1c) at=1.5u
 meas tran e_p1 min v(p1) from=0 to=2u
 meas tran e_p1d min v(p1d) from=0 to=2u
 meas tran e_p2 max v(p2) from=0 to=2u
-meas tran e_p2d max v(p2d) from=0 to=2u
+meas tran e_p2d max v(xdut.p2d) from=0 to=2u
 meas tran e_pc max v(pc) from=0 to=2u
 meas tran e_pdac1 max v(pdac1) from=0 to=2u
 meas tran e_pdac2 max v(pdac2) from=0 to=2u
@@ -85,12 +84,12 @@ meas tran a_p1f when v(p1)=$&vh fall=1 td=12.1u
 meas tran a_p1df when v(p1d)=$&vh fall=1 td=12.1u
 meas tran a_p1xf when v(p1x)=$&vh fall=1 td=12.1u
 meas tran a_p2r when v(p2)=$&vh rise=1 td=12.1u
-meas tran a_p2dr when v(p2d)=$&vh rise=1 td=12.1u
+meas tran a_p2dr when v(xdut.p2d)=$&vh rise=1 td=12.1u
 meas tran a_pcr when v(pc)=$&vh rise=1 td=12.1u
 meas tran a_d1r when v(pdac1)=$&vh rise=1 td=12.1u
 meas tran a_d2r when v(pdac2)=$&vh rise=1 td=12.1u
 meas tran a_p2f when v(p2)=$&vh fall=1 td=16.0u
-meas tran a_p2df when v(p2d)=$&vh fall=1 td=16.0u
+meas tran a_p2df when v(xdut.p2d)=$&vh fall=1 td=16.0u
 meas tran a_pcf when v(pc)=$&vh fall=1 td=16.0u
 meas tran a_d1f when v(pdac1)=$&vh fall=1 td=16.0u
 meas tran a_d2f when v(pdac2)=$&vh fall=1 td=16.0u
@@ -103,7 +102,7 @@ meas tran c_pcr when v(pc)=$&vh rise=1 td=27.7u
 meas tran c_d1r when v(pdac1)=$&vh rise=1 td=27.7u
 meas tran c_d2r when v(pdac2)=$&vh rise=1 td=27.7u
 meas tran c_p2f when v(p2)=$&vh fall=1 td=31.6u
-meas tran c_p2df when v(p2d)=$&vh fall=1 td=31.6u
+meas tran c_p2df when v(xdut.p2d)=$&vh fall=1 td=31.6u
 meas tran c_d1f when v(pdac1)=$&vh fall=1 td=31.6u
 meas tran c_d2f when v(pdac2)=$&vh fall=1 td=31.6u
 meas tran c_p1r when v(p1)=$&vh rise=1 td=31.6u
@@ -116,6 +115,22 @@ meas tran tf_p2 trig v(p2) val=$&v90 fall=1 td=16.0u targ v(p2) val=$&v10 fall=1
 meas tran tr_p2b trig v(p2b) val=$&v10 rise=1 td=16.0u targ v(p2b) val=$&v90 rise=1 td=16.0u
 meas tran tf_p2b trig v(p2b) val=$&v90 fall=1 td=12.1u targ v(p2b) val=$&v10 fall=1 td=12.1u
 meas tran a_p2bf when v(p2b)=$&vh fall=1 td=12.1u
+meas tran tr_pc trig v(pc) val=$&v10 rise=1 td=12.1u targ v(pc) val=$&v90 rise=1 td=12.1u
+meas tran tf_pc trig v(pc) val=$&v90 fall=1 td=16.0u targ v(pc) val=$&v10 fall=1 td=16.0u
+meas tran tr_pd1 trig v(pdac1) val=$&v10 rise=1 td=12.1u targ v(pdac1) val=$&v90 rise=1 td=12.1u
+meas tran tf_pd1 trig v(pdac1) val=$&v90 fall=1 td=16.0u targ v(pdac1) val=$&v10 fall=1 td=16.0u
+meas tran tf_pd1b trig v(pdac1b) val=$&v90 fall=1 td=12.1u targ v(pdac1b) val=$&v10 fall=1 td=12.1u
+meas tran tr_pd1b trig v(pdac1b) val=$&v10 rise=1 td=16.0u targ v(pdac1b) val=$&v90 rise=1 td=16.0u
+meas tran tr_pd2 trig v(pdac2) val=$&v10 rise=1 td=12.1u targ v(pdac2) val=$&v90 rise=1 td=12.1u
+meas tran tf_pd2 trig v(pdac2) val=$&v90 fall=1 td=16.0u targ v(pdac2) val=$&v10 fall=1 td=16.0u
+meas tran tf_pd2b trig v(pdac2b) val=$&v90 fall=1 td=12.1u targ v(pdac2b) val=$&v10 fall=1 td=12.1u
+meas tran tr_pd2b trig v(pdac2b) val=$&v10 rise=1 td=16.0u targ v(pdac2b) val=$&v90 rise=1 td=16.0u
+meas tran tf_rst trig v(rst) val=$&v90 fall=1 td=1.9u targ v(rst) val=$&v10 fall=1 td=1.9u
+meas tran tr_rstb trig v(rstb) val=$&v10 rise=1 td=1.9u targ v(rstb) val=$&v90 rise=1 td=1.9u
+meas tran a_d1bf when v(pdac1b)=$&vh fall=1 td=12.1u
+meas tran a_d1br when v(pdac1b)=$&vh rise=1 td=16.0u
+meas tran a_d2bf when v(pdac2b)=$&vh fall=1 td=12.1u
+meas tran a_d2br when v(pdac2b)=$&vh rise=1 td=16.0u
 meas tran a_p1xbr when v(p1xb)=$&vh rise=1 td=12.1u
 meas tran iavg avg i(Vdd) from=8.3125u to=31.75u
 * EN-low state (volts)
@@ -231,6 +246,38 @@ echo "edge_p2_rise_ns = $&e3"
 echo "edge_p2_fall_ns = $&e4"
 echo "edge_p2b_rise_ns = $&e7"
 echo "edge_p2b_fall_ns = $&e8"
+let e9 = tr_pc*1e9
+let e10 = tf_pc*1e9
+let e11 = tr_pd1*1e9
+let e12 = tf_pd1*1e9
+let e13 = tr_pd1b*1e9
+let e14 = tf_pd1b*1e9
+let e15 = tr_pd2*1e9
+let e16 = tf_pd2*1e9
+let e17 = tr_pd2b*1e9
+let e18 = tf_pd2b*1e9
+let e19 = tf_rst*1e9
+let e20 = tr_rstb*1e9
+echo "edge_pc_rise_ns = $&e9"
+echo "edge_pc_fall_ns = $&e10"
+echo "edge_pdac1_rise_ns = $&e11"
+echo "edge_pdac1_fall_ns = $&e12"
+echo "edge_pdac1b_rise_ns = $&e13"
+echo "edge_pdac1b_fall_ns = $&e14"
+echo "edge_pdac2_rise_ns = $&e15"
+echo "edge_pdac2_fall_ns = $&e16"
+echo "edge_pdac2b_rise_ns = $&e17"
+echo "edge_pdac2b_fall_ns = $&e18"
+echo "edge_rst_fall_ns = $&e19"
+echo "edge_rstb_rise_ns = $&e20"
+let sk3 = (a_d1bf - a_d1r)*1e9
+let sk4 = (a_d1br - a_d1f)*1e9
+let sk5 = (a_d2bf - a_d2r)*1e9
+let sk6 = (a_d2br - a_d2f)*1e9
+echo "skew_pdac1b_after_pdac1_rise_ns = $&sk3"
+echo "skew_pdac1b_after_pdac1_fall_ns = $&sk4"
+echo "skew_pdac2b_after_pdac2_rise_ns = $&sk5"
+echo "skew_pdac2b_after_pdac2_fall_ns = $&sk6"
 let sk1 = (a_p2bf - a_p2r)*1e9
 let sk2 = (a_p1xbr - a_p1xf)*1e9
 echo "skew_p2b_after_p2_ns = $&sk1"

@@ -41,8 +41,8 @@ Ren ens en 1k
 Rcal cal 0 1k
 Iib ib 0 {ibias/2}
 Cib ib 0 50f
-XCG clk en cal ib p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b p2d p2db
-+ pc pcb pdac1 pdac1b pdac2 pdac2b rst rstb vdd vss fr_clkgen
+XCG clk en cal ib p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b
++ pc pdac1 pdac1b pdac2 pdac2b rst rstb vdd vss fr_clkgen
 CLp1x p1x 0 0.4p
 CLp1xb p1xb 0 0.4p
 CLp1c p1c 0 0.4p
@@ -53,10 +53,7 @@ CLp1d p1d 0 0.3p
 CLp1db p1db 0 0.3p
 CLp2 p2 0 0.4p
 CLp2b p2b 0 0.4p
-CLp2d p2d 0 0.1p
-CLp2db p2db 0 0.1p
 CLpc pc 0 0.05p
-CLpcb pcb 0 0.05p
 CLpd1 pdac1 0 0.15p
 CLpd1b pdac1b 0 0.15p
 CLpd2 pdac2 0 0.15p

@@ -78,7 +78,7 @@ def deck(p, plan):
     ]
     lines += [
         "XBIAS ibias vcmi ib1 ib2 ibt ibc vdd 0 fr_bias",
-        "XCLK clk en cal ibc p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b p2d p2db pc pcb"
+        "XCLK clk en cal ibc p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b pc"
         " pdac1 pdac1b pdac2 pdac2b rst rstb vdd 0 fr_clkgen",
         "XINT1 inp inn vcm vcmi tpp tpn s1p s1n v1p v1n cmfb1 vbcm1 p1 p1b p1d p1db p1x p1xb"
         " p1c p1cb p2 p2b pdac2 pdac2b rst rstb vdd 0 fr_int1",

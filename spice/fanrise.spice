@@ -11,7 +11,7 @@
 * bias: 1 uA in; sinks 1 uA from OTA1, OTA2 and the trim, 0.5 uA from the clock generator
 XBIAS IBIAS vcmi ib1 ib2 ibt ibc VDD VSS fr_bias
 * phases
-XCLK CLK EN CAL ibc p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b p2d p2db pc pcb
+XCLK CLK EN CAL ibc p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b pc
 + pdac1 pdac1b pdac2 pdac2b rst rstb VDD VSS fr_clkgen
 * first integrator: s1p is the P-side summing node (OTA1's inverting input)
 XINT1 INP INN VCM vcmi tpp tpn s1p s1n v1p v1n cmfb1 vbcm1 p1 p1b p1d p1db p1x p1xb

@@ -10,22 +10,27 @@
 * later, p1 and p1d rise d_gap after p2d fell. d_lag and d_gap (5 to 20 ns) are
 * ramps of about 65 fF charged by about 4 uA (mirror of the 0.5 uA that fr_bias
 * sinks at ibias), started from the loaded outputs, so the gaps hold at the pins.
-* Measured (benches/clkgen.sp): 9.5 to 17 ns over the four corners, 7.4 ns at
+* Measured (benches/clkgen.sp): 9.2 to 17.7 ns over the four corners, 7.5 ns at
 * the ff, 85 C, 1.62 V crossing.
 * In p2, three chained ramps charged by 0.5 uA set pc (about 200 ns after p2),
 * pdac1 (about 90 ns after pc) and pdac2 (about 50 ns after pdac1); t = C Vsw / I,
 * with I from the bias, so they track the bias, not the gate speed.
 * pc = d1 & p2 (falls with p2), pdac1 = d2 & p2d (falls with p2d),
 * pdac2 = d3 & p2 (falls with p2, before pdac1: break-before-make).
+* Ports: only the phases that other blocks read; p2d stays inside, pc has no
+* complement, rst and rstb are the EN buffers.
 * EN low: n1 forced high, n2 forced low: p1 = p1d = 1, p2 = p2d = 0, every
 * p2 ramp held at 0 so pc = pdac1 = pdac2 = 0; rst = 1.
-* EN-low holds: the loop is a positive feedback through 18 stages. Forced only at
+* XG4 is enabled by the en pin itself: enabled by rstb, two stages behind the
+* pin, XG4 left the loop unforced in Newton's first iterations with CLK low, and
+* KLU stepped gmin at 85 C, 1.62 V (Design failures, fr_clkgen, fr_dac, 10).
+* EN-low holds: the loop is a positive feedback through 16 stages. Forced only at
 * XG1 and XG4, Newton settles it one or two stages an iteration, and the stages not
 * yet settled throw nodes far off the rails and into cycles (gmin stepping at
 * ss_hot and ff_cold; rings of 12 or more plain gates fail alike). So every loop
 * node also has a hold:
 * a PMOS gated by the en pin itself (exact from the first iteration) where the
-* node is high, an NMOS gated by enb_i where it is low, each sized to outdrive the
+* node is high, an NMOS gated by rst where it is low, each sized to outdrive the
 * opposing device of the node's own gate (Idsat at ss_cold). In the EN-low state
 * the gate agrees with its hold, so no hold carries current; with EN high every
 * hold is off. PMOS holds at L 0.18: 79 uA/um at ss_cold, and 1.5 nA/um off at
@@ -114,12 +119,21 @@ XM1 ab a VDD VSS fr_clkgen_invm
 XB2 a yb VDD VSS fr_clkgen_invb
 .ends fr_clkgen_drvl
 
-* output driver for loads up to 0.15 pF
-.subckt fr_clkgen_drvs ab y yb VDD VSS
-XB1 ab y VDD VSS fr_clkgen_invm
-XM1 ab a VDD VSS fr_clkgen_inv
-XB2 a yb VDD VSS fr_clkgen_invm
-.ends fr_clkgen_drvs
+* 2-input NAND that drives up to 0.15 pF (pdac1b, pdac2b) as fast as invm:
+* series NMOS 1.68 in two 0.84 um fingers; PMOS 2.1 for its own drain load
+.subckt fr_clkgen_nand2m a b y VDD VSS
+XMN1 y a n1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+XMN2 n1 b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+XMP1 y a VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMP2 y b VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+.ends fr_clkgen_nand2m
+
+* output inverter after nand2m (pdac1, pdac2): invm with NMOS 1.26 in two 0.63 um
+* fingers, since its input is the NAND's loaded, slower rise
+.subckt fr_clkgen_invd a y VDD VSS
+XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=2 ad=0.1827 as=0.3654 pd=1.84 ps=3.68
+XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends fr_clkgen_invd
 
 * fast ramp stage (about 4 uA): XMM, a mirror of the ibias diode (W/L 8 / 0.5 = 16
 * against the diode's 2 / 1 = 2, so x8 nominal; L 0.5 keeps its gate at 4 um2),
@@ -144,8 +158,8 @@ XMR x a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 p
 .ends fr_clkgen_rampl
 
 *---------------------------------------------------------------------------
-.subckt fr_clkgen clk en cal ibias p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b p2d p2db
-+ pc pcb pdac1 pdac1b pdac2 pdac2b rst rstb VDD VSS
+.subckt fr_clkgen clk en cal ibias p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b
++ pc pdac1 pdac1b pdac2 pdac2b rst rstb VDD VSS
 
 * bias: PMOS diode at ibias (fr_bias sinks 0.5 uA); gate line vbp = ibias.
 * W 2 / L 1: Vsg 1.03 V at tt, 1.12 V at ss_cold, so a ramp reaches 0.9 V at
@@ -158,15 +172,17 @@ XMD ibias ibias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 XCB ibias VDD sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * input buffers (host levels through pins)
+* CLK: the pin itself into XG1 (about 5 fF), one inverter for XG4
 XICK1 clk clkb_i VDD VSS fr_clkgen_inv
-XICK2 clkb_i clk_i VDD VSS fr_clkgen_inv
-XIEN1 en enb_i VDD VSS fr_clkgen_inv
-XIEN2 enb_i en_i VDD VSS fr_clkgen_inv
+* rst (not en) and rstb are the EN buffers themselves, medium for the pins'
+* 0.1 pF; rst also gates the NMOS holds
+XIEN1 en rst VDD VSS fr_clkgen_invm
+XIEN2 rst rstb VDD VSS fr_clkgen_invm
+* CAL is static: one inverter, the pin itself into XG3
 XICA1 cal calb_i VDD VSS fr_clkgen_inv
-XICA2 calb_i cal_i VDD VSS fr_clkgen_inv
 
 * ---- p1: n1 = clk & yd | not en;  n1b = AOI21 -> p1 = not n1b
-XG1 clk_i yd enb_i n1b VDD VSS fr_clkgen_aoi21
+XG1 clk yd rst n1b VDD VSS fr_clkgen_aoi21
 XD1 n1b p1 p1b VDD VSS fr_clkgen_drvl
 * hold p1 high: 8 x 79 = 630 uA against the driver's NMOS 515 uA
 XHp1 p1 en VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -180,7 +196,7 @@ XHp1 p1 en VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16
 * 2 x (w+0.15)^2 = 56 fF: w = 5.15
 XRA p1 xa ibias VDD VSS fr_clkgen_rampf
 * hold xa low against the 4 uA ramp current
-XHxa xa enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHxa xa rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCA xa VSS sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 XDA1 xa yab VDD VSS fr_clkgen_invt
 XDA2 yab ya VDD VSS fr_clkgen_inv
@@ -188,45 +204,43 @@ XD2 ya p1d p1db VDD VSS fr_clkgen_drvl
 * holds: yab high (7 x 79 = 550 uA against the detector's NMOS 432 uA),
 * ya low (0.42 x 343 = 144 uA against 90 uA), p1d high as p1
 XHyab yab en VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XHya ya enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHya ya rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHp1d p1d en VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * p1x = p1d & not cal, p1c = p1d & cal (complement from a NAND, one big stage)
 XG2 yab calb_i p1xn VDD VSS fr_clkgen_nand2
 XD3 p1xn p1x p1xb VDD VSS fr_clkgen_drvl
-XG3 yab cal_i p1cn VDD VSS fr_clkgen_nand2
+XG3 yab cal p1cn VDD VSS fr_clkgen_nand2
 XD4 p1cn p1c p1cb VDD VSS fr_clkgen_drvl
 
 * ---- p2: ramp B runs while p1d is low; n2 = clk low & yb & en
 * d_gap as d_lag (same ramp and cap), plus NAND3 and driver
 XRB p1d xb ibias VDD VSS fr_clkgen_rampf
 * holds as for ramp A
-XHxb xb enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHxb xb rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCBB xb VSS sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 XDB1 xb ybb VDD VSS fr_clkgen_invt
 XDB2 ybb yb VDD VSS fr_clkgen_inv
 XHybb ybb en VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XHyb yb enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XG4 clkb_i yb en_i n2b VDD VSS fr_clkgen_nand3
+XHyb yb rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* enable from the en pin, exact from Newton's first iteration
+XG4 clkb_i yb en n2b VDD VSS fr_clkgen_nand3
 XD5 n2b p2 p2b VDD VSS fr_clkgen_drvl
 * hold p2 low: 1.26 x 343 = 432 uA against the driver's PMOS 320 uA
-XHp2 p2 enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=2 ad=0.1827 as=0.3654 pd=1.84 ps=3.68
+XHp2 p2 rst VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=2 ad=0.1827 as=0.3654 pd=1.84 ps=3.68
 
-* ---- p2d: ramp C runs while p2 is low; p2d = not(yc)
-* its detector path drives only p2d's small driver (no NAND fan-out like yab), so
-* it is about 1.5 ns quicker: Cc 68 fF (w = 5.68) in place of 56 fF keeps p2d's lag
-* above 8 ns at the ff, 85 C, 1.62 V crossing (6.2 ns with 56 fF)
+* ---- p2d: ramp C runs while p2 is low; p2d, the detector's output, falls d_lag
+* after p2. No other block reads p2d: no driver, p2db its inverter.
+* its detector drives no NAND fan-out like yab, so it is quicker: Cc 70 fF
+* (w = 5.78) in place of 56 fF keeps p2d's lag above 8 ns at the ff, 85 C, 1.62 V
+* crossing (6.2 ns with 56 fF)
 XRC p2 xc ibias VDD VSS fr_clkgen_rampf
 * hold xc high: 2.3 x 79 = 180 uA against the reset NMOS 144 uA
 XHxc xc en VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.18 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XCC xc VSS sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68
-XDC1 xc ycb VDD VSS fr_clkgen_invt
-XDC2 ycb yc VDD VSS fr_clkgen_inv
-XD6 yc p2d p2db VDD VSS fr_clkgen_drvs
-* holds: ycb low (144 uA against the detector's PMOS 45 uA), yc high (180 against
-* 144 uA), p2d low (0.84 x 343 = 288 uA against the driver's PMOS 180 uA)
-XHycb ycb enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHyc yc en VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.18 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XHp2d p2d enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCC xc VSS sky130_fd_pr__cap_mim_m3_1 w=5.78 l=5.78
+XDC1 xc p2d VDD VSS fr_clkgen_invt
+XDC2 p2d p2db VDD VSS fr_clkgen_inv
+* hold p2d low: 144 uA against the detector's PMOS 45 uA (p2db is off the loop)
+XHp2d p2d rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- gap before p1: ramp D runs while p2d is low; yd enables n1
 XRD p2d xd ibias VDD VSS fr_clkgen_rampf
@@ -235,7 +249,7 @@ XHxd xd en VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.18 nf=1 ad=0.667 as=0.667 p
 XCD xd VSS sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 XDD1 xd ydb VDD VSS fr_clkgen_invt
 XDD2 ydb yd VDD VSS fr_clkgen_inv
-XHydb ydb enb_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHydb ydb rst VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHyd yd en VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.18 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18
 
 * ---- p2 delays: ramp 1 from p2d, 0.5 uA into C1
@@ -247,33 +261,32 @@ XC1 x1 VSS sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
 XE1 x1 d1b VDD VSS fr_clkgen_invl
 XE1B d1b d1 VDD VSS fr_clkgen_inv
 XG5 d1 p2 pcn VDD VSS fr_clkgen_nand2
-XD7 pcn pc pcb VDD VSS fr_clkgen_drvs
+* pc alone: no block reads a complement
+XPC pcn pc VDD VSS fr_clkgen_invm
 * pdac1 >= 40 ns after pc: aim near 90 ns at tt:
 * 0.5 uA x 90 ns / 0.8 V = 56 fF less 10 fF: 46 fF: w = 4.65
 XR2 d1b x2 ibias VDD VSS fr_clkgen_rampl
 XC2 x2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XE2 x2 d2b VDD VSS fr_clkgen_invl
 XE2B d2b d2 VDD VSS fr_clkgen_inv
-XG6 d2 p2d pdac1n VDD VSS fr_clkgen_nand2
-XD8 pdac1n pdac1 pdac1b VDD VSS fr_clkgen_drvs
+* pdac1b from the NAND itself, pdac1 one medium inverter later
+XG6 d2 p2d pdac1b VDD VSS fr_clkgen_nand2m
+XPD1 pdac1b pdac1 VDD VSS fr_clkgen_invd
 * pdac2 >= 20 ns after pdac1: aim near 50 ns at tt:
 * 0.5 uA x 50 ns / 0.8 V = 31 fF less 10 fF: 21 fF: w = 3.09
 XR3 d2b x3 ibias VDD VSS fr_clkgen_rampl
 XC3 x3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
 XE3 x3 d3b VDD VSS fr_clkgen_invl
 XE3B d3b d3 VDD VSS fr_clkgen_inv
-XG7 d3 p2 pdac2n VDD VSS fr_clkgen_nand2
-XD9 pdac2n pdac2 pdac2b VDD VSS fr_clkgen_drvs
-
-* ---- rst = not en, buffered
-XD10 en_i rst rstb VDD VSS fr_clkgen_drvs
+* pdac2b from the NAND itself, as pdac1b
+XG7 d3 p2 pdac2b VDD VSS fr_clkgen_nand2m
+XPD2 pdac2b pdac2 VDD VSS fr_clkgen_invd
 
 * estimated wire loads (a few fF on the internal nets)
-Cw_clk_i clk_i VSS 2f
 Cw_clkb_i clkb_i VSS 2f
-Cw_en_i en_i VSS 2f
-Cw_enb_i enb_i VSS 2f
-Cw_cal_i cal_i VSS 2f
+Cw_rst rst VSS 2f
+Cw_rstb rstb VSS 2f
+Cw_p2d p2d VSS 2f
 Cw_calb_i calb_i VSS 2f
 Cw_n1b n1b VSS 2f
 Cw_n2b n2b VSS 2f

@@ -12,7 +12,7 @@ summation, so the integrators carry almost only quantization noise.
            |          ^  ^ TRIM[6:0] (fr_trim)    |                             |
            |        [DAC: Cdac, 3 levels] <--y----+-- [2 x StrongARM + latch] <-- [sum x2] <-- x, v1, v2, +-Vth
            +-----------------------------------------------------------------------^
- CLK, EN, CAL -> [fr_clkgen] -> p1 p1d p1x p1c p2 p2d pc pdac1 pdac2      QH, QL -> host
+ CLK, EN, CAL -> [fr_clkgen] -> p1 p1d p1x p1c p2 pc pdac1 pdac2          QH, QL -> host
  IBIAS -> [fr_bias] -> OTA1, OTA2, trim and clock bias currents, VCMI
 ```
 

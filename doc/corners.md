@@ -85,10 +85,10 @@ core's own bench):
 | int1_sampling, gain asymmetry at +-0.4 V (ppm) | 0.19 | 0.19 | -0.65 | 0.43 | within +-400 |
 | dac, break-before-make margin open / close (ns) | 47.7 / 16.2 | 36.5 / 7.6 | 52.9 / 14.1 | 36.8 / 9.4 | > 0 |
 | dac, reference glitches / charge asymmetry +1 to -1 (ppm) | 0 / 0 | 0 / -0.3 | 0 / -0.3 | 0 / 0 | 0 |
-| clkgen, gaps p2d-p1 / p1d-p2 (ns) | 14.5 / 15.3 | 7.5 / 7.4 | 12.5 / 12.4 | 8.7 / 8.9 | 5 to 20 |
-| clkgen, lags p1d / p2d (ns) | 15.8 / 17.1 | 7.9 / 8.7 | 13.1 / 15.1 | 9.3 / 10.1 | 5 to 20 |
+| clkgen, gaps p2d-p1 / p1d-p2 (ns) | 14.7 / 15.3 | 7.5 / 7.6 | 12.8 / 12.6 | 8.5 / 9.0 | 5 to 20 |
+| clkgen, lags p1d / p2d (ns) | 15.8 / 17.7 | 7.9 / 8.8 | 13.0 / 15.4 | 9.3 / 10.1 | 5 to 20 |
 | clkgen, pc after p2 (ns) / last p2 edge (us) | 201 / 0.34 | 147 / 0.25 | 221 / 0.38 | 155 / 0.26 | >= 100 / < 1 |
-| clkgen, power (uW) / EN-low state errors | 2.32 / 0 | 4.01 / 0 | 3.50 / 0 | 2.35 / 0 | < 5 / 0 |
+| clkgen, power (uW) / EN-low state errors | 2.23 / 0 | 3.67 / 0 | 3.36 / 0 | 2.25 / 0 | < 5 / 0 |
 
 The OTAs' linear output range is the output of one side, with the other side mirrored
 about VCM, over which the OTA's DC gain stays within 6 dB of its value at balance

@@ -78,7 +78,7 @@ restarts the sequence.
 | OTA1 phase margin (>= 60 deg) | 69.1 deg worst (ff_cold) | ota1_ac, extracted | CI run of 19c3780 |
 | OTA2 phase margin (>= 60 deg) | 79.1 deg worst (ff_cold) | ota2_ac, schematic | CI run of 19c3780 |
 | in-band input noise, estimate (<= 30 uVrms) | 18.4 uVrms worst (ss_hot) | noise, estimate from .noise plus kT/C | CI run of 19c3780 |
-| trim reach (>= 10 mV) / largest step (<= 0.35 mV) | 15.8 mV (ff_cold) / 0.307 mV (ss_hot) | trim, transistors | CI run of 19c3780 |
+| trim reach (>= 10 mV) / largest step (<= 0.35 mV) | 14.9 mV (ss_cold) / 0.293 mV (ss_hot) | trim, transistors | `signoff sim signoff/fanrise.toml trim`, four corners, commit 8a89b87 |
 | calibration logic: bench failures / unknown outputs after reset | 0 of 383 cases / 0 | cal_logic, Verilator and Icarus | CI run of 45fc926 |
 | calibration logic through the flow: violations; slack slow, fast | 0; setup 8.42 / hold 0.633 ns slow, 9.37 / 0.159 ns fast | flow, sky130hd, 5 % derate | CI run of 45fc926 |
 
@@ -112,8 +112,10 @@ offset at mid-code, which the SNDR leaves out.
 ![trim table](plots/trim_table_tt.png)
 
 The trim's offset at the modulator input against the code (offset bench, tt, seed 1,
-DC operating points). The circles are the 13 codes that the bench solves; the other 115
-codes are built from the segment and LSB weights. The step is about 0.24 mV.
+DC operating points; `signoff sim signoff/fanrise.toml offset --corner tt --samples 2`,
+commit 8a89b87, fr_ota1 and fr_int1 extracted). The circles are the 13 codes that the bench
+solves; the other 115 codes are built from the segment and LSB weights. The step at
+mid-code is 0.248 mV and the largest 0.262 mV.
 
 ![offset before and after calibration](plots/offset_cal_tt.png)
 
@@ -163,22 +165,23 @@ in transient, so the figure is built from `.noise` of OTA1 in int1's p2 configur
 
 ## Trim at the modulator input (trim bench)
 
-Command: `signoff sim signoff/fanrise.toml trim --corner C`; netlist: schematic. int1 with
+Command: `signoff sim signoff/fanrise.toml trim --corner C`; netlists: fr_ota1 and fr_int1 extracted, the rest schematic. int1 with
 OTA1, the trim and the DAC at zero, inputs shorted; the offset is the drift of v1 a cycle
 over a1.
 
-Run: `signoff run -j 8 signoff/fanrise.toml`, schematic.
+Run: `signoff sim signoff/fanrise.toml trim --corner tt,ss_hot,ss_cold,ff_cold`, commit
+8a89b87 (fr_trim with 138 MOSFETs), fr_ota1 and fr_int1 extracted, the rest schematic.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| reach from mid-code, the smaller side (mV) | 15.35 | 16.41 | 14.77 | 14.63 | >= 10 |
-| largest step, from the weights (mV) | 0.270 | 0.287 | 0.258 | 0.268 | <= 0.35 |
-| step 64 -> 65 (mV) | 0.243 | 0.260 | 0.235 | 0.229 | |
-| measured minus predicted offset at code 127 (mV) | 0.014 | 0.016 | 0.014 | 0.014 | |
+| reach from mid-code, the smaller side (mV) | 16.06 | 16.63 | 14.94 | 15.87 | >= 10 |
+| largest step, from the weights (mV) | 0.279 | 0.293 | 0.257 | 0.277 | <= 0.35 |
+| step 64 -> 65 (mV) | 0.264 | 0.273 | 0.248 | 0.257 | |
+| measured minus predicted offset at code 127 (mV) | 0.018 | 0.023 | 0.013 | 0.013 | |
 
 Nominal models: the offset at mid-code is about 0 and the steps are the design's; the
 mismatch run of the trim (20 seeds) is the block bench's (benches/trim_dc.sp, carry DNL
-sigma 0.08 LSB at ss_hot); the trim bench has no sampled row yet.
+sigma 0.09 to 0.13 LSB a carry at ss_hot); the trim bench has no sampled row yet.
 
 ## Switches (DR5, review case R2.1)
 
@@ -197,7 +200,11 @@ source and 2.3 pF, tau = 95 ns, and p1 (3.9 us) is 41 tau (Ron C <= phase/15 hol
 ## Block benches (outside CI: `make blocks`, `make crossings`)
 
 `benches/sum.sp`, `benches/cmp.sp`, `benches/trim_dc.sp`, `benches/clkgen.sp` and
-`benches/dac.sp` at the four corners; their figures at the time of writing:
+`benches/dac.sp` at the four corners, schematic. The trim and clock rows come from
+`signoff sim crossings/crossings.toml trim_dc clkgen --corner tt,ss_hot,ss_cold,ff_cold` at
+commit 5888e3f (the 20-seed carry sigma from the trim_dc bench with `--samples 20` at
+ss_hot on the same block); the summation, comparator and DAC rows are the first release's
+runs, and those blocks have not changed since (the DAC's phases moved by under 1 ns):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -205,12 +212,13 @@ source and 2.3 pF, tau = 95 ns, and p1 (3.9 us) is 41 tau (Ron C <= phase/15 hol
 | summation: comparator input CM after sharing (mV) | 799.4 | | 799.6 | 799.3 |
 | comparator decision at 1 mV (ns) | 1.50 | 1.91 | 2.45 | 1.27 |
 | comparator offset sigma, 20 seeds (mV) | 3.5 | | 3.5 | |
-| trim unit current Iu (nA) | 5.66 | 5.64 | 5.64 | 5.65 |
-| trim carry DNL sigma, 20 seeds (LSB) | | 0.08 | | |
-| clock: p1d lag / gap p1d-p2 (ns) | 10.9 / 10.4 | 12.1 / 11.5 | 15.8 / 15.3 | 9.8 / 9.6 |
-| clock: pc after p2 (ns) | 185 | 199 | 201 | 172 |
+| trim unit current Iu (nA) | 5.51 | 5.33 | 5.32 | 5.68 |
+| trim largest DNL, nominal (LSB) | 0.070 | 0.076 | 0.081 | 0.113 |
+| trim carry DNL sigma, 20 seeds (LSB) | | 0.09 to 0.13 | | |
+| clock: p1d lag / gap p1d-p2 (ns) | 10.9 / 10.5 | 12.0 / 11.4 | 15.8 / 15.3 | 9.8 / 9.2 |
+| clock: pc after p2 (ns) | 185 | 198 | 201 | 172 |
 | clock: last p2 edge (us) | 0.31 | 0.34 | 0.34 | 0.29 |
-| clock power (uW) | 2.8 | 2.4 | 2.3 | 3.4 |
+| clock power (uW) | 2.7 | 2.3 | 2.2 | 3.2 |
 | clock: EN-low operating point by plain Newton, alone (default solver and KLU) | yes | yes | yes | yes |
 | DAC levels +1 / 0 / -1 at the bottom plates (mV) | 800 / 0 / -800 | same | same | same |
 

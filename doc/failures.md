@@ -45,6 +45,30 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    Fix: eight identical full-ladder segments; MSB carries -0.004 to -0.018 LSB.
 3. The trim's transient check rang: fold-source currents alternated by +-5 nA a step
    (trapezoidal ringing). Fix: gear integration in that check.
+4. An R-2R ladder with R as one nf = 2 device (w = 5.2, two fingers of the unit) and 2R
+   as one unit was not a ladder: in the kit's models the nf = 2 device carried +54 % to
+   -4 % of two parallel units over vsg 0.4 to 0.9 V (every corner), one finger of
+   w = 5.2 -15 % to -3 %, and w = 1.3 0.58 to 0.50 of a unit. Cause: the models move
+   with the drawn width and finger count like a threshold shift, so the error depends on
+   the bias of each ladder node. Fix: the unit's width everywhere; R is the same device
+   at half the length (l = 10 against two units in parallel: -0.6 to +0.9 %), l = 9.6
+   after the ladder's splits were evened in simulation.
+5. Segments of 9 devices (one top unit, then the l = 9.6 ladder) gave a carry DNL sigma
+   of 0.11 to 0.17 LSB (20 seeds, ss_hot) against 0.15. Cause: the segment current's
+   sigma falls with the length of its stack, about 1/L, and one top unit plus the
+   half-length ladder input makes 30 um of length against 40 before. Fix: two top units
+   in series (10 devices a segment): 0.069 to 0.101 LSB, and 0.093 to 0.128 LSB in the
+   block as kept (item 6; the same segments, another draw of 20 seeds). The decoder went
+   instead: each output's steering is a network of switches on the pins themselves.
+6. With the steering networks' foldp side in nfet_01v8 (gates on the pins, no
+   complements, 124 devices) every trim figure held, but the whole modulator's EN-low
+   operating point needed gmin stepping at tt (op_direct 0 in a 20-cycle conversion run;
+   the same operating-point deck with the older fr_trim, or with the new segments and the
+   older steering, converged directly). Pairs of nfet and pfet alone, without the series
+   networks, also needed it, and so did nfet switches on the binary legs alone. The fold
+   voltage sensitivity also rose sixfold (fold_sens_pct -0.06 %). Cause not traced
+   further. Fix: pfet_01v8_lvt on both sides, the foldp side on the pins' complements
+   (seven inverters, 138 devices): direct at tt, fold_sens_pct back to -0.005 to -0.010 %.
 
 4. A 138-device fr_trim (run time 5) kept its own figures, but the whole modulator with it
    lost a decision at ff_cold in a CI run, and it went back to the 209-device block. On
@@ -108,6 +132,16 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    ff_cold), the OTAs and the integrators; with an ideal clock the modulator still fails at
    ss_hot, and with ideal phases to the other blocks (the transistor clock generator on a
    supply of its own) it converges. Listed as op_direct at ff_cold in signoff/pending.
+10. With fewer devices (p2d's driver gone, its detector output driving ramp D and pdac1's
+    NAND; rst and rstb taken from the EN buffers), the EN-low point stepped gmin with KLU
+    at 85 C and 1.62 V (all three processes, CLK low; at 1.8 V too with medium EN
+    buffers); the default solver converged. Cause: XG4 was enabled by rstb, two inverters
+    behind the en pin; with CLK low its clkb input is high, so until rstb settled n2b
+    followed yb and the loop ran unforced at XG4 in Newton's first iterations. A nodeset
+    on en_i alone, or on any node of the loop, removed the stepping, and one gate more on
+    a loop node (no DC current) was enough to flip the outcome with KLU. Fix: XG4's
+    enable is the en pin itself, exact from the first iteration; 216 of 216 points direct
+    and correct (27 points, both solvers, CAL and CLK high and low).
 
 10. A clock generator with 140 MOSFETs in place of 170 (second release, for run time:
    p2d, p2db and pcb no longer ports, pc from one inverter, rst and rstb from the EN input

@@ -14,7 +14,8 @@ no two files define the same name. No `m=` on an own subcircuit.
 - Every MOSFET has `nf ad as pd ps`: for one finger ad = as = 0.29 w, pd = ps = 2 (w + 0.29).
 - Wire loads are estimated per net as plain `C` elements named `Cw_<net>` (a few fF,
   "estimated wire load" in the comment); designed capacitors are always cap_mim_m3_1.
-- Logic levels are 0 / VDD. A phase `X` comes with its complement `Xb`.
+- Logic levels are 0 / VDD. A phase `X` comes with its complement `Xb` where a block
+  reads both; pc has none.
 - The bias: the host sources IBIAS = 1 uA into the `IBIAS` pin. fr_bias mirrors it and
   *sinks* a current from each client's `ibias` port: the client holds a diode-connected
   PMOS (or a PMOS mirror input) from VDD at that port.
@@ -28,7 +29,7 @@ no two files define the same name. No `m=` on an own subcircuit.
 | p1x | p1d and not CAL: int1's input sampling switches | 1 if CAL low |
 | p1c | p1d and CAL: int1's input short (Cs bottoms to VCM) | 1 if CAL high |
 | p2 | CLK low minus the non-overlap: integrate; summation shares | 0 |
-| p2d | p2, falling 5 to 20 ns later | 0 |
+| p2d | p2, falling 5 to 20 ns later; inside fr_clkgen only (no block reads it), it times pdac1's fall and the gap before p1 | 0 |
 | pc | comparator strobe: rises >= 100 ns after p2 (at ff_cold), falls with p2 | 0 |
 | pdac1 | opens the DAC short: rises after pc plus the comparators' decision, falls with p2d | 0 |
 | pdac2 | DAC references in, Cs bottom short in: rises >= 20 ns after pdac1, falls with p2 | 0 |
@@ -51,7 +52,7 @@ QH and QL change after pc and are read by the host at the rising edge of CLK.
 | fr_sum | xp xn v1p v1n v2p v2n refp refn vcm outp outn p1 p1d p1db p2 | units of 50 fF: Cx 2, C1 8, C2 8, Cth 1 a side; top plates reset to vcm in p1; in p2 the bottom plates go to vcm |
 | fr_cmp | inp inn pc rstb q qb | StrongARM + NAND latch; q = 1 when inp > inn at pc's rise; rstb low clears q |
 | fr_dac | qh ql pdac1 pdac1b pdac2 pdac2b p1 p1b vrefp vrefn vcm tpp tpn | Cdac = 2 pF a side; zero level shorts P to N; break-before-make |
-| fr_clkgen | clk en cal ibias p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b p2d p2db pc pcb pdac1 pdac1b pdac2 pdac2b rst rstb | non-overlapping phases and delays |
+| fr_clkgen | clk en cal ibias p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b pc pdac1 pdac1b pdac2 pdac2b rst rstb | non-overlapping phases and delays |
 
 ## Signal levels and loads
 
