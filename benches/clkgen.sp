@@ -90,7 +90,7 @@ meas tran a_d1r when v(pdac1)=$&vh rise=1 td=12.1u
 meas tran a_d2r when v(pdac2)=$&vh rise=1 td=12.1u
 meas tran a_p2f when v(p2)=$&vh fall=1 td=16.0u
 meas tran a_p2df when v(xdut.p2d)=$&vh fall=1 td=16.0u
-meas tran a_pcf when v(pc)=$&vh fall=1 td=16.0u
+meas tran a_pcf when v(pc)=$&vh fall=1 td=12.1u
 meas tran a_d1f when v(pdac1)=$&vh fall=1 td=16.0u
 meas tran a_d2f when v(pdac2)=$&vh fall=1 td=16.0u
 meas tran a_p1r when v(p1)=$&vh rise=1 td=16.0u
@@ -116,7 +116,7 @@ meas tran tr_p2b trig v(p2b) val=$&v10 rise=1 td=16.0u targ v(p2b) val=$&v90 ris
 meas tran tf_p2b trig v(p2b) val=$&v90 fall=1 td=12.1u targ v(p2b) val=$&v10 fall=1 td=12.1u
 meas tran a_p2bf when v(p2b)=$&vh fall=1 td=12.1u
 meas tran tr_pc trig v(pc) val=$&v10 rise=1 td=12.1u targ v(pc) val=$&v90 rise=1 td=12.1u
-meas tran tf_pc trig v(pc) val=$&v90 fall=1 td=16.0u targ v(pc) val=$&v10 fall=1 td=16.0u
+meas tran tf_pc trig v(pc) val=$&v90 fall=1 td=12.1u targ v(pc) val=$&v10 fall=1 td=12.1u
 meas tran tr_pd1 trig v(pdac1) val=$&v10 rise=1 td=12.1u targ v(pdac1) val=$&v90 rise=1 td=12.1u
 meas tran tf_pd1 trig v(pdac1) val=$&v90 fall=1 td=16.0u targ v(pdac1) val=$&v10 fall=1 td=16.0u
 meas tran tf_pd1b trig v(pdac1b) val=$&v90 fall=1 td=12.1u targ v(pdac1b) val=$&v10 fall=1 td=12.1u
@@ -197,7 +197,7 @@ let last_edge = (a_d2r - a_p2r)*1e6
 let p2d_lag = (a_p2df - a_p2f)*1e9
 let gap_p2d_p1 = (a_p1r - a_p2df)*1e9
 let pdac2_fall_before_pdac1 = (a_d1f - a_d2f)*1e9
-let pc_fall_after_p2 = (a_pcf - a_p2f)*1e9
+let pc_fall_after_pdac1 = (a_pcf - a_d1r)*1e9
 let pdac1_fall_after_p2d = (a_d1f - a_p2df)*1e9
 let pdac2_fall_after_p2 = (a_d2f - a_p2f)*1e9
 let p1d_rise_after_p1 = (a_p1dr - a_p1r)*1e9
@@ -212,7 +212,7 @@ echo "pdac1_after_pc_ns = $&pdac1_after_pc"
 echo "pdac2_after_pdac1_ns = $&pdac2_after_pdac1"
 echo "last_edge_us = $&last_edge"
 echo "pdac2_fall_before_pdac1_ns = $&pdac2_fall_before_pdac1"
-echo "pc_fall_after_p2_ns = $&pc_fall_after_p2"
+echo "pc_fall_after_pdac1_ns = $&pc_fall_after_pdac1"
 echo "pdac1_fall_after_p2d_ns = $&pdac1_fall_after_p2d"
 echo "pdac2_fall_after_p2_ns = $&pdac2_fall_after_p2"
 echo "p1d_rise_after_p1_ns = $&p1d_rise_after_p1"

@@ -178,10 +178,14 @@ def cycle_falls(cycles):
 
 
 def event_delays(data, vdd, cycles):
-    """{pc, pdac1, pdac2: array of delays after each cycle's CLK fall}."""
+    """{pc, pdac1, pdac2, pc_fall: array of delays after each cycle's CLK fall}; pc_fall
+    is pc's falling edge, which comes as pdac1 rises."""
     t = fm.column(data, "time")
-    return {name[6:-1]: fm.edge_delays(t, fm.column(data, name), vdd, cycle_falls(cycles))
-            for name in EVENTS}
+    out = {name[6:-1]: fm.edge_delays(t, fm.column(data, name), vdd, cycle_falls(cycles))
+           for name in EVENTS}
+    out["pc_fall"] = fm.edge_delays(t, fm.column(data, "v(xfr.pc)"), vdd,
+                                    cycle_falls(cycles), falling=True)
+    return out
 
 
 def event_times(delays):
@@ -198,12 +202,12 @@ def event_times(delays):
 
 
 def window_check(delays, times):
-    """Edges outside their windows ([pc - 45, pc + 25] ns for pc, [pdac1 - 25,
-    pdac2 + 25] ns for pdac1 and pdac2) over every cycle, and the largest drift of an edge
-    from the short run's time, s."""
+    """Edges outside their windows ([pc - 45, pc + 25] ns for pc's rise, [pdac1 - 25,
+    pdac2 + 25] ns for pdac1, pdac2 and pc's fall) over every cycle, and the largest drift
+    of a rising edge from the short run's time, s."""
     pc, pdac1, pdac2 = times
-    windows = {"pc": (pc - 45e-9, pc + 25e-9), "pdac1": (pdac1 - 25e-9, pdac2 + 25e-9),
-               "pdac2": (pdac1 - 25e-9, pdac2 + 25e-9)}
+    dac = (pdac1 - 25e-9, pdac2 + 25e-9)
+    windows = {"pc": (pc - 45e-9, pc + 25e-9), "pdac1": dac, "pdac2": dac, "pc_fall": dac}
     outside = sum(fm.edges_outside(delays[k], windows[k]) for k in windows)
     drift = max(float(np.max(np.abs(delays[k] - v))) for k, v in zip(windows, times))
     return outside, drift

@@ -256,10 +256,12 @@ def mid_level_time(t, v, vdd, min_dur):
     return float(total)
 
 
-def edge_delays(t, v, vdd, t_falls):
-    """Delay of v's first rising edge (through vdd/2) after each CLK fall in t_falls, taken
-    within the half period that follows it; a half period with no edge fails."""
-    edges = rising_edges(t, v, vdd / 2)
+def edge_delays(t, v, vdd, t_falls, falling=False):
+    """Delay of v's first rising edge (falling edge with falling=True) through vdd/2 after
+    each CLK fall in t_falls, taken within the half period that follows it; a half period
+    with no edge fails."""
+    v = np.asarray(v, dtype=float)
+    edges = rising_edges(t, -v, -vdd / 2) if falling else rising_edges(t, v, vdd / 2)
     out = []
     for tf in t_falls:
         inside = edges[(edges > tf) & (edges < tf + HALF_PERIOD)]

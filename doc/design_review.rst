@@ -157,9 +157,10 @@ which test or run covers it and whether it exists in this repository yet.
      - major
      - Breakpoints only in windows about the strobe and DAC edges, found by a short run
        at the run's own corner (the run fails on an edge outside its window), and fewer
-       MOSFETs (fr_trim of 138 and fr_clkgen of 140 were tried and went back after lost
-       decisions in the whole modulator); targets 1,500 iterations a cycle and 650
-       MOSFETs.
+       MOSFETs: fr_trim of 138 and fr_clkgen of 142 (658 in the run), kept once the
+       comparators precharge before the CLK edges (pc falls as pdac1 rises), since a
+       regenerated latch held across a CLK edge was flipped by the simulator's step
+       there; targets 1,500 iterations a cycle and 650 MOSFETs.
      - ``make speed`` and every conversion run print iterations_per_cycle,
        ms_per_iteration and mosfets; ``.ci/run`` prints its CPU time; the attempts are in
        ``doc/failures.md`` (run time). Unmet targets stay in dr7_run_time in

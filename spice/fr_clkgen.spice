@@ -15,7 +15,7 @@
 * In p2, three chained ramps charged by 0.5 uA set pc (about 200 ns after p2),
 * pdac1 (about 90 ns after pc) and pdac2 (about 50 ns after pdac1); t = C Vsw / I,
 * with I from the bias, so they track the bias, not the gate speed.
-* pc = d1 & p2 (falls with p2), pdac1 = d2 & p2d (falls with p2d),
+* pc = d1 & p2 & not d2 (falls as pdac1 rises), pdac1 = d2 & p2d (falls with p2d),
 * pdac2 = d3 & p2 (falls with p2, before pdac1: break-before-make).
 * Ports: only the phases that other blocks read; p2d stays inside, pc has no
 * complement, rst and rstb are the EN buffers.
@@ -260,7 +260,12 @@ XR1 p2db x1 ibias VDD VSS fr_clkgen_rampl
 XC1 x1 VSS sky130_fd_pr__cap_mim_m3_1 w=7.43 l=7.43
 XE1 x1 d1b VDD VSS fr_clkgen_invl
 XE1B d1b d1 VDD VSS fr_clkgen_inv
-XG5 d1 p2 pcn VDD VSS fr_clkgen_nand2
+* pc falls at d2, as pdac1 rises: the comparators precharge once their SR latches
+* hold the decision, so no regenerated StrongARM is left across the CLK edges.
+* Held there, a latch flipped in a 0.9 ns step at CLK rise with pc and p2 still
+* high (Newton restarted from a rejected longer step's precharged state; Design
+* failures, fr_clkgen 11). d1 nearest the output: the strobe edge is its rise.
+XG5 d1 p2 d2b pcn VDD VSS fr_clkgen_nand3
 * pc alone: no block reads a complement
 XPC pcn pc VDD VSS fr_clkgen_invm
 * pdac1 >= 40 ns after pc: aim near 90 ns at tt:

@@ -33,6 +33,13 @@ def test_edge_delays_known():
     assert d == pytest.approx([200e-9, 210e-9, 190e-9], abs=1e-12)
 
 
+def test_edge_delays_falling_known():
+    # pulse_train falls 1 us + 1 ns after each rise
+    t, v, falls = pulse_train([200e-9, 210e-9, 190e-9])
+    d = fm.edge_delays(t, v, 1.8, falls, falling=True)
+    assert d == pytest.approx([1.201e-6, 1.211e-6, 1.191e-6], abs=1e-12)
+
+
 def test_edge_delays_fail_without_an_edge():
     t, v, falls = pulse_train([200e-9, 210e-9])
     with pytest.raises(fm.MeasError):
@@ -95,12 +102,17 @@ def test_event_times_and_window_check():
     times = cv.event_times(short)
     assert times == pytest.approx((205.1e-9, 287e-9, 333.05e-9))
     long_run = {"pc": np.array([205e-9, 206e-9]), "pdac1": np.array([287e-9, 300e-9]),
-                "pdac2": np.array([333e-9, 333e-9])}
+                "pdac2": np.array([333e-9, 333e-9]), "pc_fall": np.array([287.3e-9, 288e-9])}
     outside, drift = cv.window_check(long_run, times)
     assert outside == 0 and drift == pytest.approx(13e-9)
     long_run["pc"] = np.array([205e-9, 150e-9])
     long_run["pdac2"] = np.array([400e-9, 333e-9])
     assert cv.window_check(long_run, times)[0] == 2
+    # pc falling before the DAC window (at CLK rise it would be outside the half period)
+    long_run["pc_fall"] = np.array([240e-9, 288e-9])
+    assert cv.window_check(long_run, times)[0] == 3
+    with pytest.raises(KeyError):
+        cv.window_check({k: v for k, v in long_run.items() if k != "pc_fall"}, times)
     with pytest.raises(fm.MeasError):
         cv.event_times(dict(short, pc=np.array([205e-9, 207e-9])))
 

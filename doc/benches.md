@@ -16,8 +16,9 @@ each CLK fall and every 2 ns over the 32 ns after each CLK edge, finds the risin
 pc, pdac1 and pdac2 after CLK falls at this corner (its cycles must agree within 1 ns).
 The long one forces time steps only in windows about them, every 6 ns over pc - 45 to
 pc + 25 ns and over pdac1 - 25 to pdac2 + 25 ns, and every 4 ns over the 32 ns after each
-CLK edge; the bench fails if any edge of pc, pdac1 or pdac2 in any cycle falls outside its
-window. It prints:
+CLK edge; the bench fails if any rising edge of pc, pdac1 or pdac2 in any cycle falls
+outside its window, or pc's fall (which comes as pdac1 rises) outside the DAC window.
+It prints:
   error_pct          |mean(y) x 0.8 V - vin| / 0.8 V x 100, over the N cycles
   invalid_codes      cycles read with QH and QL both high (decoded as 0, as fr_dac does)
   power_uw           mean power from VDD (IBIAS's 1 uA included) over the N cycles

@@ -49,7 +49,8 @@ TRIM[6:0] and a done flag.
 CLK high is p1, in which int1's capacitors sample the input; CLK low is p2, in which the
 integrators take their charge and the summation shares its plates. The comparators strobe
 at least 100 ns into p2, the DAC switches after their decision, and QH and QL change early
-in p2. Read them at the rising edge of CLK: the code read at the end of cycle n is y[n].
+in p2. The comparators precharge as the DAC starts and hold their decision in their output
+latches until the next strobe, so the comparators sit in precharge whenever CLK switches. Read them at the rising edge of CLK: the code read at the end of cycle n is y[n].
 A mean code m stands for m x 0.8 V at the input.
 
 ## Power-up and calibration
@@ -200,10 +201,12 @@ source and 2.3 pF, tau = 95 ns, and p1 (3.9 us) is 41 tau (Ron C <= phase/15 hol
 ## Block benches (outside CI: `make blocks`, `make crossings`)
 
 `benches/sum.sp`, `benches/cmp.sp`, `benches/trim_dc.sp`, `benches/clkgen.sp` and
-`benches/dac.sp` at the four corners, schematic. The trim and clock rows come from
+`benches/dac.sp` at the four corners, schematic. The trim rows come from
 `signoff sim crossings/crossings.toml trim_dc clkgen --corner tt,ss_hot,ss_cold,ff_cold` at
 commit 5888e3f (the 20-seed carry sigma from the trim_dc bench with `--samples 20` at
-ss_hot on the same block); the summation, comparator and DAC rows are the first release's
+ss_hot on the same block), the clock rows from `signoff sim crossings/crossings.toml clkgen
+--corner tt,ss_hot,ss_cold,ff_cold` on the block whose pc falls as pdac1 rises (142
+MOSFETs); the summation, comparator and DAC rows are the first release's
 runs, and those blocks have not changed since (the DAC's phases moved by under 1 ns):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
@@ -217,8 +220,10 @@ runs, and those blocks have not changed since (the DAC's phases moved by under 1
 | trim carry DNL sigma, 20 seeds (LSB) | | 0.09 to 0.13 | | |
 | clock: p1d lag / gap p1d-p2 (ns) | 10.9 / 10.5 | 12.0 / 11.4 | 15.8 / 15.3 | 9.8 / 9.2 |
 | clock: pc after p2 (ns) | 185 | 198 | 201 | 172 |
-| clock: last p2 edge (us) | 0.31 | 0.34 | 0.34 | 0.29 |
-| clock power (uW) | 2.7 | 2.3 | 2.2 | 3.2 |
+| clock: pc high, strobe to fall (ns) | 85 | 91 | 94 | 80 |
+| clock: pc fall after pdac1 rise (ns) | -0.5 | -0.6 | -0.9 | -0.5 |
+| clock: last p2 edge (us) | 0.32 | 0.34 | 0.34 | 0.30 |
+| clock power (uW) | 2.7 | 2.3 | 2.2 | 3.3 |
 | clock: EN-low operating point by plain Newton, alone (default solver and KLU) | yes | yes | yes | yes |
 | DAC levels +1 / 0 / -1 at the bottom plates (mV) | 800 / 0 / -800 | same | same | same |
 

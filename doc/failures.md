@@ -70,13 +70,12 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    further. Fix: pfet_01v8_lvt on both sides, the foldp side on the pins' complements
    (seven inverters, 138 devices): direct at tt, fold_sens_pct back to -0.005 to -0.010 %.
 
-4. A 138-device fr_trim (run time 5) kept its own figures, but the whole modulator with it
-   lost a decision at ff_cold in a CI run, and it went back to the 209-device block. On
-   the way: an nf = 2, w = 5.2 device carried +54 % to -4 % of two parallel w = 2.6 units
-   over vsg and w = 1.3 carried 0.58 to 0.50 of a unit, while l = 10 against two units in
-   parallel stayed within -0.6 to +0.9 % (so a ladder R may differ from 2R in length
-   only); one top unit a segment gave a carry sigma up to 0.17 LSB; nfet switches on the
-   foldp side made the EN-low point step gmin at tt.
+7. The 138-device fr_trim of items 4 to 6 (run time 5) kept its own figures, but the whole
+   modulator with it lost a decision at ff_cold in the CI run of 0b81eae, and it went
+   back to the 209-device block for a while. The lost decision was a comparator's latch
+   flipped across a CLK edge, whatever the blocks around it (fr_clkgen 11); with that
+   hold gone the block came back and held every conversion row over 300 cycles at five
+   points (run time 7).
 
 ## fr_cmp
 
@@ -143,19 +142,33 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
     enable is the en pin itself, exact from the first iteration; 216 of 216 points direct
     and correct (27 points, both solvers, CAL and CLK high and low).
 
-10. A clock generator with 140 MOSFETs in place of 170 (second release, for run time:
-   p2d, p2db and pcb no longer ports, pc from one inverter, rst and rstb from the EN input
-   buffers, CAL and CLK through one inverter each, pdac1b and pdac2b straight from their
-   NANDs, XG4 enabled by the en pin because with rstb it stepped gmin with KLU at 85 C,
-   1.62 V) kept every rule of its own bench at the four corners and the crossings, and its
-   EN-low point at 216 of 216 points. In the whole modulator at tt, +0.2 V (300 cycles), a
-   StrongARM's regenerated latch flipped at a CLK rise while pc was still high: in one
-   0.9 ns step la went from 0 to 1.63 V and lb from 1.8 to 0.18 V, and QH followed, in two
-   runs of two (with 4 ns and with 2 ns breakpoints after the CLK edges; a 12-cycle rerun
-   of the same deck repeats it). Newton landed the bistable on its other state as the clock
-   edge moved many nodes at once; what in the changed block sets it off was not traced.
-   The first-release block had shown no such flip over 300 cycles at five points. The
-   block went back to the first release's (170 MOSFETs).
+11. The clock generator of item 10 (140 MOSFETs in place of 170, for run time: p2d, p2db
+   and pcb no longer ports, pc from one inverter, rst and rstb from the EN input buffers,
+   CAL and CLK through one inverter each, pdac1b and pdac2b straight from their NANDs)
+   kept every rule of its own bench at the four corners and the crossings. In the whole
+   modulator at tt, +0.2 V (300 cycles), a StrongARM's regenerated latch flipped at a CLK
+   rise while pc was still high, and QH followed, in two runs of two (4 ns and 2 ns
+   breakpoints after the CLK edges). Traced on a 12-cycle rerun of that deck: the step
+   that flipped it starts on CLK's own breakpoint (93.75000 us) and ends 0.898 ns later
+   with CLK at 0.8 V, before the input buffer, p2 or pc had moved (p2 and pc at 1.80 V);
+   in it la went from 0 to 1.63 V and lb from 1.80 to 0.18 V, and lbb to 0.01 V, so the
+   NAND latch took the other decision. Nothing in the circuit drives the latch there;
+   the next step (1.1 ns) carries p2 and pc down and both latch sides up to VDD. Newton
+   found the bistable's other state from its starting guess. The likely guess is a
+   longer step that ngspice rejected, in which CLK had risen and the latch had
+   precharged to la = lb near VDD, its balance point (rejected steps are not in the
+   record, so this is inferred). Any regenerated StrongARM held across a CLK edge is
+   exposed to it, whichever block changes the run's steps; fr_trim's change alone moved
+   it to ff_cold (fr_trim 7). Fix: pc = d1 & p2 & not d2, so pc falls as pdac1 rises
+   (within about 1 ns of pdac1's mid-rail: 0.5 to 0.9 ns before it in benches/clkgen.sp at
+   the four corners, 0.3 to 1.1 ns after it in the conversion runs of run time 7) and
+   the StrongARMs precharge about 85 ns after their strobe, once their NAND latches hold
+   the decision; at the CLK edges the comparators hold only in the NAND latches, whose
+   inputs stay high through the edge. XG5 is a NAND3 (2 MOSFETs more, 142). The EN-low
+   point stayed direct and correct at 216 of 216 points (the 27 points of item 10, both
+   solvers, CAL and CLK high and low; scratch operating points with gmin and source
+   stepping off). The conversion bench also fails when pc's fall leaves the DAC window.
+   Result in run time 7.
 
 ## Whole modulator (conversion bench)
 
@@ -295,9 +308,11 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
      tt and ss_cold, gmin stepping at every input at ss_hot and ff_cold;
    - with fr_clkgen of 140 as well: direct at every input at tt, ss_hot and ss_cold (and
      at -0.3, -0.2, 0 and +0.1 V there, but for tt at -0.3 V), gmin stepping at ff_cold;
-     both blocks went back for lost decisions (run time 5 and 6), so the row stands as
-     in the first release.
-   The row stays unmet at ss_hot and ff_cold (signoff/pending).
+     both blocks went back for lost decisions (run time 5 and 6), and came back with the
+     comparators precharged before the CLK edges (fr_clkgen 11, run time 7): in the
+     300-cycle runs of run time 7, direct at tt (+0.2 and -0.3 V), ss_hot and ss_cold,
+     gmin stepping at ff_cold.
+   The row stays unmet at ff_cold (signoff/pending).
 
 ## Run time (second release, DR14)
 
@@ -344,7 +359,7 @@ and compared QH/QL at every read with the reference run.
    latched right for +13.45 mV at 238.471 us and was lost before the next strobe), with
    2,471 (ss_hot) to 3,006 (ff_cold) iterations a period, 3.28 to 3.45 ms an iteration
    and 8.5 to 9.9 s a period beside the CI's other runs; that CI took 54 minutes and
-   371 CPU-minutes. Why the smaller blocks let a latch flip was not traced. Both blocks
+   371 CPU-minutes. Why the smaller blocks let a latch flip was traced later (fr_clkgen 11, item 7). Both blocks
    went back to the first release's (757 MOSFETs) and the bench to attempt 2's settings
    (6 ns windows, 4 ns edge trains), which 300 cycles at five points had shown free of
    errors on those netlists.
@@ -353,7 +368,32 @@ and compared QH/QL at every read with the reference run.
    for -25.7 mV at 480.674 us as it should, then flipped to 1 at the next CLK rise
    (484.376 us) and held 1 until the next strobe; decision_errors counted it (1 of 600).
    The edge trains were 4 ns apart then; with 2 ns the same netlists lost one at
-   93.751 us. Traced in fr_clkgen 10.
+   93.751 us. Traced in fr_clkgen 11.
+7. Attempt 3 again, with the comparators precharged before the CLK edges (fr_clkgen 11):
+   fr_trim of 138 and fr_clkgen of 142, 658 MOSFETs, 6 ns windows and 4 ns edge trains,
+   `signoff sim signoff/fanrise.toml conversion --corner tt,ss_hot,ss_cold,ff_cold`
+   (300 cycles, fr_ota1 and fr_int1 extracted; sim runs both inputs at every corner)
+   beside the same runs on the first-release blocks with the same pc change (759
+   MOSFETs), a load near 14: 0 decision errors at all eight points (+0.2 and -0.3 V at
+   each corner; the rows read +0.2 V at the four corners and -0.3 V at tt), conversion
+   error at most 0.333 % (ss_cold, +0.2 V), model agreement at most 0.333 %, every pc,
+   pdac1, pdac2 edge and pc's fall inside its window (pc falls 0.25 to 1.18 ns after
+   pdac1); 2,363 (ss_hot) to 2,913 (ff_cold) iterations a period. The five row points
+   ran side by side with the 759-MOSFET runs: 2.46 to 2.62 ms an iteration against 3.09
+   to 3.17 ms (0.82 of the time an iteration; their iterations a period 2,489 to 2,497,
+   the same as the smaller blocks' within 5 %); the -0.3 V runs at ss_hot, ss_cold and
+   ff_cold, which finished once the others had stopped, took 1.69 to 1.83 ms an
+   iteration. op_direct came out direct at tt, ss_hot and ss_cold and needed gmin
+   stepping at ff_cold, at both inputs. Kept. Tried on the way, on the first-release blocks with the pc
+   change, 20 cycles at tt:
+   - no edge trains (only the CLK source's own corners): 2 and 5 decisions lost after
+     the strobe at -0.3 and +0.2 V, and no fewer iterations (2,392 and 2,471 against
+     2,423 and 2,395 a period with the trains): the trains stay;
+   - solver tolerances on the +0.2 V deck: abstol 1e-10 0.997 of the iterations and
+     vntol 1e-5 with it 0.965, both with the same codes; reltol 2e-3 0.82, but 10 of the
+     40 codes differed and v1 moved by up to 0.4 V: not taken.
+   The calibration bench's logic run went from Verilator to Icarus (about 10 s of each
+   run's minute was the Verilator build; the same codes at 7 offsets).
 
 ## Benches
 
@@ -372,6 +412,13 @@ and compared QH/QL at every read with the reference run.
 5. The planted fault on fr_ota1's schematic no longer reached any simulation once fr_ota1
    ran extracted. Fix: the circuit fault moved to OTA2 (ota2_cascode_length, caught by
    ota2_pm); the drawn cells get a layout fault (int1_missing_via, caught by LVS).
+6. `benches/dac.sp` read the +1 and -1 charges into the summing node 1,239 ppm apart at
+   ff_hot_lv once pc fell as pdac1 rose (1.47435 against -1.47070 pC), where the trapezoid
+   sum of the same run's current, and ngspice's running integral `integ()`, read both
+   1.47422 pC. Cause: `meas ... integ` over a window of that run's time points, not the
+   circuit (0.34 ppm on the block before the change). Fix: the bench reads the running
+   integral at the window's ends for the summing-node and reference charges; -0.2 to
+   +0.4 ppm at the four corners and the four crossings.
 
 ## Offset bench
 

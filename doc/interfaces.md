@@ -30,7 +30,7 @@ no two files define the same name. No `m=` on an own subcircuit.
 | p1c | p1d and CAL: int1's input short (Cs bottoms to VCM) | 1 if CAL high |
 | p2 | CLK low minus the non-overlap: integrate; summation shares | 0 |
 | p2d | p2, falling 5 to 20 ns later; inside fr_clkgen only (no block reads it), it times pdac1's fall and the gap before p1 | 0 |
-| pc | comparator strobe: rises >= 100 ns after p2 (at ff_cold), falls with p2 | 0 |
+| pc | comparator strobe: rises >= 100 ns after p2 (at ff_cold), falls as pdac1 rises (the SR latches hold the decision; no regenerated StrongARM across the CLK edges) | 0 |
 | pdac1 | opens the DAC short: rises after pc plus the comparators' decision, falls with p2d | 0 |
 | pdac2 | DAC references in, Cs bottom short in: rises >= 20 ns after pdac1, falls with p2 | 0 |
 | rst | EN low, buffered (rstb its complement) | 1 |
