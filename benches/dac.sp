@@ -173,17 +173,38 @@ meas tran pd2r6 when v(pdac2)=$&vh rise=1 td=51.2u
 meas tran st6 when vd=$&vs_hi rise=1 td=51.2u
 * differential charge into the summing node stand-in through the p2 switches,
 * from p2's start to 30 ns after its end (cycle 1: +1, 2: 0 after +1, 5: -1)
+* running integrals, read at the window's ends: `meas integ` read the +1 and -1 charges
+* 0.25 % apart at ff_hot_lv where the running integral of the same run reads them equal
 let iq = i(Vmp) - i(Vmn)
-meas tran qs1 integ iq from=12.21875u to=16.155u
-meas tran qs2 integ iq from=20.03125u to=23.9675u
-meas tran qs5 integ iq from=43.46875u to=47.405u
+let cq = integ(iq)
+let crp = integ(i(Vrp))
+let crn = integ(i(Vrn))
+meas tran qs1a find cq at=12.21875u
+meas tran qs1b find cq at=16.155u
+meas tran qs2a find cq at=20.03125u
+meas tran qs2b find cq at=23.9675u
+meas tran qs5a find cq at=43.46875u
+meas tran qs5b find cq at=47.405u
+let qs1 = qs1b - qs1a
+let qs2 = qs2b - qs2a
+let qs5 = qs5b - qs5a
 * reference charge per cycle (one clock period from a CLK fall): cycles 1, 5, 6
-meas tran qp1 integ i(Vrp) from=12.21875u to=20.03125u
-meas tran qn1 integ i(Vrn) from=12.21875u to=20.03125u
-meas tran qp5 integ i(Vrp) from=43.46875u to=51.28125u
-meas tran qn5 integ i(Vrn) from=43.46875u to=51.28125u
-meas tran qp6 integ i(Vrp) from=51.28125u to=55.4u
-meas tran qn6 integ i(Vrn) from=51.28125u to=55.4u
+meas tran rp1a find crp at=12.21875u
+meas tran rp1b find crp at=20.03125u
+meas tran rn1a find crn at=12.21875u
+meas tran rn1b find crn at=20.03125u
+meas tran rp5b find crp at=51.28125u
+meas tran rn5b find crn at=51.28125u
+meas tran rp6b find crp at=55.4u
+meas tran rn6b find crn at=55.4u
+let qp1 = rp1b - rp1a
+let qn1 = rn1b - rn1a
+meas tran rp5a find crp at=43.46875u
+meas tran rn5a find crn at=43.46875u
+let qp5 = rp5b - rp5a
+let qn5 = rn5b - rn5a
+let qp6 = rp6b - rp5b
+let qn6 = rn6b - rn5b
 
 let v_pos = lv_p1*1e3
 let v_zero = lv_z2*1e3

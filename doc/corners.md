@@ -83,12 +83,13 @@ core's own bench):
 | trim_dc, largest MSB carry DNL (LSB) | 0.004 | 0.012 | 0.018 | 0.005 | sigma <= 0.15 |
 | switch_ron, T-gate worst over 0.5-1.1 V, L 0.15 / 0.5 (kohm) | 19.3 / 12.4 | 0.80 / 0.94 | 0.19 / 0.48 | 2.04 / 1.96 | Ron C <= phase/15 |
 | int1_sampling, gain asymmetry at +-0.4 V (ppm) | 0.19 | 0.19 | -0.65 | 0.43 | within +-400 |
-| dac, break-before-make margin open / close (ns) | 47.7 / 16.2 | 36.5 / 7.6 | 52.9 / 14.1 | 36.8 / 9.4 | > 0 |
-| dac, reference glitches / charge asymmetry +1 to -1 (ppm) | 0 / 0 | 0 / -0.3 | 0 / -0.3 | 0 / 0 | 0 |
-| clkgen, gaps p2d-p1 / p1d-p2 (ns) | 14.7 / 15.3 | 7.5 / 7.6 | 12.8 / 12.6 | 8.5 / 9.0 | 5 to 20 |
-| clkgen, lags p1d / p2d (ns) | 15.8 / 17.7 | 7.9 / 8.8 | 13.0 / 15.4 | 9.3 / 10.1 | 5 to 20 |
-| clkgen, pc after p2 (ns) / last p2 edge (us) | 201 / 0.34 | 147 / 0.25 | 221 / 0.38 | 155 / 0.26 | >= 100 / < 1 |
-| clkgen, power (uW) / EN-low state errors | 2.23 / 0 | 3.67 / 0 | 3.36 / 0 | 2.25 / 0 | < 5 / 0 |
+| dac, break-before-make margin open / close (ns) | 46.4 / 16.7 | 36.1 / 7.3 | 52.9 / 14.6 | 36.6 / 9.0 | > 0 |
+| dac, reference glitches / charge asymmetry +1 to -1 (ppm) | 0 / -0.2 | 0 / 0.3 | 0 / 0.2 | 0 / 0.4 | 0 |
+| clkgen, gaps p2d-p1 / p1d-p2 (ns) | 14.8 / 15.2 | 7.5 / 7.6 | 12.6 / 12.6 | 8.6 / 9.0 | 5 to 20 |
+| clkgen, lags p1d / p2d (ns) | 15.9 / 17.7 | 7.9 / 8.8 | 13.0 / 15.4 | 9.3 / 10.1 | 5 to 20 |
+| clkgen, pc after p2 (ns) / last p2 edge (us) | 201 / 0.34 | 147 / 0.26 | 221 / 0.38 | 155 / 0.27 | >= 100 / < 1 |
+| clkgen, pc fall after pdac1 rise (ns) | -0.86 | -0.65 | -0.45 | -0.68 | within a few ns, after the strobe |
+| clkgen, power (uW) / EN-low state errors | 2.23 / 0 | 3.68 / 0 | 3.39 / 0 | 2.25 / 0 | < 5 / 0 |
 
 The OTAs' linear output range is the output of one side, with the other side mirrored
 about VCM, over which the OTA's DC gain stays within 6 dB of its value at balance
@@ -99,7 +100,12 @@ At the first `make crossings`, the DAC bench read two reference glitches at ff_h
 a 0.24 % charge asymmetry between +1 and -1 at ff_rc_high. The bench set qh and ql 240 ns
 after each CLK fall, and at the fast crossings pdac1 came before that, so the decoder saw
 the previous cycle's code; in the modulator the comparators set qh and ql at pc, which
-always leads pdac1. The bench now sets them 140 ns after the fall.
+always leads pdac1. The bench now sets them 140 ns after the fall. With pc falling as
+pdac1 rises (fr_clkgen 11 of doc/failures.md), the bench's `meas integ` read the +1 and -1
+charges 1,239 ppm apart at ff_hot_lv, where the running integral of the same run (ngspice's
+`integ()`, read at the window's ends) reads both 1.47422 pC; the bench now reads the
+running integral. The clkgen and dac rows above are from `signoff sim
+crossings/crossings.toml clkgen dac` at the four crossings on that block (142 MOSFETs).
 
 ## Common-mode loops and start-up
 
