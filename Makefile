@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
-CONVERSION_MINUTES := 35
+CONVERSION_MINUTES := 25
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all conversion test unit layout signoff pending speed switch-ron blocks crossings excursions flow cal-logic sndr plots clean

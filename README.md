@@ -27,40 +27,33 @@ summation, so the integrators carry almost only quantization noise.
 |---|---|---|
 | Mean conversion error at -0.3 V, tt (<= 1.5 % of span) | 0.17 % | conversion, tt |
 | Power, tt, 1.8 V, 27 C (<= 150 uW) | 47.0 uW | conversion, tt |
-| Mean conversion error at +0.2 V, every corner (<= 1.5 %) | 0 % at all four corners | conversion, 4 corners |
-| OTA1 CM settling from EN (<= 20 cycles) | 0 cycles at all four corners (largest deviation 18.9 mV at ff_cold, 3.3 mV at tt) | conversion, 4 corners |
+| Mean conversion error at +0.2 V, every corner (<= 1.5 %) | 0.33 % worst (ss_cold), 0 % at the other three | conversion, 4 corners |
+| OTA1 CM settling from EN (<= 20 cycles) | 0 cycles at all four corners (largest deviation once settled 19.3 mV at ss_cold, 4.2 mV at tt) | conversion, 4 corners |
 | OTA2 CM settling from EN (<= 20 cycles) | 0 cycles at all four corners | conversion, 4 corners |
 | Decisions wrong, unresolved or lost (project's row, 0) | 0 at all four corners (+0.2 V) and at tt (-0.3 V) | conversion, 4 corners |
-| EN-low operating point found directly (project's row, DR4) | met at tt and ss_cold; unmet at ss_hot and ff_cold (gmin stepping), pending | conversion, 4 corners |
+| EN-low operating point found directly (project's row, DR4) | met at tt, ss_hot and ss_cold; unmet at ff_cold (gmin stepping), pending | conversion, 4 corners |
 | First OTA DC gain, ss_hot (>= 60 dB) | 69.7 dB | ota1_ac, ss_hot |
 | First OTA phase margin, worse of p1 and p2 (>= 60 deg) | 69.1 deg worst (ff_cold) | ota1_ac, 4 corners |
 | Second OTA phase margin (>= 60 deg) | 79.1 deg worst (ff_cold) | ota2_ac, 4 corners |
 | OTA1 / OTA2 CM loop phase margin (project's rows, >= 60 deg) | 84.6 / 75.3 deg worst (ff_cold) | ota1_ac, ota2_ac, 4 corners |
 | In-band input noise, estimate (<= 30 uVrms) | 18.4 uVrms worst (ss_hot) | noise, 4 corners |
-| Trim reach from mid-code (>= 10 mV) | 15.8 mV worst (ff_cold) | trim, 4 corners |
-| Largest trim step (<= 0.35 mV) | 0.307 mV worst (ss_hot) | trim, 4 corners |
-| Trim cover margin under mismatch (project's row, >= 0) | 8.48 mV worst (tt, sample 12 of 20) | offset, tt and ss_hot, 20 samples each |
-| Model against transistors on the 300-cycle mean code, +0.2 V (<= 0.8 % of span) | 0 % at all four corners (0.33 % at -0.3 V, tt, printed) | conversion, transistors and model |
+| Trim reach from mid-code (>= 10 mV) | 14.9 mV worst (ss_cold) | trim, 4 corners |
+| Largest trim step (<= 0.35 mV) | 0.293 mV worst (ss_hot) | trim, 4 corners |
+| Trim cover margin under mismatch (project's row, >= 0) | 8.00 mV worst (tt, sample 12 of 20) | offset, tt and ss_hot, 20 samples each |
+| Model against transistors on the 300-cycle mean code, +0.2 V (<= 0.8 % of span) | 0.33 % worst (ss_cold), 0 % at the other three (0.33 % at -0.3 V, tt, printed) | conversion, transistors and model |
 | Peak SNDR, 0.5 to 500 Hz (>= 72 dB; stretch 78) | 82.4 dB worst (ss_hot, sample 1 of 3); 82.4 to 83.4 dB | sndr, model, 3 samples at every corner |
-| Offset after calibration (<= 0.4 mV; stretch 0.25) | 0.149 mV worst (ss_hot, sample 11) | calibration, transistor offset table and model, 20 seeds at every corner |
-| Offset after calibration, nominal sample (project's row, <= 0.4 mV) | 0.00063 mV worst (tt) | calibration, model, no mismatch, 4 corners |
-| Whole-modulator run time (DR14; 1,500 iterations a period, 650 MOSFETs) | 2,436 to 2,925 iterations a period, 757 MOSFETs, unmet, pending | conversion, 300 cycles, five points |
+| Offset after calibration (<= 0.4 mV; stretch 0.25) | 0.140 mV worst (ss_hot, sample 11) | calibration, transistor offset table and model, 20 seeds at every corner |
+| Offset after calibration, nominal sample (project's row, <= 0.4 mV) | 0.00062 mV worst (ff_cold) | calibration, model, no mismatch, 4 corners |
+| Whole-modulator run time (DR14; 1,500 iterations a period, 650 MOSFETs) | 2,371 to 2,897 iterations a period, 1.58 to 1.66 ms an iteration, 658 MOSFETs; unmet, pending | conversion, 300 cycles, five points |
 | Calibration logic: self-checking bench failures, unknown outputs after reset (0, 0) | 0 of 383 cases, 0 | cal_logic, Verilator and Icarus |
 | Flow of the calibration logic: route violations; setup / hold slack (5 % derate) | 0; 8.42 / 0.633 ns slow, 9.37 / 0.159 ns fast | flow, sky130hd, 521 cells |
 
-Run: `.ci/run` in a fresh clone of commit 45fc926 (`signoff run` on signoff/fanrise.toml,
-spec 26 of 27 items passed, SIGNOFF OPEN with every failure in `signoff/pending`), on the
-same netlists as now. The transistor rows above it were read from the CI run of 19c3780
-and came out the same in that one. Since then the conversion bench forces time steps only
-in windows about the strobe and DAC edges (doc/failures.md, run time): 300-cycle runs at
-the five points with these settings and netlists (`signoff sim signoff/fanrise.toml
-conversion`, all corners, first-release netlists) gave 0 decision errors, 0 % error at
-+0.2 V and 0.167 % at -0.3 V, and 2,436 to 2,925 Newton iterations a clock period against
-3,311 before. The row offset_cal_nominal (the calibration on the nominal sample, at most
-0.4 mV) read 0.00062 to 0.00063 mV at the four corners (`signoff sim signoff/fanrise.toml
-calibration --samples 0`, commit d026821), and 14.5 to 16.5 mV with the planted fault
-trim_steer_swap applied to a copy (ss_hot, ss_cold, ff_cold). The submitted commit itself
-was not run through a whole CI here.
+Run: `.ci/run` in a fresh clone of commit 661b475 (`signoff run` on signoff/fanrise.toml:
+spec 27 of 28 items passed, op_direct missed at ff_cold and listed in `signoff/pending`,
+SIGNOFF OPEN; faults 3 of 3 caught, trim_steer_swap moving offset_cal_nominal to 14.2 to
+15.8 mV). Every row above is from that run. Its blocks: fr_trim of 138 and fr_clkgen of
+142 MOSFETs, with pc falling as pdac1 rises so that the comparators precharge before the
+CLK edges (doc/failures.md, fr_clkgen 11 and run time 7).
 Netlists: fr_ota1 and fr_int1 drawn and extracted (capacitance only) in every bench
 that includes them (read in each run folder's cells.spice: conversion, noise, offset,
 trim, ota1_ac; signoff's values.csv labels every row "schematic" all the same); the other blocks from their hand-written schematics, with junction
@@ -75,18 +68,18 @@ same run.
                   # configuration in signoff/ and the pending list
 
 `make test` is what CI (`.ci/run`) calls; `.ci/run` prints its wall time and the CPU time of
-all its processes at the end. The last whole CI run here, in a fresh clone of 0b81eae
-(fr_trim of 138 devices, since taken back), took 54 minutes wall and 371 CPU-minutes on
-the 8 cores, far over the 30-minute and 180-CPU-minute targets (dr7_run_time in
-signoff/pending; at that CPU time a 2-core machine would need about 185 minutes). It
-failed on one lost decision at ff_cold and passed every other row (spec 26 of 28 items
-with op_direct pending, faults 3 of 3, signoff/core.toml SIGNOFF PASS).
+all its processes at the end. The CI run of 661b475 above took 25 minutes wall and 185
+CPU-minutes on the 8 cores (targets 30 minutes and 180 CPU-minutes, dr7_run_time in
+signoff/pending). By its run folders the five conversions took 111 of those minutes, the
+84 calibration runs 41, the sndr runs 12, the trim runs 11, the offset runs 4 and the flow
+3. On a 2-core machine the same CPU time needs at least 93 minutes.
 
 `make` (the conversion at tt, two 300-cycle runs side by side, then the model on each)
-says at its start how long it takes and where each run's progress is logged. In a fresh
-clone of commit 8a89b87 (with fr_trim of 138 and fr_clkgen of 140 MOSFETs, both later taken back) it
-took 36 minutes (2,145 s) with other simulations beside it on the 8 cores; that run ended
-on the lost decision of doc/failures.md, run time 6. Other targets, outside CI:
+says at its start how long it takes (about 25 minutes) and where each run's progress is
+logged. The two tt runs took 22.4 minutes each in the CI run of 661b475 (their run
+folders); `make` itself was last timed in a fresh clone of 8a89b87, before the pc change,
+at 36 minutes (2,145 s) with other simulations beside it, a run that ended on the lost
+decision of doc/failures.md, run time 6. Other targets, outside CI:
 
 | target | what it runs |
 |---|---|

@@ -394,6 +394,10 @@ and compared QH/QL at every read with the reference run.
      40 codes differed and v1 moved by up to 0.4 V: not taken.
    The calibration bench's logic run went from Verilator to Icarus (about 10 s of each
    run's minute was the Verilator build; the same codes at 7 offsets).
+   Whole CI in a fresh clone of 661b475 (these blocks and settings): 25 minutes wall and
+   185 CPU-minutes against 54 and 371 for 0b81eae; the five conversions 2,371 to 2,897
+   iterations a period at 1.58 to 1.66 ms an iteration (4.0 to 4.6 s a period), 0
+   decision errors, every row as before but op_direct at ff_cold.
 
 ## Benches
 
