@@ -72,7 +72,11 @@ all its processes at the end. The CI run of 661b475 above took 25 minutes wall a
 CPU-minutes on the 8 cores (targets 30 minutes and 180 CPU-minutes, dr7_run_time in
 signoff/pending). By its run folders the five conversions took 111 of those minutes, the
 84 calibration runs 41, the sndr runs 12, the trim runs 11, the offset runs 4 and the flow
-3. On a 2-core machine the same CPU time needs at least 93 minutes.
+3. On a 2-core machine the same CPU time needs at least 93 minutes. The machine's speed
+varies: the CI run of 8058e79 (the same netlists and benches; only this README, the
+pending list and make's message changed) gave the same figures and iterations but took
+35 minutes wall and 245 CPU-minutes, at 2.20 to 2.30 ms an iteration in the conversions
+against 1.58 to 1.66, so count on 185 to 245 CPU-minutes, 93 to 123 minutes on 2 cores.
 
 `make` (the conversion at tt, two 300-cycle runs side by side, then the model on each)
 says at its start how long it takes (about 25 minutes) and where each run's progress is

@@ -397,7 +397,10 @@ and compared QH/QL at every read with the reference run.
    Whole CI in a fresh clone of 661b475 (these blocks and settings): 25 minutes wall and
    185 CPU-minutes against 54 and 371 for 0b81eae; the five conversions 2,371 to 2,897
    iterations a period at 1.58 to 1.66 ms an iteration (4.0 to 4.6 s a period), 0
-   decision errors, every row as before but op_direct at ff_cold.
+   decision errors, every row as before but op_direct at ff_cold. A second CI, of 8058e79
+   (docs and make's message only), repeated every figure and iteration count but took 35
+   minutes and 245 CPU-minutes at 2.20 to 2.30 ms an iteration: the machine's speed, not
+   the run, moved by 1.4 times.
 
 ## Benches
 
