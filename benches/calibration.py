@@ -65,10 +65,10 @@ def main():
         params = model.block_parameters(p)
         work = os.path.join(p["dir"], "calibration")
         os.makedirs(work, exist_ok=True)
-        exe = build(work)
+        cmd = build(work)
         param_path = os.path.join(work, "model.params")
         model.write_parameters(params, param_path)
-        r = subprocess.run(exe + [f"+model_params={param_path}", "+model_seed=1"], cwd=work,
+        r = subprocess.run(cmd + [f"+model_params={param_path}", "+model_seed=1"], cwd=work,
                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
         with open(os.path.join(work, "run.log"), "w") as f:
             f.write(r.stdout + r.stderr)

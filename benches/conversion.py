@@ -209,7 +209,8 @@ def window_check(delays, times):
     dac = (pdac1 - 25e-9, pdac2 + 25e-9)
     windows = {"pc": (pc - 45e-9, pc + 25e-9), "pdac1": dac, "pdac2": dac, "pc_fall": dac}
     outside = sum(fm.edges_outside(delays[k], windows[k]) for k in windows)
-    drift = max(float(np.max(np.abs(delays[k] - v))) for k, v in zip(windows, times))
+    drift = max(float(np.max(np.abs(delays[k] - v)))
+                for k, v in zip(("pc", "pdac1", "pdac2"), times))
     return outside, drift
 
 

@@ -193,16 +193,17 @@ meas tran rp1a find crp at=12.21875u
 meas tran rp1b find crp at=20.03125u
 meas tran rn1a find crn at=12.21875u
 meas tran rn1b find crn at=20.03125u
+meas tran rp5a find crp at=43.46875u
+meas tran rn5a find crn at=43.46875u
 meas tran rp5b find crp at=51.28125u
 meas tran rn5b find crn at=51.28125u
 meas tran rp6b find crp at=55.4u
 meas tran rn6b find crn at=55.4u
 let qp1 = rp1b - rp1a
 let qn1 = rn1b - rn1a
-meas tran rp5a find crp at=43.46875u
-meas tran rn5a find crn at=43.46875u
 let qp5 = rp5b - rp5a
 let qn5 = rn5b - rn5a
+* cycle 6's window starts where cycle 5's ends
 let qp6 = rp6b - rp5b
 let qn6 = rn6b - rn5b
 

@@ -38,7 +38,7 @@
 *    10) -> ~2 to 3 mV at the input.
 *  tail XM0 nfet_01v8 w=2 l=0.15: a switch, far stronger than the pair.
 *  precharge XPCA..XPCD pfet_01v8 w=0.5 l=0.15: 20 fF to VDD in < 1 ns, within
-*    the ~3.9 us that pc is low.
+*    the ~7.7 us that pc is low (it falls as pdac1 rises, fr_clkgen).
 *  la / lb drive one inverter each (fr_cmp_sinv, threshold skewed low so the
 *    common-mode dip before regeneration trips it less), a second inverter
 *    each, then the NAND SR latch: the StrongARM's load does not depend on
