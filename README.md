@@ -76,7 +76,10 @@ signoff/pending). By its run folders the five conversions took 111 of those minu
 varies: the CI run of 8058e79 (the same netlists and benches; only this README, the
 pending list and make's message changed) gave the same figures and iterations but took
 35 minutes wall and 245 CPU-minutes, at 2.20 to 2.30 ms an iteration in the conversions
-against 1.58 to 1.66, so count on 185 to 245 CPU-minutes, 93 to 123 minutes on 2 cores.
+against 1.58 to 1.66, and the CI run of a51022b (comments and bench read-through mends;
+every figure above repeated) 38 minutes and 268 CPU-minutes at 2.39 to 2.55 ms. Count on
+185 to 268 CPU-minutes, 93 to 134 minutes on 2 cores: over the 120 minutes at the slow
+end.
 
 `make` (the conversion at tt, two 300-cycle runs side by side, then the model on each)
 says at its start how long it takes (about 25 minutes) and where each run's progress is

@@ -67,21 +67,21 @@ restarts the sequence.
 
 | row (limit) | figure | bench, corner, netlist | run |
 |---|---|---|---|
-| mean conversion error at +0.2 V (<= 1.5 % of span) | 0 % at all four corners | conversion, 300 cycles, transistors | CI run of 19c3780 |
-| mean conversion error at -0.3 V, tt (<= 1.5 %) | 0.17 % | conversion, tt, transistors | CI run of 19c3780 |
-| power, tt (<= 150 uW) | 47.0 uW | conversion, tt, transistors | CI run of 19c3780 |
-| int1 / int2 CM settling from EN (<= 20 cycles) | 0 / 0 cycles at all four corners | conversion, transistors | CI run of 19c3780 |
-| decisions wrong, unresolved or lost (project row, 0) | 0 at every point | conversion, transistors | CI run of 19c3780 |
-| model against transistors, mean code at +0.2 V (<= 0.8 % of span) | 0 % at all four corners (0.33 % at -0.3 V, tt) | conversion, 300 cycles, transistors and model | CI run of 45fc926 |
-| peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.4 dB worst (ss_hot, sample 1), 82.4 to 83.4 dB, at -1 dBFS | sndr, 3 samples at every corner, model | CI run of 45fc926 |
-| offset after calibration (<= 0.4 mV) | 0.149 mV worst (ss_hot, sample 11) | calibration, 20 seeds at every corner, transistor offset table and model | CI run of 45fc926 |
-| OTA1 DC gain, ss_hot (>= 60 dB) | 69.7 dB | ota1_ac, extracted | CI run of 19c3780 |
-| OTA1 phase margin (>= 60 deg) | 69.1 deg worst (ff_cold) | ota1_ac, extracted | CI run of 19c3780 |
-| OTA2 phase margin (>= 60 deg) | 79.1 deg worst (ff_cold) | ota2_ac, schematic | CI run of 19c3780 |
-| in-band input noise, estimate (<= 30 uVrms) | 18.4 uVrms worst (ss_hot) | noise, estimate from .noise plus kT/C | CI run of 19c3780 |
-| trim reach (>= 10 mV) / largest step (<= 0.35 mV) | 14.9 mV (ss_cold) / 0.293 mV (ss_hot) | trim, transistors | `signoff sim signoff/fanrise.toml trim`, four corners, commit 8a89b87 |
-| calibration logic: bench failures / unknown outputs after reset | 0 of 383 cases / 0 | cal_logic, Verilator and Icarus | CI run of 45fc926 |
-| calibration logic through the flow: violations; slack slow, fast | 0; setup 8.42 / hold 0.633 ns slow, 9.37 / 0.159 ns fast | flow, sky130hd, 5 % derate | CI run of 45fc926 |
+| mean conversion error at +0.2 V (<= 1.5 % of span) | 0.33 % worst (ss_cold), 0 % at the other three | conversion, 300 cycles, transistors, int1 and OTA1 extracted | CI run of a51022b |
+| mean conversion error at -0.3 V, tt (<= 1.5 %) | 0.17 % | conversion, tt, transistors | CI run of a51022b |
+| power, tt (<= 150 uW) | 47.0 uW | conversion, tt, transistors | CI run of a51022b |
+| int1 / int2 CM settling from EN (<= 20 cycles) | 0 / 0 cycles at all four corners | conversion, transistors | CI run of a51022b |
+| decisions wrong, unresolved or lost (project row, 0) | 0 at every point | conversion, transistors | CI run of a51022b |
+| model against transistors, mean code at +0.2 V (<= 0.8 % of span) | 0.33 % worst (ss_cold), 0 % at the other three (0.33 % at -0.3 V, tt) | conversion, 300 cycles, transistors and model | CI run of a51022b |
+| peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.4 dB worst (ss_hot, sample 1), 82.4 to 83.4 dB, at -1 dBFS | sndr, 3 samples at every corner, model | CI run of a51022b |
+| offset after calibration (<= 0.4 mV) | 0.140 mV worst (ss_hot, sample 11) | calibration, 20 seeds at every corner, transistor offset table and model | CI run of a51022b |
+| OTA1 DC gain, ss_hot (>= 60 dB) | 69.7 dB | ota1_ac, extracted | CI run of a51022b |
+| OTA1 phase margin (>= 60 deg) | 69.1 deg worst (ff_cold) | ota1_ac, extracted | CI run of a51022b |
+| OTA2 phase margin (>= 60 deg) | 79.1 deg worst (ff_cold) | ota2_ac, schematic | CI run of a51022b |
+| in-band input noise, estimate (<= 30 uVrms) | 18.4 uVrms worst (ss_hot) | noise, estimate from .noise plus kT/C | CI run of a51022b |
+| trim reach (>= 10 mV) / largest step (<= 0.35 mV) | 14.9 mV (ss_cold) / 0.293 mV (ss_hot) | trim, transistors, int1 and OTA1 extracted | CI run of a51022b |
+| calibration logic: bench failures / unknown outputs after reset | 0 of 383 cases / 0 | cal_logic, Verilator and Icarus | CI run of a51022b |
+| calibration logic through the flow: violations; slack slow, fast | 0; setup 8.42 / hold 0.633 ns slow, 9.37 / 0.159 ns fast | flow, sky130hd, 5 % derate | CI run of a51022b |
 
 The EN-low operating point needs gmin stepping at ss_hot and ff_cold (signoff/pending), and
 a 300-cycle transistor run takes 34 minutes rather than the planned 15.
@@ -231,8 +231,7 @@ Empty cells were not run.
 
 ## Simulation time (DR7)
 
-A 300-cycle transistor run takes 6.2 to 6.8 s a cycle with the five conversions of the
-sign-off run side by side on 8 cores (CI run of 19c3780), 34 minutes at ff_cold, against
-the plan's 15 minutes; it is listed as dr7_run_time in signoff/pending. The model's
+A 300-cycle transistor run (658 MOSFETs) takes 2,371 to 2,897 Newton iterations a clock period at the five points. The time an iteration moved with the machine's speed between CI runs on the same netlists: 1.58 to 1.66 ms (CI run of 661b475, 4.0 to 4.6 s a period, 22 minutes at tt), 2.39 to 2.55 ms (CI run of a51022b). The whole CI took 25, 35 and 38 minutes wall and 185, 245 and 268 CPU-minutes in the runs of 661b475, 8058e79 and a51022b; the iteration and CPU targets stay in dr7_run_time in signoff/pending.
+The model's
 parameters take about 40 s of block simulations a run, and the model itself runs 2^18
 cycles in about 1.5 s under Verilator.
