@@ -89,9 +89,9 @@ sndr:
 # (matplotlib, outside CI)
 plots: layout
 	$(SIGNOFF) run -j 3 crossings/plots.toml --only spec -v
-	python3 benches/plot_sndr.py doc/plots build/signoff/plots/spec/sndr/*_sample_*
-	python3 benches/plot_offsets.py trim doc/plots/trim_table_tt.png build/signoff/plots/spec/offset/tt_sample_1
-	python3 benches/plot_offsets.py calibration doc/plots/offset_cal_tt.png build/signoff/plots/spec/calibration/tt_sample_*
+	python3 doc/plots/plot_sndr.py doc/plots build/signoff/plots/spec/sndr/*_sample_*
+	python3 doc/plots/plot_offsets.py trim doc/plots/trim_table_tt.png build/signoff/plots/spec/offset/tt_sample_1
+	python3 doc/plots/plot_offsets.py calibration doc/plots/offset_cal_tt.png build/signoff/plots/spec/calibration/tt_sample_*
 
 clean:
 	rm -rf build

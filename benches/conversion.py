@@ -6,6 +6,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import fanrise_meas as fm  # noqa: E402
 import numpy as np  # noqa: E402
 import fanrise_deck as fd  # noqa: E402

@@ -1,4 +1,4 @@
-"""Tests of benches/fanrise_model.py and of the model itself (Icarus and Verilator)"""
+"""Tests of model/fanrise_model.py and of the model itself (Icarus and Verilator)"""
 import math
 import os
 import shutil
@@ -12,6 +12,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CASES = os.path.join(HERE, "cases")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 import fanrise_meas as fm  # noqa: E402
 import fanrise_model as model  # noqa: E402
 

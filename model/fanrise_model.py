@@ -7,12 +7,12 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import fanrise_meas as fm  # noqa: E402
 import noise  # noqa: E402
 import offset  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_SOURCES = [os.path.join(ROOT, "model", "fr_model.sv"),
                  os.path.join(ROOT, "model", "fr_model_tb.sv")]
 EXECUTABLE = "Vfr_model_tb"

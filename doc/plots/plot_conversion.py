@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws doc/plots/conversion_tt.png from a conversion run's conv.txt (outside CI).
 
-Usage: python3 benches/plot_conversion.py RUN_FOLDER VIN OUT.png
+Usage: python3 doc/plots/plot_conversion.py RUN_FOLDER VIN OUT.png
 RUN_FOLDER is a conversion run's folder (it holds conv.txt), for example
 build/signoff/fanrise/spec/conversion/tt_vin_0.2 after `make test` or `signoff run`.
 The plot: v1 and v2 (differential, end of p1), the output y, and both integrators'
@@ -16,6 +16,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+_ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(_ROOT, "benches"))
+sys.path.insert(0, os.path.join(_ROOT, "model"))
 import conversion as cv  # noqa: E402
 import fanrise_meas as fm  # noqa: E402
 

@@ -10,11 +10,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+_ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(_ROOT, "benches"))
+sys.path.insert(0, os.path.join(_ROOT, "model"))
 import fanrise_meas as fm  # noqa: E402
 import offset as bench  # noqa: E402
 
-USAGE = ("usage: python3 benches/plot_offsets.py trim OUT.png OFFSET_RUN_FOLDER\n"
-         "       python3 benches/plot_offsets.py calibration OUT.png CALIBRATION_RUN_FOLDER...")
+USAGE = ("usage: python3 doc/plots/plot_offsets.py trim OUT.png OFFSET_RUN_FOLDER\n"
+         "       python3 doc/plots/plot_offsets.py calibration OUT.png CALIBRATION_RUN_FOLDER...")
 FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 SEED = re.compile(r"^\.option seed=(\d+)\s*$", re.M)

@@ -10,12 +10,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+_ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(_ROOT, "benches"))
+sys.path.insert(0, os.path.join(_ROOT, "model"))
 import fanrise_meas as fm  # noqa: E402
 import fanrise_model as model  # noqa: E402
 import sndr as bench  # noqa: E402
 from plot_offsets import FOLDER, figures  # noqa: E402
 
-USAGE = "usage: python3 benches/plot_sndr.py OUT_DIR SNDR_RUN_FOLDER..."
+USAGE = "usage: python3 doc/plots/plot_sndr.py OUT_DIR SNDR_RUN_FOLDER..."
 SWEEP_LINE = re.compile(r"^sndr: (model|ideal) at (-?\d+) dBFS: (\S+) dB$", re.M)
 SPECTRUM_DBFS = -1
 LIMIT_DB = 72

@@ -100,7 +100,7 @@ decision of doc/failures.md, run time 6. Other targets, outside CI:
 | `make cal-logic` | the calibration logic's self-checking bench and reset test |
 | `make sndr` | the model's SNDR sweep at tt |
 
-To look at the drawn core, `$PYTHON_EXE layout/plot_layout.py build/layout/fr_int1.gds
+To look at the drawn core, `$PYTHON_EXE doc/plots/plot_layout.py build/layout/fr_int1.gds
 doc/plots/fr_int1_layout.png` draws a GDS as a PNG (`$PYTHON_EXE` has the klayout module).
 
 ## Tools
@@ -128,10 +128,12 @@ Python (matplotlib, outside CI) and the layout plot Python for KLayout.
 
 - `spice/`: one block a file, hand-written subcircuits with the reasons for their sizes;
   `spice/fanrise.spice` is the top. The port contract is `doc/interfaces.md`.
-- `layout/`: one Magic Tcl script a drawn cell (fr_ota1, fr_int1) and the plot script.
-- `benches/`: ngspice decks and the command benches' scripts; `benches/fanrise_meas.py` holds
-  the measurements, tested in `tests/`.
-- `model/`: the real-number model (SystemVerilog) and its Verilator top.
+- `layout/`: one Magic Tcl script a drawn cell (fr_ota1, fr_int1).
+- `benches/`: ngspice decks, the command benches' drivers and the measurement library
+  `benches/fanrise_meas.py`, tested in `tests/`.
+- `model/`: the real-number model (SystemVerilog), its Verilator top, and
+  `model/fanrise_model.py`, which characterises the blocks into the model's parameters and
+  runs the model.
 - `rtl/`: the calibration logic (SystemVerilog); `flow/`: its OpenROAD flow script and
   configuration.
 - `signoff/`: the configurations (`fanrise.toml` of kind models with every locked row,
@@ -141,4 +143,5 @@ Python (matplotlib, outside CI) and the layout plot Python for KLayout.
 - `tests/`: unit tests, their inputs in `tests/cases/`, and the planted faults in
   `tests/faults/`.
 - `doc/`: the block contract, how the benches measure (`benches.md`), the review table (`design_review.rst`), corners, crossings
-  and mismatch (`corners.md`), the design failures (`failures.md`) and the datasheet.
+  and mismatch (`corners.md`), the design failures (`failures.md`) and the datasheet;
+  `doc/plots/` holds the datasheet's PNGs beside the scripts that draw them.

@@ -123,7 +123,7 @@ figures, ending with vn_inband_uv; exits non-zero on any failure.
 
 The model runs a coherent tone near 50 Hz over 2^18 cycles at a sweep of amplitudes up
 to -1 dBFS, with its parameters from block simulations at the corner and sample
-(`benches/fanrise_model.py`). A window and an FFT give the SNDR over 0.5 to 500 Hz. It
+(`model/fanrise_model.py`). A window and an FFT give the SNDR over 0.5 to 500 Hz. It
 prints peak_sndr_db and the amplitude of the peak, the peak with noise and mismatch off
 beside the textbook SQNR of the loop, and for -1 and +1 dBFS the peaks of v1 and v2
 against each OTA's range, the largest u and the count of overloads (DR8).

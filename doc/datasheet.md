@@ -127,14 +127,14 @@ the model). Before: -6.12 to +4.10 mV; after: 0.119 mV worst, against 0.4 mV.
 ![conversion at tt](plots/conversion_tt.png)
 
 The transistor conversion at tt, +0.2 V: codes, v1 and v2 over the first cycles after EN
-(`benches/plot_conversion.py`). It was drawn from an earlier sign-off run on the
+(`doc/plots/plot_conversion.py`). It was drawn from an earlier sign-off run on the
 schematic and has not been redrawn since the conversion bench's solver settings changed
 (`doc/failures.md`, whole modulator 10).
 
 ![fr_int1 layout](plots/fr_int1_layout.png)
 
 The drawn first integrator, fr_int1: the common-centroid array of Cs, Cint1 and the CMFB
-capacitors with its dummy ring, and the switches below (`layout/plot_layout.py`).
+capacitors with its dummy ring, and the switches below (`doc/plots/plot_layout.py`).
 
 ## Block figures
 

@@ -468,7 +468,7 @@ and compared QH/QL at every read with the reference run.
     within 0.1 %), and the middle column's units mirrored with a channel on each side
     (outp/outn within 1.9 %).
 
-## Model (model/fr_model.sv, benches/fanrise_model.py)
+## Model (model/fr_model.sv, model/fanrise_model.py)
 
 1. The input sampling error read -477 ppm of asymmetry. Cause: the first sampling deck
    took +0.4, -0.4 and 0 V straight after the reset, and the first step after the reset

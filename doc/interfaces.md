@@ -107,6 +107,6 @@ half a nominal step in weighted-sum units). The search takes 7 x (64 + 4096) cyc
 | qh, ql | out | y = qh - ql, after each rising edge |
 
 The model reads its parameters from the file named by `+model_params=FILE`, one `name
-value` a line, and its noise seed from `+model_seed=N`; `benches/fanrise_model.py` writes
+value` a line, and its noise seed from `+model_seed=N`; `model/fanrise_model.py` writes
 the file from block simulations at the bench's corner and sample. A missing or repeated
 name stops the run.
