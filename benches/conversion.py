@@ -44,10 +44,32 @@ EDGE_STEP = float(os.environ.get("FANRISE_EDGE_STEP_NS", "4")) * 1e-9
 TRAN_OPTIONS = "klu bypass=0"
 
 
-def deck(p, cycles, analysis="tran", breakpoints=None, saved=None, out="conv.txt"):
+def input_lines(vcm, vin, steps=None):
+    """The differential input through 10 kohm a pin: DC at vin, or with steps, a list of
+    (cycle, vin), a PWL that moves to each vin over 20 ns a quarter period before that
+    cycle's p1 starts (in the p2 before it, while the input switches are open)."""
+    if not steps:
+        return ["* the input: DC, differential, through 10 kohm a pin",
+                f"VINP inph 0 DC {vcm + vin / 2}", "RINP inph inp 10k",
+                f"VINN innh 0 DC {vcm - vin / 2}", "RINN innh inn 10k"]
+    points = [(0.0, vin)]
+    for cycle, level in steps:
+        t = (N_RESET + cycle - 0.25) * T
+        if not t > points[-1][0] + 20e-9:
+            raise fm.MeasError("input steps must come in order, after the reset")
+        points += [(t, points[-1][1]), (t + 20e-9, level)]
+    pwl = {sign: " ".join(f"{t:.7e} {vcm + sign * v / 2:.6f}" for t, v in points)
+           for sign in (1, -1)}
+    return ["* the input: steps at the given cycles, differential, through 10 kohm a pin",
+            f"VINP inph 0 PWL({pwl[1]})", "RINP inph inp 10k",
+            f"VINN innh 0 PWL({pwl[-1]})", "RINN innh inn 10k"]
+
+
+def deck(p, cycles, analysis="tran", breakpoints=None, saved=None, out="conv.txt",
+         steps=None):
     """The ngspice deck for parameters p (dict of floats and paths): the transient with
     the given breakpoint lines, or with analysis "op" the EN-low operating point alone with
-    the default solver."""
+    the default solver; steps as in input_lines."""
     saved = (saved or SAVED) + [f"v({p['tail_node']})"]
     vcm, vin = p["vcm"], p["vin"]
     t_stop = (N_RESET + 1 + cycles) * T + 20e-9
@@ -58,12 +80,8 @@ def deck(p, cycles, analysis="tran", breakpoints=None, saved=None, out="conv.txt
         f".include {p['root']}/spice/fanrise.spice",
     ]
     lines += fd.host_sources(p, T_EN, cal=False, trim_code=64)
+    lines += input_lines(vcm, vin, steps)
     lines += [
-        "* the input: DC, differential, through 10 kohm a pin",
-        f"VINP inph 0 DC {vcm + vin / 2}",
-        "RINP inph inp 10k",
-        f"VINN innh 0 DC {vcm - vin / 2}",
-        "RINN innh inn 10k",
         "* the host's pins on QH and QL",
         "CQH qh 0 100f",
         "CQL ql 0 100f",

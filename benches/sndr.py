@@ -24,11 +24,10 @@ DR8_DBFS = (-1, 1)
 OVERLOAD_U = 1.5
 SEED = 1
 
-# In the typical-corner runs the model without noise and mismatch came within 0.3 dB
-# of the textbook SQNR at its peak (-2 dBFS) and 1.5 dB short of it at -1 dBFS. The
+# The nominal loop's peak (peak_sndr_ideal_db) is printed beside the textbook SQNR at the
+# same amplitude (sqnr_textbook_db); doc/benches.md gives both from a named run. The
 # formula takes the quantization error as white and uniform within +-1/2 step, while
-# near full scale the 3-level quantizer overloads (|u| above 2 at -1 dBFS) and its
-# error grows with the input.
+# near full scale the 3-level quantizer overloads and its error grows with the input.
 
 
 # ---------------------------------------------------------------- spectrum
@@ -179,6 +178,9 @@ def main():
         for key in ("int1_leak", "int1_gain_x", "int1_gain_y", "int2_leak", "int2_gain",
                     "sum_h_th", "sum_l_th", "sample_gain_error", "sample_quad", "noise_sigma"):
             figs.append((key, params[key]))
+        # R4.11: each threshold's summation part and its comparator's own offset
+        for key in ("sum_h_th_sum", "sum_l_th_sum", "cmp_h_vos_mv", "cmp_l_vos_mv"):
+            figs.append((key, blocks[key]))
         figs += [("blocks_s", blocks_s), ("seconds", time.time() - start)]
     except (fm.MeasError, OSError) as e:
         print(f"sndr: FAILED: {e}", file=sys.stderr)

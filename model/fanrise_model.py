@@ -302,7 +302,7 @@ def quantizer_deck(p, text, centers, half_width, strobes, name):
         "XCMPL slp sln pc rstb ql qlb vdd 0 fr_cmp",
         "* the DAC decoder and a pin on each output",
         "CQH qh 0 120f", "CQHB qhb 0 20f", "CQL ql 0 120f", "CQLB qlb 0 20f",
-        ".save v(xhp) v(xhn) v(xlp) v(xln) v(qh) v(ql) v(qhb) v(qlb)",
+        ".save v(xhp) v(xhn) v(xlp) v(xln) v(qh) v(ql) v(qhb) v(qlb) v(shp) v(shn) v(slp) v(sln)",
         "* reltol 1e-4: at the default the latches' decisions scatter about the threshold",
         ".options method=gear reltol=1e-4",
         f".tran 1n {t_stop:.6e} 0 5n",
@@ -317,7 +317,8 @@ def quantizer_deck(p, text, centers, half_width, strobes, name):
         lines += more
         probes += found
     lines += ["run",
-              f"wrdata {name}.txt v(xhp) v(xhn) v(xlp) v(xln) v(qh) v(ql) v(qhb) v(qlb)",
+              f"wrdata {name}.txt v(xhp) v(xhn) v(xlp) v(xln) v(qh) v(ql) v(qhb) v(qlb) "
+              "v(shp) v(shn) v(slp) v(sln)",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
@@ -346,8 +347,28 @@ def ramp_threshold(x, q, rising):
     return float((x[k - 1] + x[k]) / 2)
 
 
+def comparator_split(x, vc, x_threshold):
+    """A threshold split into the summation's part and the comparator's own offset.
+
+    x: the ramp's input at each strobe (V), vc: the comparator's input just before each
+    strobe (V, as the comparator reads it), x_threshold: where its decisions change.
+    The summation is linear, vc = g x + c, so its own threshold is -c / g and the
+    comparator's offset is its input at the threshold, g x_threshold + c.
+    Returns (g, summation threshold at x in V, comparator offset in V)."""
+    x = np.asarray(x, dtype=float)
+    vc = np.asarray(vc, dtype=float)
+    if x.size < 3 or x.size != vc.size or not np.all(np.isfinite(x)) \
+            or not np.all(np.isfinite(vc)) or np.ptp(x) <= 0:
+        raise fm.MeasError("comparator split: needs a ramp of finite x and inputs")
+    g, c = np.polyfit(x, vc, 1)
+    if abs(g) < 1e-3:
+        raise fm.MeasError("comparator split: the comparator's input does not follow x")
+    return float(g), float(-c / g), float(g * x_threshold + c)
+
+
 def quantizer_pass(p, text, work, centers, half_width, strobes, name):
-    """({'h': threshold, 'l': threshold} at x in V, capacitor totals) of one ramp."""
+    """({'h': threshold, 'l': threshold} at x in V, capacitor totals, {'h': (x, vc),
+    'l': ...} the ramp and the comparator's input at each strobe) of one ramp."""
     deck, probes = quantizer_deck(p, text, centers, half_width, strobes, name)
     log = simulate(work, name, deck)
     totals = cap_totals(log, probes)
@@ -357,10 +378,14 @@ def quantizer_pass(p, text, work, centers, half_width, strobes, name):
     periods = np.arange(1, strobes)
     t_sample = periods * RAMP_PERIOD + 130e-9
     t_decide = periods * RAMP_PERIOD + 230e-9
-    thresholds = {}
-    for level, rising in (("h", True), ("l", False)):
+    t_strobe = periods * RAMP_PERIOD + 199e-9
+    thresholds, ramps = {}, {}
+    # H reads shn - shp, L reads slp - sln (their pins in fanrise.spice)
+    for level, rising, (a, b) in (("h", True, ("shn", "shp")), ("l", False, ("slp", "sln"))):
         xp = fm.sample_at(t, fm.column(data, f"v(x{level}p)"), t_sample)
         xn = fm.sample_at(t, fm.column(data, f"v(x{level}n)"), t_sample)
+        ramps[level] = (xp - xn, fm.sample_at(t, fm.column(data, f"v({a})"), t_strobe)
+                        - fm.sample_at(t, fm.column(data, f"v({b})"), t_strobe))
         q = fm.logic_levels(fm.sample_at(t, fm.column(data, f"v(q{level})"), t_decide),
                             p["vdd"], f"q{level}")
         qb = fm.logic_levels(fm.sample_at(t, fm.column(data, f"v(q{level}b)"), t_decide),
@@ -368,7 +393,7 @@ def quantizer_pass(p, text, work, centers, half_width, strobes, name):
         if np.any(q == qb):
             raise fm.MeasError(f"comparator {level.upper()}: q and qb equal at a strobe")
         thresholds[level] = ramp_threshold(xp - xn, q, rising)
-    return thresholds, totals
+    return thresholds, totals, ramps
 
 
 def quantizer(p, text, work):
@@ -380,13 +405,15 @@ def quantizer(p, text, work):
         for attempt in range(retries + 1):
             name = f"quantizer{k}" + (f"_wide{attempt}" if attempt else "")
             try:
-                found, totals = quantizer_pass(p, text, work, centers,
-                                               half_width * 2 ** attempt, strobes, name)
+                found, totals, ramps = quantizer_pass(p, text, work, centers,
+                                                      half_width * 2 ** attempt, strobes, name)
                 break
             except OutsideRamp:
                 if attempt == retries:
                     raise
         centers = (found["h"], found["l"])
+        if k == 0:
+            wide = ramps
     out = {}
     for level, th in zip(("h", "l"), centers):
         out[f"sum_{level}_th"] = th / UNIT_V
@@ -394,6 +421,10 @@ def quantizer(p, text, work):
         c1, c2, cth = sum_weights(caps)
         out[f"sum_{level}_c1"], out[f"sum_{level}_c2"] = c1, c2
         out[f"sum_{level}_cth_ratio"] = cth
+        # R4.11: the threshold's two parts, from the first (widest) ramp's line
+        g, th_sum, vos = comparator_split(*wide[level], th)
+        out[f"sum_{level}_th_sum"] = th_sum / UNIT_V
+        out[f"cmp_{level}_vos_mv"] = 1e3 * vos
     return out
 
 
@@ -578,7 +609,7 @@ def block_parameters(p):
 
     p: corner, header, netlist, dir, vdd, vcm, vrefp, vrefn, ibias (as the benches'
     dicts). Returns a dict of the model's scalars, 'trim_offset_mv' (128 values) and
-    'blocks' (the figures behind them and the parameters with noise and mismatch off)."""
+    'blocks' (the figures behind them and the nominal loop's parameters)."""
     try:
         text = open(p["netlist"]).read()
     except OSError as e:
@@ -613,7 +644,8 @@ def block_parameters(p):
     table = offset.offset_table(dict(p, dir=os.path.join(base, "offset")))
     params["trim_offset_mv"] = [float(table[c]) for c in range(N_TRIM)]
 
-    # derive the loop without noise and mismatch
+    # the nominal loop: nominal capacitors and thresholds; noise, offsets and the
+    # sampling error off; the corner's OTA gains and output ranges kept
     nominal = {}
     for cell, groups in INT_CAPS.items():
         nominal.update(nominal_totals(text, cell, groups))
@@ -622,6 +654,7 @@ def block_parameters(p):
     c1, c2, cth = sum_weights(nominal_totals(text, "fr_sum", SUM_CAPS))
     ideal.update({"sum_h_c1": c1, "sum_h_c2": c2, "sum_h_th": cth,
                   "sum_l_c1": c1, "sum_l_c2": c2, "sum_l_th": -cth,
+                  "sample_gain_error": 0.0, "sample_quad": 0.0,
                   "noise_sigma": 0.0, "trim_offset_mv": [0.0] * N_TRIM})
 
     params["blocks"] = {
@@ -636,6 +669,10 @@ def block_parameters(p):
         "cint2_pf": (caps["cint2_p"] + caps["cint2_n"]) / 2 * 1e12,
         "sum_h_cth_ratio": quant["sum_h_cth_ratio"],
         "sum_l_cth_ratio": quant["sum_l_cth_ratio"],
+        "sum_h_th_sum": quant["sum_h_th_sum"],
+        "sum_l_th_sum": quant["sum_l_th_sum"],
+        "cmp_h_vos_mv": quant["cmp_h_vos_mv"],
+        "cmp_l_vos_mv": quant["cmp_l_vos_mv"],
         "sampling_asym_ppm": samp["sampling_asym_ppm"],
         "vn_inband_uv": vn_uv,
         "offset_mid_mv": params["trim_offset_mv"][64],
@@ -645,7 +682,8 @@ def block_parameters(p):
 
 
 def ideal_parameters(params):
-    """The parameters with noise and mismatch off (block_parameters' 'blocks'.'ideal')."""
+    """The nominal loop's parameters: nominal capacitors and thresholds; noise, offsets and
+    the sampling error off; the corner's OTA gains and output ranges kept (block_parameters' 'blocks'.'ideal')."""
     try:
         return params["blocks"]["ideal"]
     except (KeyError, TypeError):

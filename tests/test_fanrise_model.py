@@ -145,16 +145,18 @@ SUM_TOTALS = {f"xsum{level}:{g}": c for level in ("h", "l")
 
 def ideal_comparators(th_h, th_l, calls):
     """A quantizer_pass stand-in: ideal comparators at th_h and th_l (V at x), read at
-    the strobes of each ramp as the bench reads them."""
+    the strobes of each ramp as the bench reads them, behind summations of gain 0.1 whose
+    own thresholds are +-0.4 V (H reads 0.1 (x - 0.4), L -0.1 (x + 0.4))."""
     def run(p, text, work, centers, half_width, strobes, name):
         calls.append((centers, half_width, strobes))
-        found = {}
+        found, ramps = {}, {}
         for level, center, th in (("h", centers[0], th_h), ("l", centers[1], th_l)):
             k = np.arange(1, strobes)
             x = center - half_width + 2 * half_width * k / strobes
             q = (x > th) if level == "h" else (x < th)
             found[level] = model.ramp_threshold(x, q.astype(int), level == "h")
-        return found, dict(SUM_TOTALS)
+            ramps[level] = (x, 0.1 * (x - 0.4) if level == "h" else -0.1 * (x + 0.4))
+        return found, dict(SUM_TOTALS), ramps
     return run
 
 
@@ -172,6 +174,11 @@ def test_quantizer_passes_find_known_thresholds(monkeypatch, th_h, th_l):
     assert abs(out["sum_l_th"] * model.UNIT_V - th_l) <= last / 2 + 1e-12
     assert out["sum_h_c1"] == pytest.approx(4.0) and out["sum_l_c2"] == pytest.approx(4.0)
     assert out["sum_h_cth_ratio"] == pytest.approx(0.5)
+    # R4.11: the summations' own thresholds, +-0.4 V at x, and each comparator's offset
+    assert out["sum_h_th_sum"] * model.UNIT_V == pytest.approx(0.4)
+    assert out["sum_l_th_sum"] * model.UNIT_V == pytest.approx(-0.4)
+    assert out["cmp_h_vos_mv"] == pytest.approx(100 * (th_h - 0.4), abs=0.1 * last * 1e3)
+    assert out["cmp_l_vos_mv"] == pytest.approx(-100 * (th_l + 0.4), abs=0.1 * last * 1e3)
 
 
 def test_quantizer_passes_overlap():
@@ -390,3 +397,35 @@ def test_verilator_agrees_with_icarus(icarus, tmp_path):
     # a DC run through the same executable
     y, v1, _ = model.run_dc(read_params(NOMINAL), str(tmp_path / "verilator"), 0.2, 300)
     assert abs(y.mean() - 0.25) <= 1.0 / (0.5 * 300)
+
+
+def test_comparator_split_known():
+    # a summation of gain 0.1034 whose own threshold is +0.4 V, and a comparator whose
+    # offset is -9 mV: its decisions change at x = 0.4 - 0.009 / 0.1034
+    x = np.linspace(0.2, 0.6, 21)
+    g, th = 0.1034, 0.4
+    vc = g * (x - th)
+    x_th = th + (-0.009) / g
+    gain, th_sum, vos = model.comparator_split(x, vc, x_th)
+    assert gain == pytest.approx(g)
+    assert th_sum == pytest.approx(0.4)
+    assert vos == pytest.approx(-0.009)
+    # the L side reads the other way: a negative gain, and a positive offset
+    gain, th_sum, vos = model.comparator_split(-x, vc, -(th + 0.004 / g))
+    assert gain == pytest.approx(-g)
+    assert th_sum == pytest.approx(-0.4)
+    assert vos == pytest.approx(0.004)
+
+
+def test_comparator_split_rejects_bad_ramps():
+    x = np.linspace(0.2, 0.6, 21)
+    with pytest.raises(fm.MeasError):
+        model.comparator_split(x, x[:-1], 0.4)
+    with pytest.raises(fm.MeasError):
+        model.comparator_split(np.full(21, 0.4), x, 0.4)      # no ramp
+    with pytest.raises(fm.MeasError):
+        model.comparator_split(x, np.zeros(21), 0.4)          # input does not follow x
+    bad = x.copy()
+    bad[3] = np.nan
+    with pytest.raises(fm.MeasError):
+        model.comparator_split(x, bad, 0.4)

@@ -85,7 +85,7 @@ def spectrum_dbfs(x):
 def plot_sweep(run, real, ideal, out):
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
     ax.plot(*zip(*real), "o-", label="model, noise and mismatch from block simulations")
-    ax.plot(*zip(*ideal), "s--", label="model, noise and mismatch off")
+    ax.plot(*zip(*ideal), "s--", label="nominal loop (noise, offsets, sampling error off)")
     ax.axhline(LIMIT_DB, color="k", lw=0.8, ls=":")
     ax.text(-19.8, LIMIT_DB - 1.8, f"{LIMIT_DB} dB", fontsize=8)
     ax.set_xlabel("input amplitude (dBFS, 0 dBFS = 0.4 V differential)")

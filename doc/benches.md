@@ -124,9 +124,14 @@ figures, ending with vn_inband_uv; exits non-zero on any failure.
 The model runs a coherent tone near 50 Hz over 2^18 cycles at a sweep of amplitudes up
 to -1 dBFS, with its parameters from block simulations at the corner and sample
 (`model/fanrise_model.py`). A window and an FFT give the SNDR over 0.5 to 500 Hz. It
-prints peak_sndr_db and the amplitude of the peak, the peak with noise and mismatch off
-beside the textbook SQNR of the loop, and for -1 and +1 dBFS the peaks of v1 and v2
-against each OTA's range, the largest u and the count of overloads (DR8).
+prints peak_sndr_db and the amplitude of the peak; the peak of the nominal loop (nominal
+capacitors and thresholds, with noise, offsets and the sampling error off, and the
+corner's OTA gains and output ranges kept) beside the textbook SQNR of the loop; for -1
+and +1 dBFS the peaks of v1 and v2 against each OTA's range, the largest u and the count
+of overloads (DR8); and each quantizer threshold split into its two parts (R4.11): the
+summation's own threshold (sum_h_th_sum, sum_l_th_sum, in DAC units at x) and the
+comparator's offset at its own input (cmp_h_vos_mv, cmp_l_vos_mv), from the first and
+widest threshold ramp, where the summation's output is a straight line in x.
 
 ## calibration.py
 

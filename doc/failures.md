@@ -477,10 +477,26 @@ and compared QH/QL at every read with the reference run.
    with mismatch off).
 2. The comparator thresholds took 62 s from one 200-strobe ramp. Fix: a coarse pass then
    a fine pass (30 s), which agree within one coarse step on the same mismatch sample.
-3. Open, not traced: under mismatch the two comparators' thresholds moved together, to
+3. Under mismatch the two comparators' thresholds looked as if they moved together, to
    about +0.39 and -0.40 units in sample 1 at every corner and about +-0.55 in sample 2,
-   wider than the comparator bench's 3.5 mV offset sigma would give. With mismatch off
-   they sit at +-0.400 V. The model uses them as measured.
+   against +-0.500 with mismatch off, wider than the comparator bench's 3.5 mV offset
+   sigma would give. Traced (R4.11) with the model's own threshold ramp at tt, the
+   schematic netlist of the sndr run, seeds 1 to 12, reading each comparator's input just
+   before every strobe: the summation's output is a straight line in x of gain 0.1034
+   (one unit at x is 82.7 mV at the comparator), and its own threshold sits at 0.4987 to
+   0.5012 units in all 24 cases, so the summations, their sharing and the reference
+   charge are not the cause. The rest is each comparator's own offset at its input: -9.6
+   and -7.5 mV in sample 1, +4.5 and +3.6 mV in sample 2, sigma 4.3 (H) and 4.2 mV (L)
+   over the 12 seeds, H and L correlated 0.46 (at 12 seeds a correlation within about
+   +-0.58 is what independent offsets give); samples 3, 5, 8, 9 and 12 have offsets of
+   opposite signs. The kit's mismatch draws are independent between instances of one
+   subcircuit (scratch: two pairs of nfet_01v8 w=4 l=0.5, 12 seeds, correlation 0.19
+   with nf=2 and 0.22 with nf=1). So samples 1 and 2 drew like offsets by chance, and the
+   in-circuit sigma (4.2 mV) is a little above the comparator bench's (3.5 mV), where
+   the inputs see no summation. Fix: none in the circuit; the measurement stays, and the
+   threshold ramp now prints both parts, each summation's own threshold and each
+   comparator's offset (sum_h_th_sum, sum_l_th_sum, cmp_h_vos_mv, cmp_l_vos_mv in the
+   sndr run).
 
 ## Calibration bench and planted faults
 
