@@ -36,8 +36,8 @@ WINDOW_STEP = float(os.environ.get("FANRISE_WINDOW_STEP_NS", "6")) * 1e-9
 EDGE_STEP = float(os.environ.get("FANRISE_EDGE_STEP_NS", "4")) * 1e-9
 
 # The transient's solver settings: KLU for speed, device bypass off (bypass=1 skipped
-# device loads on the floating SC nodes and moved the loop off its charge balance; doc/
-# failures.md, whole modulator 10); decisions are kept right by the breakpoints of
+# device loads on the floating SC nodes and moved the loop off its charge balance;
+# Design failures, whole modulator 10); decisions are kept right by the breakpoints of
 # fanrise_deck.strobe_breakpoints (R3.1, R3.4).  KLU needs gmin stepping for the EN-low
 # operating point, so op_direct comes from a separate operating point with the default
 # solver.

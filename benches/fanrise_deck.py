@@ -43,7 +43,7 @@ def tran_head(t_stop, options=""):
     """Gear integration, a 100 ns maximum step, and the start of the control block.
 
     Gear: trapezoidal steps rang on the summation's floating top plates and flipped
-    comparator decisions (doc/failures.md)."""
+    comparator decisions (Design failures, whole modulator)."""
     return [
         f".options method=gear {options}".rstrip(),
         f".tran 20n {t_stop:.6e} 0 100n",
@@ -57,7 +57,7 @@ def tran_head(t_stop, options=""):
 def strobe_breakpoints():
     """The first release's breakpoint comb, for the short run that finds the events: every
     3 ns from 110 to 440 ns after CLK falls and every 2 ns over the 32 ns after each CLK
-    edge (doc/failures.md, whole modulator 6 and 9)."""
+    edge (Design failures, whole modulator 6 and 9)."""
     return breakpoint_source([(110e-9, 440e-9)], 3e-9, 2e-9)
 
 

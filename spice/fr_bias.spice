@@ -1,25 +1,5 @@
-* fr_bias: bias lines of Fanrise from the host's IBIAS = 1 uA, and VCMI.
-*
-* Ports: ibias  the host sources 1 uA into it (an NMOS diode here; no start-up state)
-*        vcmi   about 0.45 V (0.43 to 0.50 V over the four corners), input common mode of
-*               both OTAs and the top-plate reset level; decoupled here
-*        ib1 ib2 ibt  each sinks 1 uA (OTA1, OTA2, trim) from a client PMOS diode to VDD
-*        ibc    sinks 0.5 uA (clkgen)
-*        VDD VSS
-* Own supply current: 1.7 uA (0.54 uA PMOS diode branch + 1.12 uA VCMI branch, tt).  The sunk
-* currents come from the clients' supplies.
-*
-* Unit NMOS of every mirror: nfet_01v8 W = 2, L = 8, one finger, about 0.5 uA at the
-* reference's Vgs.  Matched devices are repeated instances of that unit (no m=, no mixed
-* nf: at one Vgs the kit's nfet_01v8 W = 2, L = 16 fingers carry 0.29 uA at nf = 1, 0.275 uA
-* at nf = 2 and 0.33 uA at nf = 14).
-* Hand calculation, tt: 0.5 uA in W/L = 1/4 is 2 uA a square, Vov ~ 0.13 V, Vgs ~ 0.67 V;
-* Vdsat 0.11 to 0.13 V, so a sink stays saturated down to about 0.25 V at its port.
-* Client compliance: the clients' diodes are pfet_01v8_lvt W = 10 L = 4 at 1 uA, Vsg 0.58 V
-* (tt) to 0.74 V (ss, -20 C): the ports sit at 0.88 V or more, 0.6 V above the sinks' Vdsat.
-* L = 8: ro ~ 60 Mohm a unit; the port-to-diode Vds difference (0.2 to 0.7 V) moves a
-* sink by about 1 %.
-* Junction areas: one finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+* fr_bias: bias lines of Fanrise from the host's IBIAS = 1 uA, and VCMI
+
 .subckt fr_bias ibias vcmi ib1 ib2 ibt ibc VDD VSS
 
 * --- reference: the host's 1 uA into 2 units (0.5 uA each), gate = drain = ibias ---

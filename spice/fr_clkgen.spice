@@ -1,48 +1,5 @@
-* fr_clkgen: Fanrise two-phase non-overlapping clock generator with p2 delays.
-* Transistor level, own static CMOS gates (fr_clkgen_*), no latch: every node is
-* a static gate output or a ramp node pulled to a rail, so the operating point
-* with EN low is unique. ngspice reaches it by plain Newton at every corner: each
-* node of the loop p1 -> p1d -> p2 -> p2d -> yd -> p1 has an EN-low hold (XH*),
-* and no NMOS finger at L 0.15 is wider than 0.84 um (see the holds below).
-*
-* Phase rules (doc/interfaces.md): at CLK fall p1 falls, p1d falls d_lag later,
-* p2 and p2d rise d_gap after p1d fell; at CLK rise p2 falls, p2d falls d_lag
-* later, p1 and p1d rise d_gap after p2d fell. d_lag and d_gap (5 to 20 ns) are
-* ramps of about 65 fF charged by about 4 uA (mirror of the 0.5 uA that fr_bias
-* sinks at ibias), started from the loaded outputs, so the gaps hold at the pins.
-* Measured (benches/clkgen.sp): 9.2 to 17.7 ns over the four corners, 7.5 ns at
-* the ff, 85 C, 1.62 V crossing.
-* In p2, three chained ramps charged by 0.5 uA set pc (about 200 ns after p2),
-* pdac1 (about 90 ns after pc) and pdac2 (about 50 ns after pdac1); t = C Vsw / I,
-* with I from the bias, so they track the bias, not the gate speed.
-* pc = d1 & p2 & not d2 (falls as pdac1 rises), pdac1 = d2 & p2d (falls with p2d),
-* pdac2 = d3 & p2 (falls with p2, before pdac1: break-before-make).
-* Ports: only the phases that other blocks read; p2d stays inside, pc has no
-* complement, rst and rstb are the EN buffers.
-* EN low: n1 forced high, n2 forced low: p1 = p1d = 1, p2 = p2d = 0, every
-* p2 ramp held at 0 so pc = pdac1 = pdac2 = 0; rst = 1.
-* XG4 is enabled by the en pin itself: enabled by rstb, two stages behind the
-* pin, XG4 left the loop unforced in Newton's first iterations with CLK low, and
-* KLU stepped gmin at 85 C, 1.62 V (Design failures, fr_clkgen, fr_dac, 10).
-* EN-low holds: the loop is a positive feedback through 16 stages. Forced only at
-* XG1 and XG4, Newton settles it one or two stages an iteration, and the stages not
-* yet settled throw nodes far off the rails and into cycles (gmin stepping at
-* ss_hot and ff_cold; rings of 12 or more plain gates fail alike). So every loop
-* node also has a hold:
-* a PMOS gated by the en pin itself (exact from the first iteration) where the
-* node is high, an NMOS gated by rst where it is low, each sized to outdrive the
-* opposing device of the node's own gate (Idsat at ss_cold). In the EN-low state
-* the gate agrees with its hold, so no hold carries current; with EN high every
-* hold is off. PMOS holds at L 0.18: 79 uA/um at ss_cold, and 1.5 nA/um off at
-* ff, 85 C, 1.62 V against 26 nA/um at L 0.15 (0.44 uW more power there).
-*
-* Device figures used below (kit models, W in um, L = 0.15 unless said):
-*   nfet_01v8 Idsat at Vgs = Vds = VDD: 343 uA/um ss_cold 1.62 V, 703 uA/um ff_cold 1.98 V
-*   pfet_01v8 Idsat: 107 uA/um ss_cold, 231 uA/um ff_cold
-*   pfet_01v8 W=2 L=1 diode at 0.5 uA: Vsg 1.12 V ss_cold, 1.03 V tt, 1.09 V ff_cold
+* fr_clkgen: Fanrise two-phase non-overlapping clock generator with p2 delays
 
-*---------------------------------------------------------------------------
-* unit inverter: Wn 0.42, Wp 0.84 (about 1.5 fF of gate load)
 .subckt fr_clkgen_inv a y VDD VSS
 XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

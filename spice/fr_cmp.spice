@@ -1,54 +1,5 @@
-* fr_cmp: StrongARM latch comparator and NAND SR latch, one per quantizer level.
-*
-* Ports: inp inn  the summation's floating top plates (~1 pF a side, reset to
-*                 vcm = 0.8 V; one DAC unit is 84 mV there, the threshold 42 mV)
-*        pc       strobe: precharge while low, decide at the rise
-*        rstb     low clears the latch (q = 0, qb = 1) while pc is low
-*        q qb     q = 1 when inp > inn at pc's rise; held while pc is low;
-*                 each drives the DAC decoder (~20 fF) and an output pin
-*        VDD VSS
-*
-* Operation. pc low: the tail is off, XPCA..XPCD hold x1, x2, la, lb at VDD,
-* the SR latch sees la = lb = 1 (through two inverters) and holds. pc rises:
-* the pair discharges x1 / x2, the NMOS of the cross-coupled inverters turn on
-* once x drops a threshold, la / lb follow, and the PMOS regenerate; the side
-* of the larger input falls:
-* inp > inn -> x1, then la, fall -> qi = 1, qbi = 0 -> q = 1, qb = 0.
-* No static current: with pc low the tail is off; with pc high the latch is
-* fully regenerated (one side at VSS, the other at VDD) and the path through
-* the high side's NMOS is off. Energy only per strobe.
-*
-* Sizes (hand calc, ss_cold 1.62 V, -20 C):
-*  pair XM1/XM2 nfet_01v8 w=4 (2 fingers) l=0.5: Avt = 3.36 mV um ->
-*    sigma(dVt) = 3.36 x sqrt(2)/sqrt(2 um2) = 3.4 mV for the pair; with the
-*    latch's share (below) the input offset sigma stays near 5 mV <= 10 mV.
-*    Input CM 0.8 V against Vtn ~ 0.65 V at ss_cold: the pair starts in weak to
-*    moderate inversion, ~20 uA at the strobe: 20 fF at x falls a threshold in
-*    ~1 ns; regeneration tau = C/gm ~ 30 fF / 100 uS = 0.3 ns, so 1 mV decides
-*    in a few ns, far inside the 20 ns budget (benches/cmp.sp: 2.5 ns at
-*    ss_cold). Offset sigma measured 3.5 mV over 20 seeds (tt and ss_cold).
-*    Kickback: the pair's channel forms when the tail falls (~5 fC a side) and
-*    its Cgd (~1 fF) sees x swing 1.6 V: a few mV on 1 pF, common mode; the
-*    gate charge returns when the nodes precharge (benches/cmp.sp: 2.5 to
-*    7.2 mV common mode while pc is high, < 0.02 mV differential left after).
-*  latch XM3/XM4 nfet_01v8 w=1 l=0.3, XM5/XM6 pfet_01v8 w=1 l=0.3: sigma(dVt)
-*    of the pairs 3.36 x sqrt(2/0.3) = 8.7 mV and 5.86 x sqrt(2/0.3) = 15 mV,
-*    divided by the pair's integration gain
-*    (x must fall ~Vtn = 0.65 V while the pair sees Vov ~ 0.1 V: gain ~ 5 to
-*    10) -> ~2 to 3 mV at the input.
-*  tail XM0 nfet_01v8 w=2 l=0.15: a switch, far stronger than the pair.
-*  precharge XPCA..XPCD pfet_01v8 w=0.5 l=0.15: 20 fF to VDD in < 1 ns, within
-*    the ~7.7 us that pc is low (it falls as pdac1 rises, fr_clkgen).
-*  la / lb drive one inverter each (fr_cmp_sinv, threshold skewed low so the
-*    common-mode dip before regeneration trips it less), a second inverter
-*    each, then the NAND SR latch: the StrongARM's load does not depend on
-*    the state held, so the last decision gets no advantage (no hysteresis;
-*    the NAND latch straight on la / lb put the threshold 5 mV toward the
-*    decision held).
-*    The qi gate's third input is tied to VDD so both sides load alike.
-*  output inverters XOQ/XOQB nmos w=1, pmos w=2: ~10 kohm at ss_cold into
-*    20 fF + 100 fF of pin: ~1.5 ns, and they keep that load off the latch.
-*
+* fr_cmp: StrongARM latch comparator and NAND SR latch, one per quantizer level
+
 .subckt fr_cmp inp inn pc rstb q qb VDD VSS
 * --- StrongARM ---
 XM0 tail pc VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

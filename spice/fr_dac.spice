@@ -1,32 +1,5 @@
-* fr_dac: Fanrise 3-level feedback DAC, Cdac = 2 pF a side.
-* Top plates (c0) on tpp / tpn, int1's top-plate nodes; bottom plates bp / bn.
-*   p1:                 bp, bn to vcm and shorted together
-*   p2 until pdac1:     bp-bn short closed, floating (no charge moves)
-*   pdac1 rises:        the short opens if y != 0
-*   pdac2 rises (>= 20 ns later): y = +1: bp-vrefp, bn-vrefn; y = -1: bp-vrefn, bn-vrefp;
-*                       y = 0: nothing, the short stays closed
-*   end of p2:          pdac2 falls (references open), then pdac1 (short closes)
-* y from the NAND latches: qh = 1 is +1, ql = 1 is -1, both 0 (or both 1) is 0.
-* Decoder in own static gates: pos = qh & !ql, neg = ql & !qh,
-*   enp = pdac2 & pos = nor(pdac2b, nand(qh, !ql)), enpb = nand(pdac2, qh, !ql)
-*   (each T-gate's two gate lines come from the phase and its complement in
-*   parallel gates, one gate delay each, so they switch together), enn likewise,
-*   shoff = pdac1 & (pos | neg) = nor(pdac1b, !(pos | neg)), shon = nand(pdac1, pos | neg).
-* Break-before-make comes from the clock generator: pdac1 leads pdac2 by >= 20 ns
-* at the rise and trails it by the p2d lag (5 to 20 ns) at the fall; the decoder
-* paths from pdac1 and pdac2 are equal (one NOR, one inverter), well under 1 ns apart.
-*
-* Switch sizing, ss_cold (1.62 V, -20 C), measured on W = 10 um devices:
-*   nfet_01v8_lvt L 0.5:  2.66 kohm.um at 0.4 V, 11.8 kohm.um at 0.8 V, 44 kohm.um at 0.9 V
-*   nfet_01v8_lvt L 0.15: 1.12 kohm.um at 0.4 V, 9.6 kohm.um at 0.8 V, 90 kohm.um at 0.9 V
-*   pfet_01v8 L 0.15:    13.5 kohm.um at 1.2 V, 142 kohm.um at 1.0 V, 770 kohm.um at 0.8 V
-* Budget: Ron x 2 pF <= 3 us / 15 = 200 ns, Ron <= 100 kohm; sized ten times
-* below that (tau <= 20 ns) so that the DAC never slows int1 (its own tau near 50 ns).
+* fr_dac: Fanrise 3-level feedback DAC, Cdac = 2 pF a side
 
-* T-gate for the mid-rail switches (bp-bn short, bp/bn to vcm, near 0.8 V):
-* NMOS lvt W 4 L 0.5: 11.8 / 4 = 3 kohm at 0.8 V, 11 kohm at 0.9 V (2 pF: 6 to 22 ns);
-* L 0.5 chosen over 0.15 for its lower threshold above 0.85 V; PMOS W 2 carries at
-* the fast corners and above 1 V.
 .subckt fr_dac_tgm a b g gb VDD VSS
 XMN a g b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP a gb b VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,19 +1,5 @@
-* fr_int2: the second integrator's switched capacitors around fr_ota2.
-*
-* Same form as fr_int1 (bottom-plate sampled, delaying, non-inverting):
-*   p1 (p1d): C2s bottom plates sample v1 (OTA1's outputs); top plates at vcmi (p1).
-*   p2:       top plates join the summing nodes, bottom plates short P to N:
-*             v2 = outp - outn rises by (C2s/Cint2) v1, a2 = 0.2 pF / 0.4 pF = 0.5 (DR8).
-* sump is the summing node of the P-side path (OTA2's inverting input), closed by Cint2 to outp.
-* SC CMFB (Senderowicz): Cc = 0.2 pF a side to cmfb, Cr = 0.1 pF refreshed to (vcm, vbcm)
-* in p1 and across (out, cmfb) in p2: 1/3 of the CM error goes per cycle.
-* Reset (rst): outputs at vcm, summing nodes at vcmi, cmfb at vbcm (DR4).
-* Capacitors: 50 fF units of cap_mim_m3_1, w = l = 4.85 (2 fF/um2 x 5.0^2).
-* Switches: the sampled signal is v1, 0.55 to 1.05 V a side: T-gates of lvt NMOS
-* (L = 0.5, lower threshold) and pfet_01v8, W = 1: about 125 kohm worst at ss_cold
-* (benches/switch_ron.sp scales as 1/W from 12.4 kohm at W = 10), x (0.2 pF + 0.05 pF
-* wiring) = 31 ns, against 3.9 us of p1.  The p2 short: 0.1 pF in series, 12 ns.
-* Junction areas: one finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+* fr_int2: the second integrator's switched capacitors around fr_ota2
+
 .subckt fr_int2 v1p v1n vcm vcmi sump sumn outp outn cmfb vbcm
 + p1 p1b p1d p1db p2 p2b rst rstb VDD VSS
 * --- sampling of v1 at p1d ---
@@ -84,7 +70,7 @@ XCIN6 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN7 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN8 sumn outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * CMFB Cc: 4 units = 0.2 pF a side; Cr: 2 units = 0.1 pF a side (0.1 / 0.05 pF left
-* OTA2's output CM 22 mV high at tt: switch charge on so small a Cr; doc/failures.md)
+* OTA2's output CM 22 mV high at tt: switch charge on so small a Cr; Design failures, whole modulator 3)
 XCCP1 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCCP2 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCCP3 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

@@ -1,47 +1,5 @@
-* fr_ota2: second OTA of Fanrise.  Plain PMOS-input (pfet_01v8_lvt) folded cascode, fully
-* differential, no CMFB of its own (int2's switched-capacitor CMFB drives cmfb).  Same
-* conventions as fr_ota1.
-*
-* Ports: inp inn    inputs, common mode at vcmi (0.43 to 0.50 V)
-*        outp outn  outputs, 0.8 V +- 0.25 V a side; outp - outn = A (inp - inn)
-*        cmfb       gates of the CMFB half of the folding sinks; cmfb up pulls the output
-*                   common mode down
-*        vbcm       replica level: with cmfb = vbcm the output common mode is nominal; the SC
-*                   CMFB settles the output CM to vcm + (V*(cmfb) - vbcm); the bench prints
-*                   V*(cmfb) - vbcm as cm_offset_mv: -1.6 to +2.5 mV over the corners,
-*                   sigma 3 mV under mismatch (tt, 5 seeds)
-*        ibias      1 uA sunk by fr_bias (ib2) from the PMOS diode here
-*        VDD VSS
-*
-* Small-signal gain from cmfb to the output common mode (benches/ota2_ac.sp, cm_gain_db):
-* Acm = -gm_cm x Rout_cm, gm_cm = 2 x 6.1 uS a side, |Acm| = 71 to 74 dB (about -4600 tt),
-* inverting.  The cmfb node carries the gates of 4 units (4 x 64 um2, about 1.4 pF).
-*
-* Currents (tt, 5.0 uA from VDD): reference 1.02 (to fr_bias), tail 2.05, output branches
-* 2 x 0.60, replica 0.41, vbnc 0.18, vbpc 0.15.
-* Figures (benches/ota2_ac.sp, schematic, four corners): DC gain 70.4 to 72.0 dB,
-* PM 74 deg or more (p2 at ff, -20 C is the worse), idle current 4.9 to 5.1 uA.
-*
-* Hand calculations (the kit's figures at tt in brackets):
-* - Input pair lvt W = 20, L = 1 at 1 uA: weak inversion, gm/Id ~ 18, gm1 ~ 18 uS
-*   [17.9 uS].  OTA2's noise is divided by int1's gain in band, so its area is free.
-* - Unity-gain frequency, p1: C = 0.8 pF load + 0.1 pF Cc + Cint2 0.4 pF (beta ~ 1) ~ 1.3 pF:
-*   18 uS / (2 pi 1.3 pF) = 2.2 MHz; p2: beta = 0.4/(0.4 + 0.2 + Cgs) ~ 0.6 on ~0.35 pF.
-*   Fold pole: gm_nc / C_fold = 13 uS / (2 pi x ~70 fF) ~ 30 MHz: PM ~ 80 deg [74 to 85].
-* - Folding sinks: 1.03 + 0.60 = 1.63 uA a side in 4 units of nfet_01v8 W = 4, L = 16
-*   (0.41 uA, Vdsat 0.12 V): 2 on vbcm, 2 on cmfb.  Sized by matching, not noise: with
-*   W = 2, L = 8 units the output CM error under mismatch had sigma 6.7 mV (against the
-*   +-20 mV of cm2_settle); 4x the area and the larger replica bring it to 3 mV.
-*   Fold node at vbnc - Vgs(cascode) = 0.92 - 0.63 = 0.29 V tt [0.29 V]; 0.35 V at ss,
-*   85 C, where the NMOS cascode at the lowest output (0.55 V) keeps 0.13 V into saturation.
-* - Top sources lvt W = 6, L = 4 (0.6 uA, Vdsat 0.13 V), Vsd 0.25 V tt; at the highest
-*   output (1.05 V, ss, 1.62 V) 0.10 V into saturation.
-* - Gain: Rout,n = (gm ro)_nc x (ro_sinks || ro_pair) = 149 x (37 Mohm/4 || 2.8 Mohm)
-*   = 320 Mohm; Rout,p = 55 x 4.9 Mohm = 270 Mohm; A = 18 uS x 146 Mohm = 68 dB [72 dB].
-* - Headroom at ss, -20 C, 1.62 V: tail at vcmi + Vsg = 0.50 + 0.61 = 1.11 V, Vsd 0.51 V
-*   against Vdsat 0.11 V.
-*
-* Junction areas: as fr_ota1 (nf fingers, drains inside).
+* fr_ota2: second OTA of Fanrise, a PMOS-input folded cascode
+
 .subckt fr_ota2 inp inn outp outn cmfb vbcm ibias VDD VSS
 
 * --- PMOS reference and mirrors: unit pfet_01v8_lvt W = 10, L = 4 = 1 uA ---

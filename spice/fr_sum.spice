@@ -1,31 +1,5 @@
-* fr_sum: passive charge-sharing summation in front of one comparator.
-*
-* Per side, in 50 fF units of cap_mim_m3_1 (w = l = 4.85): Cx 2, C1 8, C2 8, Cth 1,
-* all top plates (c0) on out, total 19 units = 0.95 pF plus wiring.
-*   p1:  top plates at vcm (opens first);
-*   p1d: bottom plates sample x, v1, v2 and the threshold reference;
-*   p2:  every bottom plate goes to vcm (P and N joined through vcm), the top plates
-*        float and share:
-*        outn - outp = [Cx x + C1 v1 + C2 v2 + Cth (refp - refn)] / Ctot
-*                    = (Cx / Ctot) [x + 4 v1 + 4 v2 + (refp - refn)/2]   (c1 = c2 = 4)
-*        with x, v1, v2 the differential voltages.  One DAC unit (0.8 V at x) is
-*        0.8 x 2/19 = 84 mV at the comparator.  Cth x 0.8 V = Cx x 0.4 V, so
-*        refp = vrefn, refn = vrefp puts the threshold at u = +1/2 (fires when
-*        outn > outp); refp = vrefp, refn = vrefn gives -(u + 1/2) and the comparator
-*        reads outp > outn for u < -1/2.  The two instances swap the references.
-* Switch sizing at ss_cold, 1.62 V (benches/switch_ron.sp: T-gate lvt NMOS L = 0.5
-* W = 10 with pfet_01v8 W = 10 is at most 12.4 kohm over 0.5 to 1.1 V):
-*   sampling, p1d: v1 and v2 on 0.4 pF, W = 2: 62 kohm x 0.4 pF = 25 ns in 3.9 us;
-*                  x and the reference on 0.1 pF or less, W = 1.
-*   sharing, p2: each bottom plate to vcm (0.8 V) through an lvt NMOS alone, which
-*                  conducts well there (benches/switch_ron.sp: 964 ohm at W = 10,
-*                  L = 0.15, ss_cold): W = 4 on C1 and C2, 2.4 kohm x 0.4 pF = 1 ns;
-*                  W = 2 on Cx and Cth.  A P-to-N short instead left the whole
-*                  network floating, so the short's gate charge moved the comparator's
-*                  input CM by 0.2 V (doc/failures.md); vcm absorbs it here.
-*   top reset, p1: lvt NMOS alone, W = 1, at 0.8 V: about 10 kohm x 1 pF = 10 ns,
-*                  with less injection onto the floating top than an unbalanced T-gate.
-* Junction areas: one finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+* fr_sum: passive charge-sharing summation in front of one comparator
+
 .subckt fr_sum xp xn v1p v1n v2p v2n refp refn vcm outp outn
 + p1 p1d p1db p2 VDD VSS
 * --- top-plate reset, p1: lvt NMOS alone at 0.8 V ---

@@ -54,6 +54,48 @@ QH and QL change after pc and are read by the host at the rising edge of CLK.
 | fr_dac | qh ql pdac1 pdac1b pdac2 pdac2b p1 p1b vrefp vrefn vcm tpp tpn | Cdac = 2 pF a side; zero level shorts P to N; break-before-make |
 | fr_clkgen | clk en cal ibias p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b pc pdac1 pdac1b pdac2 pdac2b rst rstb | non-overlapping phases and delays |
 
+## Port details
+
+What each port carries beyond the table above, for the cells whose notes give it.
+
+### fr_bias
+
+```text
+Ports: ibias  the host sources 1 uA into it (an NMOS diode here; no start-up state)
+       vcmi   about 0.45 V (0.43 to 0.50 V over the four corners), input common mode of
+              both OTAs and the top-plate reset level; decoupled here
+       ib1 ib2 ibt  each sinks 1 uA (OTA1, OTA2, trim) from a client PMOS diode to VDD
+       ibc    sinks 0.5 uA (clkgen)
+       VDD VSS
+```
+
+### fr_ota2
+
+```text
+Ports: inp inn    inputs, common mode at vcmi (0.43 to 0.50 V)
+       outp outn  outputs, 0.8 V +- 0.25 V a side; outp - outn = A (inp - inn)
+       cmfb       gates of the CMFB half of the folding sinks; cmfb up pulls the output
+                  common mode down
+       vbcm       replica level: with cmfb = vbcm the output common mode is nominal; the SC
+                  CMFB settles the output CM to vcm + (V*(cmfb) - vbcm); the bench prints
+                  V*(cmfb) - vbcm as cm_offset_mv: -1.6 to +2.5 mV over the corners,
+                  sigma 3 mV under mismatch (tt, 5 seeds)
+       ibias      1 uA sunk by fr_bias (ib2) from the PMOS diode here
+       VDD VSS
+```
+
+### fr_cmp
+
+```text
+Ports: inp inn  the summation's floating top plates (~1 pF a side, reset to
+                vcm = 0.8 V; one DAC unit is 84 mV there, the threshold 42 mV)
+       pc       strobe: precharge while low, decide at the rise
+       rstb     low clears the latch (q = 0, qb = 1) while pc is low
+       q qb     q = 1 when inp > inn at pc's rise; held while pc is low;
+                each drives the DAC decoder (~20 fF) and an output pin
+       VDD VSS
+```
+
 ## Signal levels and loads
 
 - OTA1: inputs at vcmi (0.35 to 0.6 V over corners), outputs 0.8 V +- 0.25 V a side.
