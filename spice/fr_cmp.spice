@@ -2,13 +2,17 @@
 
 .subckt fr_cmp inp inn pc rstb q qb VDD VSS
 * --- StrongARM ---
+* tail: a switch, far stronger than the pair
 XM0 tail pc VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair: 2 x 2 um2 for 3.4 mV sigma; ~1 ns to drop x a threshold at ss_cold
 XM1 x1 inp tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XM2 x2 inn tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* latch: its offset over the pair's gain of 5 to 10 adds 2 to 3 mV at the input
 XM3 la lb x1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM4 lb la x2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5 la lb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6 lb la VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* precharge: 20 fF to VDD in < 1 ns
 XPCA x1 pc VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPCB x2 pc VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPCC la pc VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -25,7 +29,7 @@ XJB sb lbb VDD VSS fr_cmp_inv
 *     input of the qi gate is tied to VDD so that both sides load alike ---
 XSQ lab qbi VDD qi VDD VSS fr_cmp_nand3
 XSQB lbb qi rstb qbi VDD VSS fr_cmp_nand3
-* --- output buffers: q = !qbi, qb = !qi ---
+* --- output buffers: q = !qbi, qb = !qi; ~1.5 ns into 120 fF at ss_cold ---
 XOQ qbi q VDD VSS fr_cmp_inv
 XOQB qi qb VDD VSS fr_cmp_inv
 * estimated wire loads, equal on both sides
