@@ -1,14 +1,4 @@
 * fr_clkgen bench: phases, gaps, p2 delays, power and the EN-low state
-* CLK 128 kHz, 50 %, 1 ns edges through 1 kohm (host driver); EN and CAL host
-* levels through 1 kohm; the 0.5 uA that fr_bias sinks from ibias as a current
-* sink {ibias}/2 with 50 fF of line capacitance. Outputs loaded by the switch
-* gates that they drive (estimates from the interface's loads); p2d is internal,
-* read as xdut.p2d. 10-90 % edges of p1x, p2, pc, pdac1, pdac2 (and complements)
-* in cycle 1, of rst and rstb at EN's rise.
-* Timeline: CLK rises at 0.5 us + k T, falls at 4.40625 us + k T (T = 7.8125 us).
-* CAL high 1.0 to 1.6 us while EN is low (EN-low state with CAL high); EN rises
-* at 2.0 us, during CLK high. Edges are measured in the p2 of cycle 1
-* (12.219 to 16.125 us) and of cycle 3 (27.844 to 31.75 us); power over cycles 1 to 3.
 
 .param tper = 7.8125u
 

@@ -1,37 +1,4 @@
 Fanrise fr_cmp bench: decision time at +-1 mV, kickback, offset by slow ramps
-* The inputs are the summation's floating top plates: 20 cap_mim_m3_1 units of
-* 50 fF a side (w = l = 4.85), top plate on the comparator, reset to vcm by the
-* summation's own T-gate (lvt NMOS w=1 l=0.5 with pfet w=1 l=0.15) through
-* 1 kohm; after the reset the bottom plates (driven through 1 kohm) move and the
-* top plates follow. pc comes from a 2 ns pulse through two inverters of kit
-* devices. q and qb carry 20 fF (DAC decoder gates) and 100 fF (pin) each.
-* Strobe period 100 ns, pc high 40 ns. Each pass runs this timeline:
-*   0-30 ns     reset top plates (p1) and the latch (rstb low)
-*   35 ns       bottom plates at vc + ks vstep (differential): ~+1 mV past vc
-*   50 ns       strobe 1 (q rises if the input is above the threshold)
-*   100-130 ns  reset top plates; 135 ns: vc - ks vstep
-*   150 ns      strobe 2 (q falls)
-*   200-230 ns  reset top plates and the latch; from 235 ns the bottom plates
-*               ramp the differential from vc - vw to vc + vw over nst strobes
-*               (strobes at 250 + 100 k ns) with the top plates floating
-* Pass A: vc = 0, vw = 50 mV, 200 strobes (0.5 mV a strobe): coarse offset.
-* Pass B: vc = A's threshold (bottom-plate volts), vw = 0.5 mV, 50 strobes
-*   (0.02 mV a strobe): the offset vos_mv, the differential at the comparator
-*   at the mean of the first strobe that sets q and the one before (+-0.01 mV).
-* Pass C: vc = B's threshold, only the first 300 ns: +-1 mV of overdrive past
-*   the comparator's own threshold, so every mismatch sample is timed alike.
-* Figures (pass C unless said): t_pos_ns, t_neg_ns, t_decide_ns (the larger;
-* pc at mid-supply to the later of q and qb at mid-supply), vin_pos_mv /
-* vin_neg_mv (overdrive at the strobe: differential less vos), kick_mv (largest
-* excursion of either input while pc is high, from 2 ns after the strobe),
-* kick_peak_mv (the same with the edge's sub-ns spike, which this bench's 1 kohm
-* bottom-plate drivers shape), kick_diff_mv (largest excursion of the
-* differential while pc is high, regeneration included), kick_resid_mv
-* (differential left after the precharge), vos_mv (pass B), vos_coarse_mv
-* (pass A), energy_fj (one strobe cycle in which q and qb toggle, 120 fF loads
-* included, from the cell's own supply), power_nw
-* (that energy at 128 kHz), i_static_na (the larger supply current at rest:
-* pc low at the operating point, pc high late in strobe 2; leakage).
 
 * A 1 mV decision rests on differences of 1e-3 of the node voltages: the default
 * reltol (1e-3, about 1.8 mV at VDD) let coarse steps decide either way, so the

@@ -1,23 +1,6 @@
 * fr_dac bench: the 3-level DAC driven by fr_clkgen, levels, settling, break-before-make
-* Top plates: each side carries Cs stand-in of 8 units (2 pF) to ground, so 4 pF
-* (8 + 8 units) in all, and goes through T-gates (p1 and p2, as in int1) to a 0.45 V
-* source (100 ohm) that stands in for int1's summing node and vcmi.
-* References and vcm from the host through 100 ohm. Phases from fr_clkgen with the
-* clkgen bench's loads. qh / ql from a latch stand-in (1 ns edges, 1 kohm), set
-* 140 ns after each CLK fall: inside p2 and ahead of pdac1 at every corner and
-* crossing (at 240 ns, pdac1 of the fast crossings came first);
-* y in the p2 of cycles 0..6: +1 +1 0 0 -1 -1 +1.
-* CLK rises at 0.5 us + k T, falls at 4.40625 us + k T (T = 7.8125 us); EN rises at 2 us.
-* p2 of cycle k: 4.40625 + k T to 8.3125 + k T.
-* Prints: bottom-plate differential 2 ns before the end of p2 at each level
-* (v_pos_mv, v_zero_mv, v_neg_mv, and after a change), settle_0p1pct_ns (pdac2's
-* rise to 0.1 % of full scale), settle_err_uv (end of p2 against +-(vrefp - vrefn)
-* and 0), differential charge into the summing node in p2 (q_pos_pc, q_zero_fc,
-* q_neg_pc, q_asym_ppm), break-before-make margins (bbm_open_ns, bbm_close_ns; a
-* switch counts as conducting once its NMOS gate is above 0.3 V or its PMOS gate
-* below VDD - 0.3 V), overlap_ns (time that the short and a reference switch
-* conduct together, plus 3.9 us for every reference switch that turns on where it
-* must stay off), ref_charge_pc (largest charge from one reference in one cycle).
+* Hazard: qh / ql switch 140 ns after each CLK fall; at 240 ns pdac1 of the fast
+* crossings came first.
 
 .param tper = 7.8125u
 .param tq0 = {4.40625u + 140n}

@@ -1,30 +1,6 @@
 OTA2 loop gain in the p1 and p2 configurations of int2, DC gain, idle current
-* Two copies, each with its own fr_bias (ib2 feeds the OTA): copy 1 in int2's p1
-* configuration, copy 2 in p2.  Loads from cap_mim_m3_1 50 fF units (w = l = 4.85, as fr_int2):
-*   p1: Cint2 = 8 units (0.4 pF) from each output to its summing node (only parasitics there);
-*       load = both fr_sum C2 = 16 units (0.8 pF) a side; CMFB Cc = 4 units a side to cmfb.
-*   p2: Cint2 = 8 units feedback; C2s = 4 units (0.2 pF) from the summing node to the
-*       top-plate side (bottom plates shorted P to N: AC ground for the differential loop);
-*       CMFB Cc 4 units + Cr 2 units a side to cmfb; no sampling load.
-* Bench-only ideal elements (never in a cell): the host's IBIAS; a DC servo for the output
-* common mode (Bcm on cmfb through 1e15 H); a DC servo for the differential operating point
-* (summing nodes and gates fed through 1e15 H from vcmi -+ (outp - outn)/2); the loop break at
-* the OTA gates (each gate fed for AC through 1 F from vinj = +-1/2, its summing node left
-* on the real network).  T = -(v(sump) - v(sumn)) / (v(gate inn) - v(gate inp)); the summing
-* node misses the OTA's gate capacitance, so T reads a little high (PM pessimistic; see
-* ota1_ac.sp for the comparison with an exact two-injection measurement).
-* dc_gain_db: -(v(outp) - v(outn)) / vinj at 0.1 Hz, the worse copy.
-* cm_gain_db, cm_gain: output common mode / cmfb at 0.1 Hz (second AC run, copy 2), in dB
-* and signed (negative: cmfb up pulls the common mode down).
-* cm_offset_mv: V*(cmfb) - vbcm of copy 2, the output CM error that int2's SC CMFB leaves.
-* vos_mv: input-referred offset of copy 2, read as outp - outn under the unity DC servo.
-* Copies 3 and 4 repeat copies 1 and 2 with the gates on the summing nodes (no
-* differential break) and the common-mode loop broken at cmfb: the OTA's cmfb port on
-* cm3 / cm4, the CMFB capacitors' plates on cc3 / cc4, a series voltage injection
-* between them and a current injection into cc, one run each (double injection,
-* benches/loopgain.py): cm_loop_p1_db and _p2_db at 100 Hz, cm_ugf_*_hz, cm_pm_*_deg
-* and cm_pm_deg, the worse.
-* vcmi_v: fr_bias's vcmi.  i_ota_ua: OTA2's supply current at the operating point.
+* Hazard: the loop break leaves the OTA's gate capacitance off the summing node, so T
+* reads a little high and the phase margin a little low (pessimistic).
 VDD vdd 0 {vdd}
 VCMB vcmb 0 {vcm}
 

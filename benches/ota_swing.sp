@@ -1,11 +1,4 @@
 OTA1 and OTA2 output swing: DC gain against the differential output
-* Each OTA with fr_bias's 1 uA sink and vcmi as bench elements, its output CM held at vcm
-* by a servo on cmfb (as in the AC benches), and a DC servo that sets the differential
-* output: the gates sit at vcmi -+ (outp - outn - vd)/2, so outp - outn follows vd within
-* 1/A.  vd is swept over +-1 V; A(vd) = d(outp - outn)/d(inp - inn).
-* Figures, per OTA: gain_mid_db at vd = 0, and the lowest and highest output of one side
-* (vcm -+ vd/2) at which A is still half of its value at vd = 0 (swing_lo_v, swing_hi_v):
-* the linear output range that the integrators' swings are held to.
 VDD vdd 0 {vdd}
 VCMB vcmb 0 {vcm}
 VD vd 0 0

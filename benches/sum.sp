@@ -1,11 +1,6 @@
 fr_sum unit bench: the shared top-plate voltage against the equation
-* x = +0.1 V, v1 = +0.05 V, v2 = -0.02 V differential about vcm; references of the H
-* instance (refp = vrefn, refn = vrefp).  Expected (outn - outp) after p2:
-*   (Cx/Ctot)(x + 4 v1 + 4 v2 - 0.4) = (2/19)(0.1 + 0.2 - 0.08 - 0.4) = -18.9 mV
-* less the attenuation of the top-plate wiring and switch junctions.  top_cm_mv: the
-* comparator's input CM after sharing (0.8 V nominal).
-* Phases from sources through 100 ohm with 2 ns edges: p1 0..3.9 us, p1d 10 ns later,
-* p2 from 3.93 us.
+* Expected outn - outp after p2: (2/19)(0.1 + 0.2 - 0.08 - 0.4) = -18.9 mV, less the
+* top plate's wiring and junctions.
 vdd vdd 0 {vdd}
 vcmx vcm 0 {vcm}
 vxp xp 0 {vcm+0.05}

@@ -167,3 +167,153 @@ failures and reset_unknown_outputs.
 Runs `flow/run.tcl` (the stock OpenROAD flow on sky130hd), then reads the routed design
 with one corner loaded at a time, slow and then fast, with the 5 % derate. It prints
 route_violations and the setup and hold slack at each corner.
+
+## The block decks
+
+Each block has a plain ngspice deck in `benches/` that `make blocks` and `make crossings`
+run at the corners and the crossings. A deck opens with its title and the hazards you
+would not expect; what it drives and prints is here.
+
+### cmp.sp
+
+One fr_cmp on the summation's floating top plates: decision time at +-1 mV, kickback, and the offset from two slow ramps.
+
+```text
+The inputs are the summation's floating top plates: 20 cap_mim_m3_1 units of
+50 fF a side (w = l = 4.85), top plate on the comparator, reset to vcm by the
+summation's own T-gate (lvt NMOS w=1 l=0.5 with pfet w=1 l=0.15) through
+1 kohm; after the reset the bottom plates (driven through 1 kohm) move and the
+top plates follow. pc comes from a 2 ns pulse through two inverters of kit
+devices. q and qb carry 20 fF (DAC decoder gates) and 100 fF (pin) each.
+Strobe period 100 ns, pc high 40 ns. Each pass runs this timeline:
+  0-30 ns     reset top plates (p1) and the latch (rstb low)
+  35 ns       bottom plates at vc + ks vstep (differential): ~+1 mV past vc
+  50 ns       strobe 1 (q rises if the input is above the threshold)
+  100-130 ns  reset top plates; 135 ns: vc - ks vstep
+  150 ns      strobe 2 (q falls)
+  200-230 ns  reset top plates and the latch; from 235 ns the bottom plates
+              ramp the differential from vc - vw to vc + vw over nst strobes
+              (strobes at 250 + 100 k ns) with the top plates floating
+Pass A: vc = 0, vw = 50 mV, 200 strobes (0.5 mV a strobe): coarse offset.
+Pass B: vc = A's threshold (bottom-plate volts), vw = 0.5 mV, 50 strobes
+  (0.02 mV a strobe): the offset vos_mv, the differential at the comparator
+  at the mean of the first strobe that sets q and the one before (+-0.01 mV).
+Pass C: vc = B's threshold, only the first 300 ns: +-1 mV of overdrive past
+  the comparator's own threshold, so every mismatch sample is timed alike.
+Figures (pass C unless said): t_pos_ns, t_neg_ns, t_decide_ns (the larger;
+pc at mid-supply to the later of q and qb at mid-supply), vin_pos_mv /
+vin_neg_mv (overdrive at the strobe: differential less vos), kick_mv (largest
+excursion of either input while pc is high, from 2 ns after the strobe),
+kick_peak_mv (the same with the edge's sub-ns spike, which this bench's 1 kohm
+bottom-plate drivers shape), kick_diff_mv (largest excursion of the
+differential while pc is high, regeneration included), kick_resid_mv
+(differential left after the precharge), vos_mv (pass B), vos_coarse_mv
+(pass A), energy_fj (one strobe cycle in which q and qb toggle, 120 fF loads
+included, from the cell's own supply), power_nw
+(that energy at 128 kHz), i_static_na (the larger supply current at rest:
+pc low at the operating point, pc high late in strobe 2; leakage).
+```
+
+### clkgen.sp
+
+The clock generator alone, from host-like CLK, EN and CAL, with its outputs loaded by the gates they drive. It prints the phases' gaps and p2 delays, edges, power and the EN-low state.
+
+```text
+CLK 128 kHz, 50 %, 1 ns edges through 1 kohm (host driver); EN and CAL host
+levels through 1 kohm; the 0.5 uA that fr_bias sinks from ibias as a current
+sink {ibias}/2 with 50 fF of line capacitance. Outputs loaded by the switch
+gates that they drive (estimates from the interface's loads); p2d is internal,
+read as xdut.p2d. 10-90 % edges of p1x, p2, pc, pdac1, pdac2 (and complements)
+in cycle 1, of rst and rstb at EN's rise.
+Timeline: CLK rises at 0.5 us + k T, falls at 4.40625 us + k T (T = 7.8125 us).
+CAL high 1.0 to 1.6 us while EN is low (EN-low state with CAL high); EN rises
+at 2.0 us, during CLK high. Edges are measured in the p2 of cycle 1
+(12.219 to 16.125 us) and of cycle 3 (27.844 to 31.75 us); power over cycles 1 to 3.
+```
+
+### dac.sp
+
+The 3-level DAC driven by fr_clkgen, against stand-ins for int1's top plates and a latch. It prints the levels, settling, charge into the summing node and break-before-make margins.
+
+```text
+Top plates: each side carries Cs stand-in of 8 units (2 pF) to ground, so 4 pF
+(8 + 8 units) in all, and goes through T-gates (p1 and p2, as in int1) to a 0.45 V
+source (100 ohm) that stands in for int1's summing node and vcmi.
+References and vcm from the host through 100 ohm. Phases from fr_clkgen with the
+clkgen bench's loads. qh / ql from a latch stand-in (1 ns edges, 1 kohm), set
+140 ns after each CLK fall: inside p2 and ahead of pdac1 at every corner and
+crossing (at 240 ns, pdac1 of the fast crossings came first);
+y in the p2 of cycles 0..6: +1 +1 0 0 -1 -1 +1.
+CLK rises at 0.5 us + k T, falls at 4.40625 us + k T (T = 7.8125 us); EN rises at 2 us.
+p2 of cycle k: 4.40625 + k T to 8.3125 + k T.
+Prints: bottom-plate differential 2 ns before the end of p2 at each level
+(v_pos_mv, v_zero_mv, v_neg_mv, and after a change), settle_0p1pct_ns (pdac2's
+rise to 0.1 % of full scale), settle_err_uv (end of p2 against +-(vrefp - vrefn)
+and 0), differential charge into the summing node in p2 (q_pos_pc, q_zero_fc,
+q_neg_pc, q_asym_ppm), break-before-make margins (bbm_open_ns, bbm_close_ns; a
+switch counts as conducting once its NMOS gate is above 0.3 V or its PMOS gate
+below VDD - 0.3 V), overlap_ns (time that the short and a reference switch
+conduct together, plus 3.9 us for every reference switch that turns on where it
+must stay off), ref_charge_pc (largest charge from one reference in one cycle).
+```
+
+### sum.sp
+
+One fr_sum against its charge-sharing equation.
+
+```text
+x = +0.1 V, v1 = +0.05 V, v2 = -0.02 V differential about vcm; references of the H
+instance (refp = vrefn, refn = vrefp).  Expected (outn - outp) after p2:
+  (Cx/Ctot)(x + 4 v1 + 4 v2 - 0.4) = (2/19)(0.1 + 0.2 - 0.08 - 0.4) = -18.9 mV
+less the attenuation of the top-plate wiring and switch junctions.  top_cm_mv: the
+comparator's input CM after sharing (0.8 V nominal).
+Phases from sources through 100 ohm with 2 ns edges: p1 0..3.9 us, p1d 10 ns later,
+p2 from 3.93 us.
+```
+
+### ota2_ac.sp
+
+OTA2's differential and common-mode loop gains in int2's p1 and p2 configurations, its DC gain and idle current.
+
+```text
+Two copies, each with its own fr_bias (ib2 feeds the OTA): copy 1 in int2's p1
+configuration, copy 2 in p2.  Loads from cap_mim_m3_1 50 fF units (w = l = 4.85, as fr_int2):
+  p1: Cint2 = 8 units (0.4 pF) from each output to its summing node (only parasitics there);
+      load = both fr_sum C2 = 16 units (0.8 pF) a side; CMFB Cc = 4 units a side to cmfb.
+  p2: Cint2 = 8 units feedback; C2s = 4 units (0.2 pF) from the summing node to the
+      top-plate side (bottom plates shorted P to N: AC ground for the differential loop);
+      CMFB Cc 4 units + Cr 2 units a side to cmfb; no sampling load.
+Bench-only ideal elements (never in a cell): the host's IBIAS; a DC servo for the output
+common mode (Bcm on cmfb through 1e15 H); a DC servo for the differential operating point
+(summing nodes and gates fed through 1e15 H from vcmi -+ (outp - outn)/2); the loop break at
+the OTA gates (each gate fed for AC through 1 F from vinj = +-1/2, its summing node left
+on the real network).  T = -(v(sump) - v(sumn)) / (v(gate inn) - v(gate inp)); the summing
+node misses the OTA's gate capacitance, so T reads a little high (PM pessimistic; see
+ota1_ac.sp for the comparison with an exact two-injection measurement).
+dc_gain_db: -(v(outp) - v(outn)) / vinj at 0.1 Hz, the worse copy.
+cm_gain_db, cm_gain: output common mode / cmfb at 0.1 Hz (second AC run, copy 2), in dB
+and signed (negative: cmfb up pulls the common mode down).
+cm_offset_mv: V*(cmfb) - vbcm of copy 2, the output CM error that int2's SC CMFB leaves.
+vos_mv: input-referred offset of copy 2, read as outp - outn under the unity DC servo.
+Copies 3 and 4 repeat copies 1 and 2 with the gates on the summing nodes (no
+differential break) and the common-mode loop broken at cmfb: the OTA's cmfb port on
+cm3 / cm4, the CMFB capacitors' plates on cc3 / cc4, a series voltage injection
+between them and a current injection into cc, one run each (double injection,
+benches/loopgain.py): cm_loop_p1_db and _p2_db at 100 Hz, cm_ugf_*_hz, cm_pm_*_deg
+and cm_pm_deg, the worse.
+vcmi_v: fr_bias's vcmi.  i_ota_ua: OTA2's supply current at the operating point.
+```
+
+### ota_swing.sp
+
+Both OTAs' DC gain against their differential output: the linear range that the integrators' swings are held to, and the model's gains and ranges.
+
+```text
+Each OTA with fr_bias's 1 uA sink and vcmi as bench elements, its output CM held at vcm
+by a servo on cmfb (as in the AC benches), and a DC servo that sets the differential
+output: the gates sit at vcmi -+ (outp - outn - vd)/2, so outp - outn follows vd within
+1/A.  vd is swept over +-1 V; A(vd) = d(outp - outn)/d(inp - inn).
+Figures, per OTA: gain_mid_db at vd = 0, and the lowest and highest output of one side
+(vcm -+ vd/2) at which A is still half of its value at vd = 0 (swing_lo_v, swing_hi_v):
+the linear output range that the integrators' swings are held to.
+```
