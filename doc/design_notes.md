@@ -32,7 +32,6 @@ Junction areas: one finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 fr_ota2 is the second integrator's amplifier: a plain PMOS-input folded cascode, fully differential, with no CMFB of its own (fr_int2's switched-capacitor CMFB drives cmfb). It keeps fr_ota1's conventions. Read this before you change its currents or its compensation.
 
 ```text
-
 Small-signal gain from cmfb to the output common mode (benches/ota2_ac.sp, cm_gain_db):
 Acm = -gm_cm x Rout_cm, gm_cm = 2 x 6.1 uS a side, |Acm| = 71 to 74 dB (about -4600 tt),
 inverting.  The cmfb node carries the gates of 4 units (4 x 64 um2, about 1.4 pF).
