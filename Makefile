@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONVERSION_MINUTES := 25
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all conversion test unit layout signoff pending speed switch-ron blocks crossings excursions flow cal-logic sndr plots clean
+.PHONY: all conversion test unit layout signoff pending speed switch-ron blocks crossings excursions flow cal-logic sndr plots overload clean
 
 all: conversion
 
@@ -95,3 +95,8 @@ plots: layout
 
 clean:
 	rm -rf build
+
+# R4.10: recovery from three times full scale, transistors (core extracted) and the model
+# on the same stimulus, at tt and ss_hot (outside CI; about 30 CPU-minutes a corner)
+overload: layout
+	$(SIGNOFF) sim crossings/crossings.toml overload --corner tt,ss_hot -j 2 --out build/overload

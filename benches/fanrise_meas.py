@@ -123,18 +123,24 @@ def recovery_cycles(v1, v2, normal, back, margin=1.25):
     """Cycles after the input comes back (index back) until both integrators stay within
     margin times their normal peaks for the rest of the record.
 
-    v1, v2: one value a cycle; normal: (start, stop) indices of a stretch in the normal
-    pattern before the overload, whose largest |v1| and |v2| are the normal peaks.
-    Returns (cycles, peak1, peak2); cycles is len(v1) - back when the record ends
-    outside (never recovered)."""
+    v1, v2: one value a cycle; normal: (start, stop) index pairs of stretches in the
+    normal pattern (before the overload and at the record's end), whose largest |v1| and
+    |v2| are the normal peaks. Returns (cycles, peak1, peak2); cycles is len(v1) - back
+    when the record ends outside (never recovered)."""
     a, b = np.asarray(v1, dtype=float), np.asarray(v2, dtype=float)
-    start, stop = normal
     if a.size != b.size or a.size == 0 or not np.all(np.isfinite(a)) \
             or not np.all(np.isfinite(b)):
         raise MeasError("recovery: v1 and v2 need equal, finite records")
-    if not 0 <= start < stop <= back < a.size:
-        raise MeasError("recovery: the normal stretch must come before the input's return")
-    peak1, peak2 = float(np.max(np.abs(a[start:stop]))), float(np.max(np.abs(b[start:stop])))
+    if not 0 <= back < a.size:
+        raise MeasError("recovery: the input's return lies outside the record")
+    picked = np.zeros(a.size, dtype=bool)
+    for start, stop in normal:
+        if not 0 <= start < stop <= a.size:
+            raise MeasError(f"recovery: normal stretch {start}..{stop} outside the record")
+        picked[start:stop] = True
+    if not picked.any():
+        raise MeasError("recovery: no normal stretch")
+    peak1, peak2 = float(np.max(np.abs(a[picked]))), float(np.max(np.abs(b[picked])))
     if not (peak1 > 0 and peak2 > 0):
         raise MeasError("recovery: no normal pattern (zero peaks)")
     inside = (np.abs(a[back:]) <= margin * peak1) & (np.abs(b[back:]) <= margin * peak2)

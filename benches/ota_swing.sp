@@ -27,7 +27,7 @@ CL2N o2n 0 0.8p
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 .save v(o1p) v(o1n) v(g1p) v(g1n) v(o2p) v(o2n) v(g2p) v(g2n) v(vd) v(vcmb)
 .control
-dc vd -1 1 0.005
+dc vd -2.4 2.4 0.005
 let vcmv = v(vcmb)[0]
 let k = 0
 foreach ota 1 2
@@ -66,6 +66,15 @@ foreach ota 1 2
   echo "ota{$ota}_gain_mid_db = $&gain_mid_db"
   echo "ota{$ota}_swing_lo_v = $&swing_lo_v"
   echo "ota{$ota}_swing_hi_v = $&swing_hi_v"
+  * saturated output: the smaller differential output at the sweep's ends, where the
+  * servo drives the gates 0.3 V or more past balance
+  let vo_lo = abs(vo[0])
+  let vo_hi = abs(vo[n-1])
+  let sat_v = vo_lo
+  if vo_hi < sat_v
+    let sat_v = vo_hi
+  end
+  echo "ota{$ota}_sat_v = $&sat_v"
 end
 .endc
 .end

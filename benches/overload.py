@@ -18,8 +18,12 @@ VIN_OVER = 1.2
 N_BEFORE = 30
 N_OVER = 50
 N_AFTER = int(os.environ.get("FANRISE_OVERLOAD_AFTER", "120"))
-NORMAL = (10, N_BEFORE)     # the normal pattern's stretch, after the start-up
-TAIL = 60                   # the mean code's window: the run's last cycles
+TAIL = 60                   # the run's last cycles: the mean code's window
+# the normal pattern: after the start-up and before the step, and the run's last cycles
+NORMAL_BEFORE = (10, N_BEFORE)
+# the band about the normal peaks: a DC input's pattern wanders, and at 1.25 times its
+# peaks one late excursion of v2 read as 49 cycles where the states had settled in 14
+MARGIN = 1.5
 SAVED = ["v(qh)", "v(ql)", "v(xfr.v1p)", "v(xfr.v1n)", "v(xfr.v2p)", "v(xfr.v2n)",
          "v(xfr.pc)", "v(xfr.shp)", "v(xfr.shn)", "v(xfr.slp)", "v(xfr.sln)",
          "v(xfr.qhb)", "v(xfr.qlb)", "v(xfr.pdac1)", "v(xfr.pdac2)"]
@@ -36,8 +40,10 @@ def stimulus():
 def figures(kind, y, v1, v2, back):
     """(name, value) pairs of one run: recovery cycles, normal peaks, the overload's peaks
     and the mean code's error over the last TAIL cycles."""
-    cycles, peak1, peak2 = fm.recovery_cycles(v1, v2, NORMAL, back)
-    over = slice(NORMAL[1], back)
+    n = len(v1)
+    cycles, peak1, peak2 = fm.recovery_cycles(v1, v2, [NORMAL_BEFORE, (n - TAIL, n)], back,
+                                              margin=MARGIN)
+    over = slice(N_BEFORE, back)
     return [(f"{kind}_recovery_cycles", cycles),
             (f"{kind}_recovery_us", cycles * fd.T * 1e6),
             (f"{kind}_v1_normal_peak", peak1), (f"{kind}_v2_normal_peak", peak2),

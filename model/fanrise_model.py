@@ -25,7 +25,14 @@ N_TRIM = 128
 SCALARS = ["unit_v", "int1_leak", "int1_gain_x", "int1_gain_y", "int1_clip",
            "int2_leak", "int2_gain", "int2_clip",
            "sum_h_c1", "sum_h_c2", "sum_h_th", "sum_l_c1", "sum_l_c2", "sum_l_th",
-           "sample_gain_error", "sample_quad", "noise_sigma"]
+           "sample_gain_error", "sample_quad", "noise_sigma",
+           "int1_sat", "int1_hold", "int2_sat", "int2_hold"]
+
+# R4.10: the charge each integrator holds past its saturated output (DAC units at its
+# output), which the way back must undo first; from the transistors' overload run at tt
+# (crossings/crossings.toml overload, core extracted): int1's output left its 2.105-unit
+# limit 0.07 units late on the first cycle back, int2's lost the next 0.38 units of steps.
+INT_HOLD = {"int1_hold": 0.07, "int2_hold": 0.38}
 
 # cap_mim_m3_1 groups by cell and nets (top plate, bottom plate), both sides
 INT_CAPS = {
@@ -177,8 +184,8 @@ def integrator_caps(p, text, work):
 
 # ---------------------------------------------------------------- OTA gain and range
 def ota_gain_range(p, work):
-    """DC gain (times) and linear output range (V a side) of both OTAs, from
-    benches/ota_swing.sp with this sample's header and netlist."""
+    """DC gain (times), linear output range (V a side) and saturated differential output
+    (V) of both OTAs, from benches/ota_swing.sp with this sample's header and netlist."""
     try:
         body = open(os.path.join(ROOT, "benches", "ota_swing.sp")).read().splitlines()
     except OSError as e:
@@ -191,6 +198,7 @@ def ota_gain_range(p, work):
         out[f"ota{ota}_gain"] = 10 ** (figure(log, f"ota{ota}_gain_mid_db") / 20)
         out[f"ota{ota}_swing_lo_v"] = figure(log, f"ota{ota}_swing_lo_v")
         out[f"ota{ota}_swing_hi_v"] = figure(log, f"ota{ota}_swing_hi_v")
+        out[f"ota{ota}_sat_v"] = figure(log, f"ota{ota}_sat_v")
     return out
 
 
@@ -622,6 +630,11 @@ def block_parameters(p):
     params = {"unit_v": UNIT_V,
               "int1_clip": clip_units(gains["ota1_swing_lo_v"], gains["ota1_swing_hi_v"], p["vcm"]),
               "int2_clip": clip_units(gains["ota2_swing_lo_v"], gains["ota2_swing_hi_v"], p["vcm"])}
+    for k in (1, 2):
+        params[f"int{k}_sat"] = gains[f"ota{k}_sat_v"] / UNIT_V
+        if not params[f"int{k}_sat"] >= params[f"int{k}_clip"]:
+            raise fm.MeasError(f"OTA{k} saturates below the end of its linear range")
+    params.update(INT_HOLD)
 
     # read integrator and DAC capacitors
     caps = integrator_caps(p, text, os.path.join(base, "caps"))
@@ -662,6 +675,8 @@ def block_parameters(p):
         "ota2_gain_db": 20 * math.log10(gains["ota2_gain"]),
         "ota1_range_mv": params["int1_clip"] * UNIT_V * 1e3,
         "ota2_range_mv": params["int2_clip"] * UNIT_V * 1e3,
+        "ota1_sat_mv": params["int1_sat"] * UNIT_V * 1e3,
+        "ota2_sat_mv": params["int2_sat"] * UNIT_V * 1e3,
         "cs_pf": (caps["cs_p"] + caps["cs_n"]) / 2 * 1e12,
         "cdac_pf": (caps["cdac_p"] + caps["cdac_n"]) / 2 * 1e12,
         "cint1_pf": (caps["cint_p"] + caps["cint_n"]) / 2 * 1e12,

@@ -12,12 +12,13 @@ module fr_model (
 );
 
     // block parameters, read at time 0
-    localparam int N_SCALAR = 17;
+    localparam int N_SCALAR = 21;
     localparam int N_TRIM = 128;
 
     real unit_v;
     real int1_leak, int1_gain_x, int1_gain_y, int1_clip;
     real int2_leak, int2_gain, int2_clip;
+    real int1_sat, int1_hold, int2_sat, int2_hold;
     real sum_h_c1, sum_h_c2, sum_h_th;
     real sum_l_c1, sum_l_c2, sum_l_th;
     real sample_gain_error, sample_quad;
@@ -26,6 +27,7 @@ module fr_model (
 
     // loop state
     real v1, v2, u;
+    real w1, w2;        // charge states: the outputs until they saturate
     integer y;
     logic clipped;
     longint unsigned clip_count;
@@ -51,6 +53,10 @@ module fr_model (
             14: return "sample_gain_error";
             15: return "sample_quad";
             16: return "noise_sigma";
+            17: return "int1_sat";
+            18: return "int1_hold";
+            19: return "int2_sat";
+            20: return "int2_hold";
             default: return "";
         endcase
     endfunction
@@ -129,8 +135,15 @@ module fr_model (
         sample_gain_error = scalars[14];
         sample_quad = scalars[15];
         noise_sigma = scalars[16];
+        int1_sat = scalars[17];
+        int1_hold = scalars[18];
+        int2_sat = scalars[19];
+        int2_hold = scalars[20];
         if (!(unit_v > 0.0) || !(int1_clip > 0.0) || !(int2_clip > 0.0) || noise_sigma < 0.0)
             $fatal(1, "fr_model: %s: unit_v and the clips must be positive, noise_sigma not negative", path);
+        if (!(int1_sat >= int1_clip) || !(int2_sat >= int2_clip) || !(int1_hold >= 0.0)
+            || !(int2_hold >= 0.0))
+            $fatal(1, "fr_model: %s: each saturation must reach its clip, the holds not negative", path);
     endtask
 
     // Seed the noise (splitmix64, never zero)
@@ -175,6 +188,8 @@ module fr_model (
         seed_noise();
         v1 = 0.0;
         v2 = 0.0;
+        w1 = 0.0;
+        w2 = 0.0;
         u = 0.0;
         y = 0;
         qh = 0;
@@ -185,12 +200,14 @@ module fr_model (
 
     // Run one cycle per rising edge
     always @(posedge clk) begin
-        real x, x_sampled, offset, noise, u_h, u_l, v1_next, v2_next;
+        real x, x_sampled, offset, noise, u_h, u_l, w1_next, w2_next;
         logic high, low, hit;
         if (!en) begin
             // clear integrators and latches
             v1 = 0.0;
             v2 = 0.0;
+            w1 = 0.0;
+            w2 = 0.0;
             u = 0.0;
             y = 0;
             qh <= 0;
@@ -214,17 +231,23 @@ module fr_model (
             qh <= high;
             ql <= low;
 
-            // integrate, leak and clip
+            // integrate, leak and saturate
             // The offset, the noise and the sampling error enter int1 alone, because the
             // summation takes x from the pins. With OTA gain A, charge conservation on
             // the summing node gives int1_leak = Cint (1 + 1/A) / (Cint (1 + 1/A) + (Cs + Cdac)/A).
-            v1_next = int1_leak * v1 + int1_gain_x * (x_sampled + offset + noise)
+            // Saturation: an output stops at its OTA's saturated level (sat); the charge
+            // state w runs on past it by at most hold, which the summing node keeps and
+            // the way back must first undo; charge beyond that is lost.
+            // int2 takes v1 as it was in this cycle's p1
+            w1_next = int1_leak * w1 + int1_gain_x * (x_sampled + offset + noise)
                       - int1_gain_y * y;
-            v2_next = int2_leak * v2 + int2_gain * v1;
-            hit = v1_next > int1_clip || v1_next < -int1_clip
-                  || v2_next > int2_clip || v2_next < -int2_clip;
-            v1 = clip(v1_next, int1_clip);
-            v2 = clip(v2_next, int2_clip);
+            w2_next = int2_leak * w2 + int2_gain * v1;
+            w1 = clip(w1_next, int1_sat + int1_hold);
+            v1 = clip(w1, int1_sat);
+            w2 = clip(w2_next, int2_sat + int2_hold);
+            v2 = clip(w2, int2_sat);
+            // a count of the cycles that leave an OTA's linear range (clip)
+            hit = v1 > int1_clip || v1 < -int1_clip || v2 > int2_clip || v2 < -int2_clip;
             clipped = hit;
             if (hit) clip_count = clip_count + 1;
         end

@@ -264,31 +264,40 @@ def test_recovery_cycles_known():
     v1 = np.array([0.3, -0.2] * 5 + [1.6] * 10 + [1.2, -0.9, 0.5, 0.6, -0.5, 0.2, 0.38]
                   + [0.1, -0.3] * 10)
     v2 = np.array([0.5, -0.4] * 5 + [2.0] * 10 + [0.0] * 7 + [0.2, -0.6] * 10)
-    cycles, p1, p2 = fm.recovery_cycles(v1, v2, (0, 10), 20)
+    cycles, p1, p2 = fm.recovery_cycles(v1, v2, [(0, 10)], 20)
     assert (p1, p2) == (pytest.approx(0.3), pytest.approx(0.5))
     assert cycles == 7
     # the band is margin times the peak: 0.38 is outside at 1.25 and inside at 1.3
-    assert fm.recovery_cycles(v1, v2, (0, 10), 20, margin=1.3)[0] == 5
+    assert fm.recovery_cycles(v1, v2, [(0, 10)], 20, margin=1.3)[0] == 5
     # v2 alone late out of band counts (the second integrator is checked too)
     v2_late = v2.copy()
     v2_late[30] = 0.9
-    assert fm.recovery_cycles(v1, v2_late, (0, 10), 20)[0] == 11
+    assert fm.recovery_cycles(v1, v2_late, [(0, 10)], 20)[0] == 11
     # an already normal record recovers at once; a record that ends outside never does
-    assert fm.recovery_cycles(v1[:10].tolist() * 3, v2[:10].tolist() * 3, (0, 10), 20)[0] == 0
+    assert fm.recovery_cycles(v1[:10].tolist() * 3, v2[:10].tolist() * 3, [(0, 10)], 20)[0] == 0
     v1_end = v1.copy()
     v1_end[-1] = 2.0
-    assert fm.recovery_cycles(v1_end, v2, (0, 10), 20)[0] == v1.size - 20
+    # a stretch at the record's end widens the band to 0.5 for v1: 0.6 is the last outside
+    tail = [(0, 10), (len(v1) - 4, len(v1))]
+    v1_tail = v1.copy()
+    v1_tail[-2] = 0.4
+    assert fm.recovery_cycles(v1_tail, v2, tail, 20)[:2] == (4, pytest.approx(0.4))
+    assert fm.recovery_cycles(v1_end, v2, [(0, 10)], 20)[0] == v1.size - 20
 
 
 def test_recovery_cycles_rejects_bad_input():
     v = np.linspace(-0.2, 0.2, 40)
     with pytest.raises(fm.MeasError):
-        fm.recovery_cycles(v, v[:-1], (0, 10), 20)
+        fm.recovery_cycles(v, v[:-1], [(0, 10)], 20)
     with pytest.raises(fm.MeasError):
-        fm.recovery_cycles(v, v, (10, 30), 20)       # normal stretch after the return
+        fm.recovery_cycles(v, v, [(30, 45)], 20)     # stretch past the record's end
     with pytest.raises(fm.MeasError):
-        fm.recovery_cycles(np.zeros(40), v, (0, 10), 20)
+        fm.recovery_cycles(v, v, [], 20)             # no stretch
+    with pytest.raises(fm.MeasError):
+        fm.recovery_cycles(v, v, [(0, 10)], 40)      # the return outside the record
+    with pytest.raises(fm.MeasError):
+        fm.recovery_cycles(np.zeros(40), v, [(0, 10)], 20)
     bad = v.copy()
     bad[25] = np.nan
     with pytest.raises(fm.MeasError):
-        fm.recovery_cycles(bad, v, (0, 10), 20)
+        fm.recovery_cycles(bad, v, [(0, 10)], 20)

@@ -429,3 +429,44 @@ def test_comparator_split_rejects_bad_ramps():
     bad[3] = np.nan
     with pytest.raises(fm.MeasError):
         model.comparator_split(x, bad, 0.4)
+
+
+def test_icarus_saturation_holds_then_recovers(icarus, tmp_path):
+    # R4.10: int1 linear to 0.6 units, saturated at 1.0, holding 0.3 units past it.
+    # At three times full scale (x = 1.5 units, y = +1) int1 gains 0.25 a cycle until its
+    # charge state stops at 1.3; its output stops at 1.0. Back at x = 0.25, each cycle
+    # takes 0.375 off the state, so the output leaves 1.0 only on the first cycle back
+    # at 1.3 - 0.375 = 0.925.
+    params = read_params(NOMINAL)
+    params.update({"int1_clip": 0.6, "int1_sat": 1.0, "int1_hold": 0.3,
+                   "int2_clip": 3.0, "int2_sat": 3.0, "int2_hold": 0.0,
+                   "sum_h_c2": 0.0, "sum_l_c2": 0.0})
+    path = str(tmp_path / "sat.params")
+    model.write_parameters(params, path)
+    vin = np.concatenate((np.full(20, 1.2), np.full(5, 0.2)))
+    r, output = run_icarus(icarus, path, vin)
+    assert r.returncode == 0, r.stdout + r.stderr
+    rec = model.read_record(output, vin.size)
+    assert np.all(rec["y"][:20] == 1)
+    assert rec["v1"][6] == pytest.approx(1.0) and rec["v1"][19] == pytest.approx(1.0)
+    assert rec["v1"][20] == pytest.approx(1.0)
+    assert rec["v1"][21] == pytest.approx(0.925)
+    assert rec["v1"][22] == pytest.approx(0.55)
+    # the cycles that end past the linear range are counted: 0.75 after the third
+    # cycle to 0.925 after the 21st
+    assert "25 cycles, 19 clipped" in r.stdout, r.stdout
+    # with no hold the output leaves at once: 1.0 - 0.375
+    params["int1_hold"] = 0.0
+    model.write_parameters(params, path)
+    r, output = run_icarus(icarus, path, vin)
+    rec = model.read_record(output, vin.size)
+    assert rec["v1"][21] == pytest.approx(0.625)
+
+
+def test_icarus_refuses_a_saturation_below_the_clip(icarus, tmp_path):
+    params = read_params(NOMINAL)
+    params["int2_sat"] = params["int2_clip"] - 0.1
+    path = str(tmp_path / "low.params")
+    model.write_parameters(params, path)
+    r, output = run_icarus(icarus, path, np.full(10, 0.1))
+    assert r.returncode != 0 or "FATAL" in r.stdout + r.stderr
