@@ -215,9 +215,9 @@ XD2 nb2 nb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=2
 XDT nbt nbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDC nbc nbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XO gp gn op on cm fp fn vb nb1 vdd 0 fr_ota1
-* trim at mid-code: its common-mode current into the fold nodes (bench, noiseless)
-ITP vdd fp 0.384u
-ITN vdd fn 0.378u
+* trim at mid-code: 64 units into each fold node, equal (bench, noiseless)
+ITP vdd fp 0.381u
+ITN vdd fn 0.381u
 * bench DC servos through noiseless 1e15 H chokes: output common mode on cmfb, summing
 * nodes at vcmi -+ (outp - outn)/2; open at every analysed frequency (>= 0.5 Hz)
 BCM cmx 0 v = v(vb) + 30*((v(op)+v(on))/2 - v(vcmb))
