@@ -84,6 +84,16 @@ set stripin [expr {$mx2 - $capx}]
 set stripout [expr {$bx2 - $capx}]
 set stubin [expr {$sx1 - $capx}]
 
+# Generate and measure the Cr half unit: 125 fF, wider and lower than a unit, so that four
+# fit in rows 2 and 3 of the middle column with 1.34 um from each MIM to unrelated metal3
+set halfcell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 13.0 l 4.6]
+load $halfcell
+lassign [extent mimcap -20 -20 20 20] hx1 hy1 hx2 hy2
+lassign [extent m3 -20 -20 20 20] hbx1 hby1 hbx2 hby2
+set hcapx [expr {($hx1 + $hx2) / 2.0}]
+set hcapy [expr {($hy1 + $hy2) / 2.0}]
+set hstripout [expr {$hbx2 - $hcapx}]
+
 # Generate and measure a switch: gate contact toward its gate lines, guard-ring metal on the strap side
 proc device {type w l} {
     global devcell
@@ -131,10 +141,10 @@ set left_plan {
     {CiN CsP CiN CsN}
     {CsN CiP CiN CiP}
 }
-set middle_plan {CcN CcP CrP CrN CcP CcN}
+set middle_plan {CcN CcP Cr Cr CcP CcN}
 set plates {
     CsP {tpp bp} CsN {tpn bn} CiP {sump outp} CiN {sumn outn}
-    CcP {cmfb outp} CcN {cmfb outn} CrP {rcp rop} CrN {rcn ron}
+    CcP {cmfb outp} CcN {cmfb outn} CrP {rcp rop} CrN {rcn ron} Cr {- -}
 }
 set swap_map {
     inp inn inn inp bp bn bn bp tpp tpn tpn tpp sump sumn sumn sump
@@ -280,9 +290,10 @@ proc side {c r} {
     return 1
 }
 
-# Place the units and their dummy ring
+# Place the units and their dummy ring; rows 2 and 3 of the middle column hold the Cr halves
 for {set c -1} {$c <= 9} {incr c} {
     for {set r -1} {$r <= 6} {incr r} {
+        if {$c == 4 && $r in {2 3}} continue
         set x [col_x $c]
         set y [u [expr {[row_y $r] - $capy}]]
         if {[side $c $r] < 0} {
@@ -292,7 +303,23 @@ for {set c -1} {$c <= 9} {incr c} {
         }
     }
 }
-puts "fr_int1: 88 capacitor units placed"
+puts "fr_int1: 86 capacitor units placed"
+
+# Stack the Cr halves in common centroid (P N N P), each facing its own channel
+set half_pitch 6.45
+set y_mid [expr {([row_y 2] + [row_y 3]) / 2.0}]
+set halves {}
+foreach k {-1.5 -0.5 0.5 1.5} t {CrP CrN CrN CrP} {
+    set y [expr {$y_mid + $k * $half_pitch}]
+    lassign [dict get $plates $t] tn bn
+    if {$bn eq "rop"} {
+        getcell $halfcell h child 0 0 parent [u $hcapx] [u [expr {$y - $hcapy}]]
+    } else {
+        getcell $halfcell child 0 0 parent [u [expr {-$hcapx}]] [u [expr {$y - $hcapy}]]
+    }
+    lappend halves [list $tn $bn $y]
+}
+puts "fr_int1: 4 Cr half units placed"
 
 # Outer columns (metal4): top-plate nets, then bottom-plate nets, innermost first
 set outer_left [expr {[col_x -1] - $half - 0.2 - 2.7}]
@@ -369,11 +396,17 @@ proc highest {nets which} {
     for {set r 0} {$r <= 5} {incr r} {
         if {[lindex [dict get $::plates [kind 4 $r]] $which] in $nets} { lappend high [row_y $r] }
     }
+    foreach h $::halves {
+        if {[lindex $h $which] in $nets} { lappend high [lindex $h 2] }
+    }
     maxof $high
 }
 foreach {net x} {cmfb 0.0 rcp -3.3 rcn 3.3} {
     for {set r 0} {$r <= 5} {incr r} {
         if {[lindex [dict get $plates [kind 4 $r]] 0] eq $net} { via via4 $x [row_y $r] }
+    }
+    foreach h $halves {
+        if {[lindex $h 0] eq $net} { via via4 $x [lindex $h 2] }
     }
     set high [highest [list $net [swap $net]] 0]
     rect m5 [expr {$x - 0.8}] [expr {$y_low - 0.8}] [expr {$x + 0.8}] [expr {$high + 0.8}]
@@ -388,6 +421,12 @@ foreach {net x} {outp -7.6 rop -8.3 outn 7.6 ron 8.3} {
         if {[lindex [dict get $plates [kind 4 $r]] 1] ne $net} continue
         set y [row_y $r]
         rect m3 [expr {$s * ($stripout - 0.2)}] [expr {$y - 0.3}] [expr {$x + $s * 0.165}] [expr {$y + 0.3}]
+        via via2 $x $y
+    }
+    foreach h $halves {
+        lassign $h tn bn y
+        if {$bn ne $net} continue
+        rect m3 [expr {$s * ($hstripout - 0.2)}] [expr {$y - 0.3}] [expr {$x + $s * 0.165}] [expr {$y + 0.3}]
         via via2 $x $y
     }
     set high [highest [list $net [swap $net]] 1]

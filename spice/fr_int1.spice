@@ -132,7 +132,10 @@ XCCP1 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCCP2 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCCN1 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCCN2 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-* CMFB Cr: 1 unit = 0.25 pF a side, top plate on the cmfb side
-XCRP1 rcp rop sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCRN1 rcn ron sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* CMFB Cr: 0.25 pF a side in two halves (2 fF/um2 x 13.15 x 4.75 = 125 fF), top plate on
+* the cmfb side; the layout stacks them P N N P (common centroid)
+XCRP1 rcp rop sky130_fd_pr__cap_mim_m3_1 w=13.0 l=4.6
+XCRP2 rcp rop sky130_fd_pr__cap_mim_m3_1 w=13.0 l=4.6
+XCRN1 rcn ron sky130_fd_pr__cap_mim_m3_1 w=13.0 l=4.6
+XCRN2 rcn ron sky130_fd_pr__cap_mim_m3_1 w=13.0 l=4.6
 .ends fr_int1
