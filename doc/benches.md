@@ -119,6 +119,35 @@ Environment (set by `signoff`): SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_VCM, SIGNOFF_IBIAS.  Prints `name = number`
 figures, ending with vn_inband_uv; exits non-zero on any failure.
 
+## int1_sampling.sp
+
+A deck of signoff/core.toml on the drawn fr_int1 and fr_ota1 (extracted), for review case
+R2.1. One fr_int1 with fr_ota1 sits among the modulator's own fr_bias and fr_trim at code 64
+(their schematics, through the configuration's spice.include), so VCMI, the OTA's bias and
+the fold currents follow the corner and the mismatch sample. The DAC's capacitors hang at
+zero on the top-plate nodes and the next stages' sampling load is 1 pF a side. The input
+comes through 10 kohm a pin.
+
+Four cycles of 9.38 us take one sample each, of +0.04, -0.04, +0.4 and -0.4 V. Each cycle
+opens with a 1.5 us reset in p1 while the input holds the opposite level, then the input
+steps and is sampled for 3.87 us (the modulator's p1), so the input T-gates carry a step of
+twice the level into Cs. A cycle's step is v1 at the end of p2 less v1 at the end of p1,
+which drops what the reset leaves behind. With G the step over a1 = 0.5 times the input
+difference:
+
+  odd_ppm    (G(+-0.4 V) / G(+-0.04 V) - 1) x 1e6, the row int1_fs_odd at every corner
+  even_ppm   (steps at +0.4 and -0.4 V less steps at +0.04 and -0.04 V) / (a1 x 0.4 V)
+             x 1e6, the row int1_fs_even over 10 mismatch samples at tt (a nominal run
+             is symmetric and holds it near zero)
+  gain_small, gain_large   G at each level (Cs/Cint1 of the netlist against 0.5)
+  track_ppm  how far Cs's bottom plates are from the input pins at the end of the +0.4 V
+             sample
+  settle_ppm the last 1.5 us of v1 in that cycle's p2
+  vcmi_mv    fr_bias's VCMI at that time
+
+Both rows allow +-150 ppm. A term d gives a harmonic near d/4 at full scale, so 150 ppm is
+-88.4 dBc, 10 dB under the 78 dB stretch SNDR. The deck takes about 13 s at one corner.
+
 ## sndr.py
 
 The model runs a coherent tone near 50 Hz over 2^18 cycles at a sweep of amplitudes up

@@ -426,6 +426,27 @@ and compared QH/QL at every read with the reference run.
    circuit (0.34 ppm on the block before the change). Fix: the bench reads the running
    integral at the window's ends for the summing-node and reference charges; -0.2 to
    +0.4 ppm at the four corners and the four crossings.
+7. The row int1_fs_asym could not fail. `benches/int1_sampling.sp` read
+   (v1a + v1b - 2 v1z)/0.2, an even-order term that a nominal fully differential run holds
+   at zero by symmetry, and its operating point charged Cs to the input with p1 high, so the
+   input T-gates never carried a step. With the four input T-gates of fr_int1 at W 0.42,
+   L 20 (about 100 times weaker) the old deck still read 4.7 ppm at tt against its
+   +-400 ppm. Fix: one fr_int1 with fr_ota1 samples +-0.04 V and +-0.4 V, each after the
+   input has held the opposite level through a reset, and the row int1_fs_odd holds the
+   odd-order gain difference to +-150 ppm. The even-order term is judged only over
+   mismatch samples (int1_fs_even). Weakened run, tt, extracted netlists with those four
+   devices edited in a scratch copy (`build/scratch/int1_weak_tt`: run.sp and cells.spice
+   from `signoff sim signoff/core.toml int1_sampling --corner tt`, the four devices from
+   inp/inn to bp/bn set to w=0.42 l=20, then `ngspice -b run.sp`): odd_ppm -45,330
+   (track_ppm -117,918, Cs left 12 % short of the input) against -6.5 ppm with the drawn
+   switches.
+8. The noise and sampling benches fed the trim's mid-code currents as 0.384 and 0.378 uA,
+   a 64/63 split where fr_trim gives 64/64 at code 64: a built-in offset of about 0.06 mV
+   at the input. Fix: the noise bench feeds 0.381 uA to each fold node (vn_inband
+   unchanged at 17.839 uV at tt and 18.378 uV at ss_hot, `signoff sim signoff/fanrise.toml
+   noise`, extracted fr_ota1 and fr_int1), and the sampling bench instances fr_bias and
+   fr_trim at code 64, so VCMI (427 mV at ss_hot to 500 mV at ss_cold) and the fold
+   currents follow the corner.
 
 ## Offset bench
 
@@ -467,6 +488,12 @@ and compared QH/QL at every read with the reference run.
     lines ordered in P,N pairs. Fix: a line order mirrored about sump/sumn (sump/sumn
     within 0.1 %), and the middle column's units mirrored with a channel on each side
     (outp/outn within 1.9 %).
+11. fr_int1: CrP and CrN sat in rows 2 and 3 of the middle column, one unit each, so
+    their centroids were a row apart. Two half units a side of w = 13.0, l = 4.6 (one
+    unit's height gave too little room for 1.34 um from each MIM to the other plates' metal3
+    between four halves) are stacked P N N P over those two rows, each facing its own
+    channel; the top-plate lines are unchanged. `signoff run signoff/core.toml --only
+    drc,lvs` passes.
 
 ## Model (model/fr_model.sv, benches/fanrise_model.py)
 
