@@ -82,7 +82,8 @@ core's own bench):
 | trim_dc, unit (nA) / largest step (LSB) | 5.64 / 1.10 | 5.64 / 1.13 | 5.65 / 1.15 | 5.64 / 1.10 | steps <= 0.35 mV at the input |
 | trim_dc, largest MSB carry DNL (LSB) | 0.004 | 0.012 | 0.018 | 0.005 | sigma <= 0.15 |
 | switch_ron, T-gate worst over 0.5-1.1 V, L 0.15 / 0.5 (kohm) | 19.3 / 12.4 | 0.80 / 0.94 | 0.19 / 0.48 | 2.04 / 1.96 | Ron C <= phase/15 |
-| int1_sampling, gain asymmetry at +-0.4 V (ppm) | 0.19 | 0.19 | -0.65 | 0.43 | within +-400 |
+| int1_sampling, odd-order gain at +-0.4 against +-0.04 V (ppm) | -2.2 | -10.5 | -4.2 | -11.4 | within +-150 |
+| int1_sampling, even-order term over 10 mismatch samples (ppm) | -4.1 to 0.2 | -2.1 to -0.4 | -3.0 to -1.9 | -1.6 to 0.5 | within +-150 |
 | dac, break-before-make margin open / close (ns) | 46.4 / 16.7 | 36.1 / 7.3 | 52.9 / 14.6 | 36.6 / 9.0 | > 0 |
 | dac, reference glitches / charge asymmetry +1 to -1 (ppm) | 0 / -0.2 | 0 / 0.3 | 0 / 0.2 | 0 / 0.4 | 0 |
 | clkgen, gaps p2d-p1 / p1d-p2 (ns) | 14.8 / 15.2 | 7.5 / 7.6 | 12.6 / 12.6 | 8.6 / 9.0 | 5 to 20 |
