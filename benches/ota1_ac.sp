@@ -1,5 +1,6 @@
 OTA1 loop gain in the p1 and p2 configurations of int1, DC gain, idle current
-* Two copies, each with its own fr_bias: copy 1 in int1's p1 configuration, copy 2 in p2.
+* Three copies, each with its own fr_bias: copy 1 in int1's p1 configuration, copy 2 in p2,
+* copy 5 in p2 before pdac2 (p2float).
 * Loads from cap_mim_m3_1 250 fF units (w = l = 11.03, as fr_int1 and fr_dac):
 *   p1: Cint1 = 16 units (4 pF) from each output to its summing node (only parasitics
 *       there, beta near 1); load = int2's C2s + both fr_sum C1 = 4 units (1.0 pF) a side;
@@ -7,9 +8,19 @@ OTA1 loop gain in the p1 and p2 configurations of int1, DC gain, idle current
 *   p2: Cint1 = 16 units feedback; Cs + Cdac = 16 units (4 pF) from the summing node to
 *       the top-plate side (bottom plates on low-impedance sources: AC ground here);
 *       CMFB Cc 2 units + Cr 1 unit a side to cmfb; no sampling load.
+*   p2float: as p2, but Cs (8 units) and Cdac (8 units) each end on a floating bottom
+*       plate: from p2's start to pdac2 Cs's plates are open (and Cdac's between pdac1
+*       and pdac2 when y is not 0), so the feedback factor is 0.93 to 0.96 with p2's
+*       light load.  Bottom-plate parasitics to ground: Cs 60 fF a side (the drawn
+*       fr_int1 extracts 78 fF to VSS, 33 fF to the other plate and 75 fF to the
+*       outputs: 60 fF is a floor), Cdac 95 fF (fr_dac is not drawn: its array as Cs's
+*       plus its switches).  Fewer fF raise the feedback factor: the figure is a bound.
+* Wiring between the cells (spice/fanrise.spice's estimates, the same in every copy):
+*   s1p 7 fF, s1n 3 fF, foldp and foldn 2 fF each plus fr_trim's own 5 fF, cmfb 15 fF,
+*   vbcm 10 fF.
 * Bench-only ideal elements (never in a cell):
 *   - the host's IBIAS as a current source; the trim's mid-code common-mode current
-*     (127 units of about 6 nA split 64/63: 0.38 uA into each fold node);
+*     (64 units a side at code 64, as fr_trim: 0.381 uA into each fold node);
 *   - a DC servo for the output common mode: Bcm drives cmfb through LCM = 1e15 H
 *     (a short at DC, open above a few mHz), so cmfb's small-signal node is the OTA's own;
 *   - a DC servo for the differential operating point: each summing node and each gate
@@ -23,13 +34,15 @@ OTA1 loop gain in the p1 and p2 configurations of int1, DC gain, idle current
 *     higher unity-gain frequency and a PM 3 to 4 deg lower (tt 75.9 vs 79.0 deg, ff cold
 *     72.3 vs 76.3); p2 agrees within 0.3 deg.  The figure printed is the pessimistic one.
 * dc_gain_db: -(v(outp) - v(outn)) / vinj at 0.1 Hz (the loads are open there, the
-* 1e15 H chokes are 6e14 ohm), the worse of the two copies.
+* 1e15 H chokes are 6e14 ohm), the worst of the three copies.
 * cm_gain_db, cm_gain: second AC run, vinj off, 1 V AC on cmfb of copy 2 through 1 F:
 * output common mode / cmfb at 0.1 Hz, in dB and as a signed real number (negative:
 * cmfb up pulls the common mode down); documented in fr_ota1.
 * cm_offset_mv: V*(cmfb) - vbcm at the DC solution of copy 2, the output common-mode
 * error that int1's SC CMFB leaves (it settles to vcm + V*(cmfb) - vbcm).
-* vos_mv: input-referred offset of copy 2, read as outp - outn under the unity DC servo, including the trim's 64/63 split (6 nA, about 0.06 mV).
+* vos_mv: input-referred offset of copy 2, read as outp - outn under the unity DC servo.
+* pm_p1_deg, pm_p2_deg, pm_p2float_deg and ugf_*_hz for each copy; pm_deg, the worst of
+* the three.
 * Copies 3 and 4 repeat copies 1 and 2 with the gates on the summing nodes (no
 * differential break) and the common-mode loop broken at cmfb: the OTA's cmfb port on
 * cm3 / cm4, the CMFB capacitors' plates on cc3 / cc4, a series voltage injection
@@ -50,8 +63,8 @@ XDT_1 nbt_1 nbt_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.
 XDC_1 nbc_1 nbc_1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XO1 g1p g1n o1p o1n cm1 f1p f1n vb1 nb1_1 vdda1 0 fr_ota1
 * trim at mid-code: common-mode current into the fold nodes
-ITP1 vdd f1p 0.384u
-ITN1 vdd f1n 0.378u
+ITP1 vdd f1p 0.381u
+ITN1 vdd f1n 0.381u
 * DC servos (bench only)
 BCM1 cmx1 0 v = v(vb1) + 30*((v(o1p)+v(o1n))/2 - v(vcmb))
 LCM1 cmx1 cm1 1e15
@@ -69,9 +82,16 @@ CIP1 injp1 g1p 1
 * common-mode probe on cmfb (off in the loop-gain run)
 VCA1 cmac1 0 dc 0 ac 0
 CCA1 cmac1 cm1 1
-* summing-node parasitics (switch junctions and wiring), bench estimate
+* summing-node parasitics (switch junctions), bench estimate
 CPS1 s1p 0 10f
 CNS1 s1n 0 10f
+* wiring between the cells (spice/fanrise.spice)
+CWS1P s1p 0 7f
+CWS1N s1n 0 3f
+CWF1P f1p 0 7f
+CWF1N f1n 0 7f
+CWC1 cm1 0 15f
+CWV1 vb1 0 10f
 * Cint1: 16 units a side, top plate on the summing node (s1p is the inn side, closed to outp)
 XCIP1_1 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCIP1_2 s1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -130,8 +150,8 @@ XDT_2 nbt_2 nbt_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.
 XDC_2 nbc_2 nbc_2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XO2 g2p g2n o2p o2n cm2 f2p f2n vb2 nb1_2 vdda2 0 fr_ota1
 * trim at mid-code: common-mode current into the fold nodes
-ITP2 vdd f2p 0.384u
-ITN2 vdd f2n 0.378u
+ITP2 vdd f2p 0.381u
+ITN2 vdd f2n 0.381u
 * DC servos (bench only)
 BCM2 cmx2 0 v = v(vb2) + 30*((v(o2p)+v(o2n))/2 - v(vcmb))
 LCM2 cmx2 cm2 1e15
@@ -149,9 +169,16 @@ CIP2 injp2 g2p 1
 * common-mode probe on cmfb (off in the loop-gain run)
 VCA2 cmac2 0 dc 0 ac 0
 CCA2 cmac2 cm2 1
-* summing-node parasitics (switch junctions and wiring), bench estimate
+* summing-node parasitics (switch junctions), bench estimate
 CPS2 s2p 0 10f
 CNS2 s2n 0 10f
+* wiring between the cells (spice/fanrise.spice)
+CWS2P s2p 0 7f
+CWS2N s2n 0 3f
+CWF2P f2p 0 7f
+CWF2N f2n 0 7f
+CWC2 cm2 0 15f
+CWV2 vb2 0 10f
 * Cint1: 16 units a side, top plate on the summing node (s2p is the inn side, closed to outp)
 XCIP2_1 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCIP2_2 s2p o2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -237,8 +264,8 @@ XDT_3 nbt_3 nbt_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.
 XDC_3 nbc_3 nbc_3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XO3 s3n s3p o3p o3n cm3 f3p f3n vb3 nb1_3 vdda3 0 fr_ota1
 * trim at mid-code: common-mode current into the fold nodes
-ITP3 vdd f3p 0.384u
-ITN3 vdd f3n 0.378u
+ITP3 vdd f3p 0.381u
+ITN3 vdd f3n 0.381u
 * DC servos (bench only)
 BCM3 cmx3 0 v = v(vb3) + 30*((v(o3p)+v(o3n))/2 - v(vcmb))
 LCM3 cmx3 cm3 1e15
@@ -246,9 +273,16 @@ BDN3 dcn3 0 v = v(vcmi3) + 0.5*(v(o3p)-v(o3n))
 BDP3 dcp3 0 v = v(vcmi3) - 0.5*(v(o3p)-v(o3n))
 LSN3 dcn3 s3p 1e15
 LSP3 dcp3 s3n 1e15
-* summing-node parasitics (switch junctions and wiring), bench estimate
+* summing-node parasitics (switch junctions), bench estimate
 CPS3 s3p 0 10f
 CNS3 s3n 0 10f
+* wiring between the cells (spice/fanrise.spice)
+CWS3P s3p 0 7f
+CWS3N s3n 0 3f
+CWF3P f3p 0 7f
+CWF3N f3n 0 7f
+CWC3 cc3 0 15f
+CWV3 vb3 0 10f
 * Cint1: 16 units a side, top plate on the summing node (s3p is the inn side, closed to outp)
 XCIP3_1 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCIP3_2 s3p o3p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -311,8 +345,8 @@ XDT_4 nbt_4 nbt_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.
 XDC_4 nbc_4 nbc_4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XO4 s4n s4p o4p o4n cm4 f4p f4n vb4 nb1_4 vdda4 0 fr_ota1
 * trim at mid-code: common-mode current into the fold nodes
-ITP4 vdd f4p 0.384u
-ITN4 vdd f4n 0.378u
+ITP4 vdd f4p 0.381u
+ITN4 vdd f4n 0.381u
 * DC servos (bench only)
 BCM4 cmx4 0 v = v(vb4) + 30*((v(o4p)+v(o4n))/2 - v(vcmb))
 LCM4 cmx4 cm4 1e15
@@ -320,9 +354,16 @@ BDN4 dcn4 0 v = v(vcmi4) + 0.5*(v(o4p)-v(o4n))
 BDP4 dcp4 0 v = v(vcmi4) - 0.5*(v(o4p)-v(o4n))
 LSN4 dcn4 s4p 1e15
 LSP4 dcp4 s4n 1e15
-* summing-node parasitics (switch junctions and wiring), bench estimate
+* summing-node parasitics (switch junctions), bench estimate
 CPS4 s4p 0 10f
 CNS4 s4n 0 10f
+* wiring between the cells (spice/fanrise.spice)
+CWS4P s4p 0 7f
+CWS4N s4n 0 3f
+CWF4P f4p 0 7f
+CWF4N f4n 0 7f
+CWC4 cc4 0 15f
+CWV4 vb4 0 10f
 * Cint1: 16 units a side, top plate on the summing node (s4p is the inn side, closed to outp)
 XCIP4_1 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCIP4_2 s4p o4p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -402,8 +443,131 @@ XCRN4_1 cc4 o4n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 VINJ4 cm4 cc4 dc 0 ac 1
 IINJ4 0 cc4 dc 0 ac 0
 
+* ================= copy 5: p2 before pdac2, bottom plates floating =================
+VMA5 vdd vdda5 0
+IIB5 vdd ib5 {ibias}
+XB5 ib5 vcmi5 nb1_5 nb2_5 nbt_5 nbc_5 vdd 0 fr_bias
+* the other clients of fr_bias: PMOS diodes to VDD as in their cells
+XD2_5 nb2_5 nb2_5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDT_5 nbt_5 nbt_5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDC_5 nbc_5 nbc_5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XO5 g5p g5n o5p o5n cm5 f5p f5n vb5 nb1_5 vdda5 0 fr_ota1
+* trim at mid-code: common-mode current into the fold nodes
+ITP5 vdd f5p 0.381u
+ITN5 vdd f5n 0.381u
+* DC servos (bench only)
+BCM5 cmx5 0 v = v(vb5) + 30*((v(o5p)+v(o5n))/2 - v(vcmb))
+LCM5 cmx5 cm5 1e15
+BDN5 dcn5 0 v = v(vcmi5) + 0.5*(v(o5p)-v(o5n))
+BDP5 dcp5 0 v = v(vcmi5) - 0.5*(v(o5p)-v(o5n))
+LGN5 dcn5 g5n 1e15
+LGP5 dcp5 g5p 1e15
+LSN5 dcn5 s5p 1e15
+LSP5 dcp5 s5n 1e15
+* AC injection at the gates (inn +1/2, inp -1/2)
+VIN5 injn5 0 dc 0 ac 0.5
+VIP5 injp5 0 dc 0 ac -0.5
+CIN5 injn5 g5n 1
+CIP5 injp5 g5p 1
+* summing-node parasitics (switch junctions), bench estimate
+CPS5 s5p 0 10f
+CNS5 s5n 0 10f
+* wiring between the cells (spice/fanrise.spice)
+CWS5P s5p 0 7f
+CWS5N s5n 0 3f
+CWF5P f5p 0 7f
+CWF5N f5n 0 7f
+CWC5 cm5 0 15f
+CWV5 vb5 0 10f
+* Cint1: 16 units a side, top plate on the summing node (s5p is the inn side, closed to outp)
+XCIP5_1 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_2 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_3 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_4 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_5 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_6 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_7 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_8 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_9 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_10 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_11 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_12 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_13 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_14 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_15 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIP5_16 s5p o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_1 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_2 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_3 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_4 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_5 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_6 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_7 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_8 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_9 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_10 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_11 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_12 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_13 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_14 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_15 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCIN5_16 s5n o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* CMFB Cc: 2 units a side, top plate on cmfb
+XCCP5_1 cm5 o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCP5_2 cm5 o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCN5_1 cm5 o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCCN5_2 cm5 o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* Cs: 8 units a side from the summing node to its floating bottom plate bs5p / bs5n
+XCSP5_1 s5p bs5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP5_2 s5p bs5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP5_3 s5p bs5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP5_4 s5p bs5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP5_5 s5p bs5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP5_6 s5p bs5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP5_7 s5p bs5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSP5_8 s5p bs5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN5_1 s5n bs5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN5_2 s5n bs5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN5_3 s5n bs5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN5_4 s5n bs5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN5_5 s5n bs5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN5_6 s5n bs5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN5_7 s5n bs5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCSN5_8 s5n bs5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* Cdac: 8 units a side from the summing node to its floating bottom plate bd5p / bd5n
+XCDP5_1 s5p bd5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDP5_2 s5p bd5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDP5_3 s5p bd5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDP5_4 s5p bd5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDP5_5 s5p bd5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDP5_6 s5p bd5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDP5_7 s5p bd5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDP5_8 s5p bd5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDN5_1 s5n bd5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDN5_2 s5n bd5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDN5_3 s5n bd5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDN5_4 s5n bd5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDN5_5 s5n bd5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDN5_6 s5n bd5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDN5_7 s5n bd5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCDN5_8 s5n bd5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* bottom-plate parasitics to ground: Cs 60 fF, Cdac 95 fF a side
+CBSP5 bs5p 0 60f
+CBSN5 bs5n 0 60f
+CBDP5 bd5p 0 95f
+CBDN5 bd5n 0 95f
+* DC paths of the floating plates (open for AC)
+LBSP5 vcmb bs5p 1e15
+LBSN5 vcmb bs5n 1e15
+LBDP5 vcmb bd5p 1e15
+LBDN5 vcmb bd5n 1e15
+* CMFB Cr laid across (out, cmfb) in p2: 1 unit a side
+XCRP5_1 cm5 o5p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCRN5_1 cm5 o5n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
 * only the nodes the figures use
 .save v(s1p) v(s1n) v(g1p) v(g1n) v(o1p) v(o1n) v(s2p) v(s2n) v(g2p) v(g2n) v(o2p) v(o2n)
+.save v(s5p) v(s5n) v(g5p) v(g5n) v(o5p) v(o5n)
 .save v(cm2) v(vb2) v(vcmi2) vma1#branch
 .save v(cc3) v(cm3) v(cc4) v(cm4) vinj3#branch vinj4#branch
 .control
@@ -422,36 +586,53 @@ option numdgt=7
 ac dec 50 0.1 1g
 let t1 = -(v(s1p)-v(s1n))/(v(g1n)-v(g1p))
 let t2 = -(v(s2p)-v(s2n))/(v(g2n)-v(g2p))
+let t5 = -(v(s5p)-v(s5n))/(v(g5n)-v(g5p))
 let a1 = -(v(o1p)-v(o1n))/(v(g1n)-v(g1p))
 let a2 = -(v(o2p)-v(o2n))/(v(g2n)-v(g2p))
+let a5 = -(v(o5p)-v(o5n))/(v(g5n)-v(g5p))
 let t1db = db(t1)
 let t2db = db(t2)
+let t5db = db(t5)
 let t1ph = 180/pi*cph(t1)
 let t2ph = 180/pi*cph(t2)
+let t5ph = 180/pi*cph(t5)
 let a1db = db(a1)
 let a2db = db(a2)
+let a5db = db(a5)
 meas ac ugf_p1_hz when t1db=0 fall=1
 meas ac ugf_p2_hz when t2db=0 fall=1
+meas ac ugf_p2float_hz when t5db=0 fall=1
 meas ac phase_p1_deg find t1ph at=ugf_p1_hz
 meas ac phase_p2_deg find t2ph at=ugf_p2_hz
+meas ac phase_p2float_deg find t5ph at=ugf_p2float_hz
 meas ac gain_p1_db find a1db at=0.1
 meas ac gain_p2_db find a2db at=0.1
+meas ac gain_p2float_db find a5db at=0.1
 let pm_p1_deg = 180 + phase_p1_deg
 let pm_p2_deg = 180 + phase_p2_deg
+let pm_p2float_deg = 180 + phase_p2float_deg
 let pm_deg = pm_p1_deg
-if pm_p2_deg < pm_p1_deg
+if pm_p2_deg < pm_deg
   let pm_deg = pm_p2_deg
 end
+if pm_p2float_deg < pm_deg
+  let pm_deg = pm_p2float_deg
+end
 let dc_gain_db = gain_p1_db
-if gain_p2_db < gain_p1_db
+if gain_p2_db < dc_gain_db
   let dc_gain_db = gain_p2_db
+end
+if gain_p2float_db < dc_gain_db
+  let dc_gain_db = gain_p2float_db
 end
 echo "dc_gain_db = $&dc_gain_db"
 echo "pm_p1_deg = $&pm_p1_deg"
 echo "pm_p2_deg = $&pm_p2_deg"
+echo "pm_p2float_deg = $&pm_p2float_deg"
 echo "pm_deg = $&pm_deg"
 echo "ugf_p1_hz = $&ugf_p1_hz"
 echo "ugf_p2_hz = $&ugf_p2_hz"
+echo "ugf_p2float_hz = $&ugf_p2float_hz"
 alter @vin2[acmag] = 0
 alter @vip2[acmag] = 0
 alter @vca2[acmag] = 1

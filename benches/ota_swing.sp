@@ -14,8 +14,8 @@ VCMI vcmi 0 0.45
 * OTA1 with the trim's mid-code fold currents
 IB1 nb1 0 {ibias}
 XO1 g1p g1n o1p o1n cm1 f1p f1n vb1 nb1 vdd 0 fr_ota1
-ITP1 vdd f1p 0.384u
-ITN1 vdd f1n 0.378u
+ITP1 vdd f1p 0.381u
+ITN1 vdd f1n 0.381u
 BCM1 cm1 0 v = v(vb1) + 30*((v(o1p)+v(o1n))/2 - v(vcmb))
 BGN1 g1n 0 v = v(vcmi) + 0.5*(v(o1p)-v(o1n)-v(vd))
 BGP1 g1p 0 v = v(vcmi) - 0.5*(v(o1p)-v(o1n)-v(vd))

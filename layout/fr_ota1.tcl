@@ -470,6 +470,29 @@ proc draw {} {
     hwire m4 $ycb -12.9 12.9
 
     # -----------------------------------------------------------------------
+    # Output load: one cap_mim_m3_1 unit a side (250 fF) in the free band beside the
+    # cascodes, top plate (metal4) to the output trunk, bottom plate (metal3) down to
+    # the VSS rail at y = 24; each unit's bottom-plate strip faces away from the axis
+    set capcell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03]
+    set capx -0.73
+    set ycap 37.0
+    foreach {side xo} {-1 -16.48 1 16.48} {
+        set xc [expr {40.0 * $side}]
+        box values 0 0 0 0
+        if {$side < 0} {
+            getcell $capcell h child 0 0 parent [u [expr {$xc + $capx}]] [u $ycap]
+        } else {
+            getcell $capcell child 0 0 parent [u [expr {$xc - $capx}]] [u $ycap]
+        }
+        hwire m4 36.0 [expr {36.0 * $side}] $xo 0.6
+        via3 $xo 36.0
+        set xb [expr {38.5 * $side}]
+        vwire m3 $xb 24.0 [expr {$ycap - 5.0}]
+        via2 $xb 24.0
+        via1 $xb 24.0 v h
+    }
+
+    # -----------------------------------------------------------------------
     # Well taps and n-well
     htap n $ynrail -10.5 10.5
     htap n $ytrail -74.5 74.5

@@ -39,4 +39,15 @@ Cw_v2n v2n VSS 15f
 Cw_vcmi vcmi VSS 20f
 Cw_tpp tpp VSS 15f
 Cw_tpn tpn VSS 15f
+* wiring between the drawn cells, estimated from a placement: fr_ota1 (151.5 x 62.8 um)
+* 1 um under fr_int1 (194.4 x 151.1 um), both on the axis, fr_trim under fr_ota1; routes
+* down from fr_int1's metal3 lines (15 to 32 um above its lower edge) on metal4 at about
+* 0.1 fF/um (0.4 um wide: 77 aF/um over the substrate by the kit's Magic extraction rules,
+* more over the cells' lower metals), vias included
+Cw_s1p s1p VSS 7f $ sump to OTA1's inn pad row (37 um below its top): about 65 um
+Cw_s1n s1n VSS 3f $ sumn to OTA1's inp pad row (1 um below its top): about 25 um
+Cw_cmfb1 cmfb1 VSS 15f $ cmfb line to OTA1's cmfb trunk at its right edge: about 150 um
+Cw_vbcm1 vbcm1 VSS 10f $ vbcm line to OTA1's vbcm trunk at its left edge: about 95 um
+Cw_foldp_r foldp VSS 2f $ OTA1's fold trunk (6 um above its lower edge) into fr_trim: about 15 um
+Cw_foldn_r foldn VSS 2f $ as foldp
 .ends fanrise

@@ -71,7 +71,8 @@
 *   75.9 deg by the bench's L/C break].
 *
 * Junction areas: nf fingers, drains inside: ad = ceil(nf/2) (W/nf) 0.29,
-* as = (floor(nf/2) + 1) (W/nf) 0.29, pd and ps likewise 2 (W/nf + 0.29) per region.
+* as = (floor(nf/2) + 1) (W/nf) 0.29, pd and ps likewise 2 (W/nf + 0.29) per region;
+* the PMOS cascodes and top sources (nf = 2) have their drains outside, as drawn.
 .subckt fr_ota1 inp inn outp outn cmfb foldp foldn vbcm ibias VDD VSS
 
 * --- PMOS reference and mirrors: unit pfet_01v8_lvt W = 10, L = 4 = 1 uA (Vsg 0.58 V tt,
@@ -120,10 +121,11 @@ XMNCP outp vbnc foldp VSS sky130_fd_pr__nfet_01v8 w=8 l=1.2 nf=1 ad=2.32 as=2.32
 XMNCN outn vbnc foldn VSS sky130_fd_pr__nfet_01v8 w=8 l=1.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * --- PMOS cascodes and top sources (2.4 units = 2.4 uA) ---
-XMPCP outp vbpc xp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMPCN outn vbpc xn VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMPSP xp ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-XMPSN xn ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* (drains on the two outer strips, sources on the middle one, as drawn)
+XMPCP outp vbpc xp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58
+XMPCN outn vbpc xn VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58
+XMPSP xp ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58
+XMPSN xn ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=6.96 as=3.48 pd=49.16 ps=24.58
 
 * --- vbcm: replica of one side at 1/14: one sink unit with its gate on the top of a
 *     cascode replica (wide-swing connection), fed by a PMOS carrying (4.6 + 2.4 + 0.38)/14
@@ -154,5 +156,16 @@ XMNB3C nb3c vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 nf=1 ad=0.145 as=0.1
 XMNB4 vbpc vbcm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB4 vbpc vbpc pb4 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB4B pb4 vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* --- output load (compensation): one cap_mim_m3_1 unit a side, top plate on the output.
+*     Between p2's start and pdac2 the bottom plates of Cs and Cdac float: the feedback
+*     factor nears 1 (0.93 to 0.96) with only the CMFB capacitors on the outputs, about
+*     1.35 pF a side, and the unity-gain frequency rises to 15.6 MHz at ff, -20 C against
+*     a fold pole near 27 MHz (PM 60.4 deg).  Hand calculation: PM 66 deg asks
+*     atan(fu / 27 MHz) <= 24 deg, fu <= 12 MHz, so C x 15.6 / 12 = 1.35 x 1.3 = 1.75 pF:
+*     +0.4 pF; one 250 fF unit gave 65.8 deg with its own kit model (ota1_ac, ff_cold).
+*     p1 and p2 slow by 15 % (unity gain 9.1 and 2.8 MHz), far inside their phases. ---
+XCOP outp VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCON outn VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 .ends fr_ota1
