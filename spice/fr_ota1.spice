@@ -31,7 +31,7 @@
 * Currents (tt, 15.9 uA from VDD): reference 1.02 (to fr_bias), tail 9.26, two output
 * branches 2 x 2.38, replica 0.53, vbnc 0.18, vbpc 0.20.
 * Figures (benches/ota1_ac.sp, schematic, four corners): DC gain 69.7 dB (ss, 85 C) to
-* 71.3 dB; PM 72.3 deg (p1, ff, -20 C) or more; input noise 0.5 to 500 Hz 3.9 uVrms
+* 71.3 dB; PM 65.3 deg (p2 before pdac2, ff, -20 C, extracted) or more; input noise 0.5 to 500 Hz 3.9 uVrms
 * (benches/noise.py); input offset sigma 1.6 mV under mismatch (tt, 5 seeds).
 *
 * Hand calculations (then the kit's figures at tt in brackets):

@@ -26,6 +26,28 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
 9. A 0 ohm resistor becomes 1e-12 ohm in ngspice and gave wrong currents in a loop-gain
    trial; the first noise sweep ended short of 1 GHz and failed the script's coverage
    check. Fix: no 0 ohm elements; the sweep runs to 2 GHz.
+10. OTA1's phase margin missed its worst configuration: 60.2 deg at ff_cold (unity gain
+    15.5 MHz) and 64.2 at tt, against 68.9 for the worse of p1 and p2. Cause: from p2's
+    start to pdac2 the bottom plates of Cs float, and those of Cdac from pdac1 to pdac2
+    when y is not 0; the feedback factor is then 0.93 to 0.96 with only the CMFB
+    capacitors on the outputs, and the AC bench covered p1 and p2 with the plates on AC
+    ground alone. Fix: the AC bench and the drawn OTA's own bench carry that configuration
+    (p2float: the plates on 60 fF for Cs and 95 fF for Cdac, a floor under the drawn
+    fr_int1's 78 fF to VSS), and the phase-margin figure is the worst of all; one 250 fF
+    MIM unit from each output to VSS in fr_ota1 brings the unity gain to 12.5 MHz and the
+    margin to 65.3 deg at ff_cold, 66.5 or more at the crossings (`signoff sim
+    crossings/crossings.toml ota1_ac --corner C`, fr_ota1 extracted).
+11. The AC benches stood in for the trim with a 64/63 split (0.384 and 0.378 uA), an
+    offset of 0.06 mV that fr_trim at code 64 does not have. Fix: 0.381 uA a side; the
+    printed offset is now under 1e-7 mV.
+12. The PMOS cascodes and top sources (nf = 2) were written with their drains inside,
+    while the layout puts them on the two outer strips (the extraction reads 6.96 um2 of
+    drain on xp). Fix: ad and as, pd and ps swapped to match the layout.
+13. The nets between fr_int1 and fr_ota1 (s1p, s1n, cmfb1, vbcm1) and the fold nodes'
+    route to fr_trim carried no wire load. Fix: estimates from an abutting placement
+    (fr_ota1 under fr_int1, routes on metal4 at about 0.1 fF/um): 7 and 3 fF on the
+    summing nodes, 15 fF on cmfb1, 10 fF on vbcm1, 2 fF on each fold node; the AC benches
+    carry the same, and fr_trim's own 5 fF.
 
 ## fr_sum
 
