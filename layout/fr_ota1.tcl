@@ -172,31 +172,51 @@ proc port {name layer x y} {
 
 proc draw {} {
     # -----------------------------------------------------------------------
-    # Folding sinks: 4 rows of 7 units, nfet W = 4, L = 16, rows 6 um apart.
+    # Folding sinks: 4 rows of 7 units, nfet W = 4, L = 16, rows 6 um apart,
+    # between a dummy row below and one above (all terminals on VSS).
     # Strips S (VSS), P (foldp), N (foldn); gates F (vbcm) and M (cmfb).
-    # foldp and foldn share one centroid: the lower two rows are the upper two
-    # turned by 180 degrees. Seven units a half cannot all be placed that way,
-    # so each side's vbcm and cmfb halves lie up to 1.3 um above and below it.
+    # Seven units a row cannot split evenly: the two edge rows hold 4 P + 3 N and
+    # 3 P + 4 N, and so do the two middle rows, so each pair of rows has 7 of each.
+    # foldp and foldn share their x centroid and lie 0.86 um apart in y (no map
+    # with balanced rows and fold lines that cross the middle finger does better);
+    # each side's vbcm and cmfb halves, three or four of each in every row, lie
+    # 0.86 um above and below their side's centroid.
     # Each fold line spans only its own strips, and every one of them crosses
     # the middle finger, where the fold trunks come down. foldp runs beside the
     # vbcm pad row in two rows and beside the cmfb pad row in the other two.
     set sinkrows {
-        SNSPSNSP FMMMMFF
-        SPSNSPSN FMFFFMM
-        NSPSNSPS MMFMFMF
-        PSNSPSNS FFMFMMF
+        NSPSNSPS FFFFMMM
+        PSNSNSPS MFMFMFF
+        NSPSPSNS MFFMMMF
+        PSNSPSNS MMFMFMF
     }
     set xfp -2.0
     set xvbcm -75.5
     set xfn 2.0
     set xcmfb 75.5
+    set ysink0 -6.0
     # Dummies one diffusion space beyond the row
     set xdum [expr {3.5 * 16.29 + 0.145 + 0.28 + 8.29}]
 
+    # Dummy rows below and above the array: every strip and the lower pad row on
+    # the rail below, with a one-finger dummy at each end as in the real rows
+    foreach {name rail} [list sinkdb [expr {$ysink0 - 6.0}] sinkdt [expr {$ysink0 + 24.0}]] {
+        set yc [expr {$rail + 3.0}]
+        mos $name nfet_01v8 4 16 7 0 $yc
+        mos ${name}l nfet_01v8 4 16 1 -$xdum $yc
+        mos ${name}r nfet_01v8 4 16 1 $xdum $yc
+        dummy ${name}l $rail
+        dummy ${name}r $rail
+        for {set k 0} {$k < 8} {incr k} {
+            torail $name $k $rail
+        }
+        rect m1 [expr {[sx $name 0] - 0.115}] $rail [expr {[sx $name 7] + 0.115}] [dbot $name]
+    }
+
     set r 0
     foreach {strips gates} $sinkrows {
-        set yc [expr {3.0 + 6 * $r}]
-        set rail [expr {6.0 * $r}]
+        set yc [expr {$ysink0 + 3.0 + 6 * $r}]
+        set rail [expr {$ysink0 + 6.0 * $r}]
         mos sink$r nfet_01v8 4 16 7 0 $yc
         mos sinkdl$r nfet_01v8 4 16 1 -$xdum $yc
         mos sinkdr$r nfet_01v8 4 16 1 $xdum $yc
@@ -240,11 +260,11 @@ proc draw {} {
     }
 
     # Substrate rails, VSS spines
-    for {set k 0} {$k <= 4} {incr k} {
+    for {set k -2} {$k <= 4} {incr k} {
         htap p [expr {6.0 * $k}] -75.3 75.3
     }
-    vwire m1 -75.0 0 24 0.6
-    vwire m1 75.0 0 24 0.6
+    vwire m1 -75.0 -12 24 0.6
+    vwire m1 75.0 -12 24 0.6
 
     # -----------------------------------------------------------------------
     # NMOS cascodes and bias beside the foot of the pair; diffusions from
@@ -507,8 +527,8 @@ proc draw {} {
     rect nwell -74.8 38.3 74.8 62.5
 
     # Trunks
-    vwire m3 $xfp [expr {3.0 - 0.9}] $yfn
-    vwire m3 $xfn [expr {3.0 - 0.9}] $yfn
+    vwire m3 $xfp [expr {$ysink0 + 3.0 - 0.9}] $yfn
+    vwire m3 $xfn [expr {$ysink0 + 3.0 - 0.9}] $yfn
     vwire m3 $xvbcm [padtop sink0] 58.0
     vwire m3 $xcmfb [padbot sink0] [padbot sink3]
     vwire m3 $xvbpc 25.5 $ycb
