@@ -31,7 +31,7 @@
 * Currents (tt, 15.9 uA from VDD): reference 1.02 (to fr_bias), tail 9.26, two output
 * branches 2 x 2.38, replica 0.53, vbnc 0.18, vbpc 0.20.
 * Figures (benches/ota1_ac.sp, schematic, four corners): DC gain 69.7 dB (ss, 85 C) to
-* 71.3 dB; PM 65.3 deg (p2 before pdac2, ff, -20 C, extracted) or more; input noise 0.5 to 500 Hz 3.9 uVrms
+* 71.3 dB; PM 65.2 deg (p2 before pdac2, ff, -20 C, extracted) or more; input noise 0.5 to 500 Hz 3.9 uVrms
 * (benches/noise.py); input offset sigma 1.6 mV under mismatch (tt, 5 seeds).
 *
 * Hand calculations (then the kit's figures at tt in brackets):
@@ -163,7 +163,8 @@ XMPB4B pb4 vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58
 *     1.35 pF a side, and the unity-gain frequency rises to 15.6 MHz at ff, -20 C against
 *     a fold pole near 27 MHz (PM 60.4 deg).  Hand calculation: PM 66 deg asks
 *     atan(fu / 27 MHz) <= 24 deg, fu <= 12 MHz, so C x 15.6 / 12 = 1.35 x 1.3 = 1.75 pF:
-*     +0.4 pF; one 250 fF unit gave 65.8 deg with its own kit model (ota1_ac, ff_cold).
+*     +0.4 pF; a 0.25 pF trial gave 65.8 deg, the drawn unit 65.2 (ota1_ac, ff_cold,
+*     extracted). Its bottom plate (metal3) is on VSS, so its parasitic loads no signal.
 *     p1 and p2 slow by 15 % (unity gain 9.1 and 2.8 MHz), far inside their phases. ---
 XCOP outp VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCON outn VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03

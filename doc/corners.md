@@ -69,8 +69,8 @@ core's own bench):
 | bench, figure | ss_cold_lv | ff_hot_lv | ff_rc_high | ss_rc_low | limit or need |
 |---|---|---|---|---|---|
 | ota1_ac, DC gain (dB) | 70.7 | 69.3 | 71.3 | 69.7 | >= 60 |
-| ota1_ac, PM worse of p1, p2 (deg) | 75.0 | 70.3 | 73.3 | 71.4 | >= 60 |
-| ota1_ac, CM loop PM (deg) | 85.1 | 85.0 | 84.6 | 85.4 | >= 60 |
+| ota1_ac, PM worst of p1, p2, p2 before pdac2 (deg) | 71.2 | 66.4 | 69.2 | 67.6 | >= 60 |
+| ota1_ac, CM loop PM (deg) | 85.5 | 85.4 | 85.0 | 85.7 | >= 60 |
 | ota1_ac, CM loop gain p1 / p2 (dB) | 33.3 / 41.1 | 34.3 / 42.0 | 35.5 / 43.2 | 33.3 / 41.2 | |
 | ota2_ac, PM (deg) | 83.2 | 80.5 | 81.8 | 81.5 | >= 60 |
 | ota2_ac, CM loop PM (deg) | 76.3 | 76.2 | 75.4 | 76.8 | >= 60 |
@@ -120,9 +120,9 @@ alone reads the loop about six times high, because Cc drives about 5 pF of sink 
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| OTA1 CM loop gain, p1 / p2 (dB) | 34.9 / 42.7 | 35.4 / 43.2 | 33.6 / 41.4 | 34.0 / 41.9 |
-| OTA1 CM unity-gain frequency, p1 (kHz) | 748 | 689 | 786 | 792 |
-| OTA1 CM phase margin, worse phase (deg) | 84.6 | 85.0 | 84.7 | 84.1 |
+| OTA1 CM loop gain, p1 / p2 (dB) | 34.6 / 42.4 | 35.0 / 42.8 | 33.3 / 41.1 | 33.7 / 41.5 |
+| OTA1 CM unity-gain frequency, p1 (kHz) | 607 | 557 | 636 | 646 |
+| OTA1 CM phase margin, worse phase (deg) | 85.4 | 85.7 | 85.5 | 85.0 |
 | OTA2 CM loop gain, p1 / p2 (dB) | 37.6 / 43.1 | 37.8 / 43.2 | 35.4 / 40.9 | 36.9 / 42.4 |
 | OTA2 CM phase margin, worse phase (deg) | 76.2 | 76.9 | 76.3 | 75.3 |
 

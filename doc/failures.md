@@ -27,7 +27,8 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    trial; the first noise sweep ended short of 1 GHz and failed the script's coverage
    check. Fix: no 0 ohm elements; the sweep runs to 2 GHz.
 10. OTA1's phase margin missed its worst configuration: 60.2 deg at ff_cold (unity gain
-    15.5 MHz) and 64.2 at tt, against 68.9 for the worse of p1 and p2. Cause: from p2's
+    15.5 MHz) and 64.2 at tt, against 68.9 for the worse of p1 and p2; 59.9 deg on the
+    drawn OTA's own bench at ff_cold. Cause: from p2's
     start to pdac2 the bottom plates of Cs float, and those of Cdac from pdac1 to pdac2
     when y is not 0; the feedback factor is then 0.93 to 0.96 with only the CMFB
     capacitors on the outputs, and the AC bench covered p1 and p2 with the plates on AC
@@ -35,8 +36,9 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
     (p2float: the plates on 60 fF for Cs and 95 fF for Cdac, a floor under the drawn
     fr_int1's 78 fF to VSS), and the phase-margin figure is the worst of all; one 250 fF
     MIM unit from each output to VSS in fr_ota1 brings the unity gain to 12.5 MHz and the
-    margin to 65.3 deg at ff_cold, 66.5 or more at the crossings (`signoff sim
-    crossings/crossings.toml ota1_ac --corner C`, fr_ota1 extracted).
+    margin to 65.2 deg at ff_cold, 66.4 or more at the crossings, 65.0 on the drawn OTA's
+    own bench (`signoff sim crossings/crossings.toml ota1_ac --corner C` and `signoff sim
+    signoff/core.toml ota1_alone --corner C`, fr_ota1 extracted).
 11. The AC benches stood in for the trim with a 64/63 split (0.384 and 0.378 uA), an
     offset of 0.06 mV that fr_trim at code 64 does not have. Fix: 0.381 uA a side; the
     printed offset is now under 1e-7 mV.
@@ -48,6 +50,15 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
     (fr_ota1 under fr_int1, routes on metal4 at about 0.1 fF/um): 7 and 3 fF on the
     summing nodes, 15 fF on cmfb1, 10 fF on vbcm1, 2 fF on each fold node; the AC benches
     carry the same, and fr_trim's own 5 fF.
+14. OTA1's sink array had no dummy rows, and its two edge rows held 8 foldn units against
+    6 foldp: the lower rows were the upper ones turned by 180 degrees, which keeps one
+    centroid but copies each row's 4 + 3 split. Fix: a dummy row (all terminals on VSS)
+    below and above the array, and edge rows of 4 foldp + 3 foldn and 3 + 4, as the
+    middle rows; seven units a row allow no map with balanced rows and one centroid, so
+    foldp and foldn now lie 0.86 um apart in y (the same x), and each side's vbcm and
+    cmfb halves 0.86 um either side of it (up to 1.3 um before); the centroids computed
+    from the script's map; LVS and DRC clean (`signoff run signoff/core.toml --only lvs`
+    and `--only drc`).
 
 ## fr_sum
 
