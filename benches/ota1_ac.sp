@@ -32,7 +32,8 @@ OTA1 loop gain in the p1 and p2 configurations of int1, DC gain, idle current
 *     the OTA's own gate capacitance (W = 280 pair), so T reads high: against an exact
 *     two-injection (voltage and current) measurement of the same loop, p1 shows a 28 %
 *     higher unity-gain frequency and a PM 3 to 4 deg lower (tt 75.9 vs 79.0 deg, ff cold
-*     72.3 vs 76.3); p2 agrees within 0.3 deg.  The figure printed is the pessimistic one.
+*     72.3 vs 76.3); p2 agrees within 0.3 deg; p2float, with beta near 1 as in p1, should
+*     read low as p1 does (not measured).  The figure printed is the pessimistic one.
 * dc_gain_db: -(v(outp) - v(outn)) / vinj at 0.1 Hz (the loads are open there, the
 * 1e15 H chokes are 6e14 ohm), the worst of the three copies.
 * cm_gain_db, cm_gain: second AC run, vinj off, 1 V AC on cmfb of copy 2 through 1 F:
