@@ -191,6 +191,18 @@ def trim_span_step(offsets, mid=64):
     return float(span), float(np.max(np.abs(np.diff(o))))
 
 
+def trim_sense(offsets, low=0, high=127):
+    """Signed trim sense: offset(high) - offset(low), from a {code: offset} mapping or a
+    128-value table.  Positive when the offset rises with the code, as fr_cal expects."""
+    try:
+        a, b = float(offsets[low]), float(offsets[high])
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise MeasError(f"trim sense needs the offsets at codes {low} and {high}")
+    if not (np.isfinite(a) and np.isfinite(b)):
+        raise MeasError(f"trim sense: offsets at codes {low} and {high} are not finite")
+    return b - a
+
+
 def rising_edges(t, v, level):
     """Times at which v crosses level going up, by linear interpolation."""
     t = np.asarray(t, dtype=float)

@@ -218,6 +218,7 @@ def main():
         span, step = fm.trim_span_step(table)
         reach_pos, reach_neg = reaches(table)
         margin = cover_margin(table)
+        sense = fm.trim_sense(measured)
     except (fm.MeasError, OSError) as e:
         print(f"offset: FAILED: {e}", file=sys.stderr)
         return 1
@@ -232,6 +233,7 @@ def main():
     print(f"step_mid_mv = {abs(table[MID + 1] - table[MID]):.6g}")
     print(f"check127_mv = {measured[127] - predicted[127]:.6g}")
     print(f"cover_margin_mv = {margin:.6g}")
+    print(f"trim_sense_mv = {sense:.6g}")
     for code in range(N_CODES):
         print(f"offset_code_{code}_mv = {table[code]:.6g}")
     return 0

@@ -152,6 +152,7 @@ def main():
         lsb = {b: off[64 + 2 ** b] - off[64] for b in range(4)}
         table = fm.trim_offsets(seg, lsb)
         span, step = fm.trim_span_step(table)
+        sense = fm.trim_sense(off)
     except fm.MeasError as e:
         print(f"trim: FAILED: {e}", file=sys.stderr)
         return 1
@@ -163,6 +164,7 @@ def main():
     print(f"check127_mv = {off[127] - table[127]:.6g}")
     print(f"span_mv = {span:.6g}")
     print(f"step_max_mv = {step:.6g}")
+    print(f"trim_sense_mv = {sense:.6g}")
     return 0
 
 

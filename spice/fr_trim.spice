@@ -51,7 +51,7 @@
 .subckt fr_trim foldp foldn t6 t5 t4 t3 t2 t1 t0 ibias VDD VSS
 
 * ---- reference diode: sets Iu only, sized for the step at ss, 85 C ----
-XR ibias ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.3 l=20 nf=1 ad=3.567 as=3.567 pd=25.18 ps=25.18
+XR ibias ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.2 l=20 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
 Cw_ibias ibias VSS 20f $ estimated wire load: vg runs along the whole divider
 
 * ---- unary MSB segments, 16 Iu each, on when code >= 16 k ----

@@ -180,6 +180,26 @@ def test_trim_tables_reject_missing():
         fm.trim_span_step(np.zeros(100))
 
 
+def test_trim_sense_known_with_its_sign():
+    print("signed trim sense")
+    seg, lsb = ideal_trim(0.25)
+    o = fm.trim_offsets(seg, lsb)
+    assert fm.trim_sense(o) == pytest.approx(127 * 0.25)
+    # steering swapped: the table falls with the code and the sense turns negative
+    assert fm.trim_sense(-o) == pytest.approx(-127 * 0.25)
+    assert fm.trim_sense(o[::-1].copy()) == pytest.approx(-127 * 0.25)
+    # the benches pass their measured codes as a mapping
+    assert fm.trim_sense({0: -16.0, 64: 0.1, 127: 15.5}) == pytest.approx(31.5)
+    assert fm.trim_sense({0: 15.5, 127: -16.0}) == pytest.approx(-31.5)
+
+
+def test_trim_sense_missing_or_garbled_fails():
+    for bad in ({64: 0.0, 127: 1.0}, {0: 1.0}, {0: float("nan"), 127: 1.0},
+                {0: "x", 127: 1.0}, np.zeros(100), [], None):
+        with pytest.raises(fm.MeasError):
+            fm.trim_sense(bad)
+
+
 def strobe_record(vins, qs, vdd=1.8, resolve=True):
     """Three-point-per-strobe record: strobe edges at 100, 200, ... ns."""
     t, pc, vin, q, qb = [0.0], [0.0], [vins[0]], [0.0], [vdd]
