@@ -43,13 +43,13 @@ proc run {log args} {
 # Each line is a kind, a name and key=value pairs; a sweep stands for one model case an offset.
 proc read_cases {path} {
     set allowed {
-        model   {offset_mv step_mv expect_code restart_at zero_sum_bit}
-        pattern {pattern value index expect_code}
-        sweep   {from_mv to_mv by_mv step_mv}
+        model   {offset_mv step_mv expect_code restart_at zero_sum_bit miss}
+        pattern {pattern value index sums expect_code miss}
+        sweep   {from_mv to_mv by_mv step_mv miss}
     }
     set required {
         model   {offset_mv step_mv}
-        pattern {pattern value expect_code}
+        pattern {pattern expect_code}
         sweep   {from_mv to_mv by_mv step_mv}
     }
     if {[catch {open $path r} channel]} {
@@ -80,8 +80,16 @@ proc read_cases {path} {
                 fail "$where: unknown key '$key' for $kind"
             }
             if {$key eq "pattern"} {
-                if {$value ni {single all}} {
+                if {$value ni {single all sums}} {
                     fail "$where: unknown pattern '$value'"
+                }
+            } elseif {$key eq "sums"} {
+                if {![regexp {^-?\d+(,-?\d+){6}$} $value]} {
+                    fail "$where: sums '$value' is not 7 integers"
+                }
+            } elseif {$key eq "miss"} {
+                if {$value ni {0 1}} {
+                    fail "$where: miss '$value' is not 0 or 1"
                 }
             } elseif {[string match *_mv $key]} {
                 number $value "$where $key"
@@ -95,6 +103,12 @@ proc read_cases {path} {
                 fail "$where: $kind without $key"
             }
         }
+        if {$kind eq "pattern"} {
+            set need [expr {[dict get $fields pattern] eq "sums" ? "sums" : "value"}]
+            if {![dict exists $fields $need]} {
+                fail "$where: pattern [dict get $fields pattern] without $need"
+            }
+        }
         if {$kind eq "sweep"} {
             set from [dict get $fields from_mv]
             set to [dict get $fields to_mv]
@@ -105,8 +119,11 @@ proc read_cases {path} {
             set count [expr {int(floor(($to - $from) / $by + 1e-9)) + 1}]
             for {set k 0} {$k < $count} {incr k} {
                 set offset [format %.3f [expr {$from + $k * $by}]]
-                lappend cases [list model ${name}_$k \
-                    [dict create offset_mv $offset step_mv [dict get $fields step_mv]]]
+                set point [dict create offset_mv $offset step_mv [dict get $fields step_mv]]
+                if {[dict exists $fields miss]} {
+                    dict set point miss [dict get $fields miss]
+                }
+                lappend cases [list model ${name}_$k $point]
             }
         } else {
             lappend cases [list $kind $name $fields]
@@ -152,7 +169,7 @@ proc case_result {output name} {
         fail "case $name: [llength $results] result lines"
     }
     set result [lindex $results 0]
-    if {![regexp {errors (\d+) (pass|fail)$} $result -> errors verdict]} {
+    if {![regexp {errors (\d+) (pass|fail|listed_miss)$} $result -> errors verdict]} {
         fail "case $name: unparsed result '$result'"
     }
     if {[regexp -all -line "^end of case $name$" $output] != 1} {
@@ -219,6 +236,8 @@ puts "reset test: $checks checks, $reset_unknown unknown output bits"
 # Run the cases
 puts "calibration cases"
 set failures 0
+set misses {}
+set mended {}
 set case_log [open [file join $work cal_cases.log] w]
 foreach case $cases {
     lassign $case kind name fields
@@ -245,7 +264,12 @@ foreach case $cases {
     puts $case_log $output
     lassign [case_result $output $name] result verdict
     puts $result
-    if {$verdict ne "pass"} {
+    if {[dict exists $fields miss] && [dict get $fields miss] && $verdict eq "pass"} {
+        lappend mended $name
+    }
+    if {$verdict eq "listed_miss"} {
+        lappend misses $name
+    } elseif {$verdict ne "pass"} {
         incr failures
         foreach line [split $output \n] {
             if {[string match "  error*" $line]} {
@@ -259,6 +283,13 @@ close $case_log
 
 set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 puts "cases = [llength $cases]"
+if {[llength $misses]} {
+    puts "listed misses, not counted as failures: [join $misses {, }]"
+}
+if {[llength $mended]} {
+    puts "listed as misses but passing now: [join $mended {, }]"
+}
+puts "listed_misses = [llength $misses]"
 puts "failures = $failures"
 puts "reset_unknown_outputs = $reset_unknown"
 puts [format "run_seconds = %.1f" $seconds]

@@ -17,7 +17,8 @@ module fr_cal #(
   localparam int COUNT_BITS = 12;
   localparam logic [COUNT_BITS-1:0] SETTLE_LAST = COUNT_BITS'(SETTLE_CYCLES - 1);
   localparam logic [COUNT_BITS-1:0] ACCUMULATE_LAST = '1;
-  localparam logic signed [SUM_BITS-1:0] THRESHOLD = SUM_BITS'(HALF_STEP);
+  localparam logic signed [SUM_BITS-1:0] BELOW_FIRST = -SUM_BITS'(HALF_STEP);
+  localparam logic signed [SUM_BITS-1:0] ABOVE_FIRST = {1'b0, {(SUM_BITS - 1){1'b1}}};
 
   typedef enum logic [1:0] {
     WAIT_ENABLE,
@@ -36,6 +37,12 @@ module fr_cal #(
   logic signed [SUM_BITS-1:0]   sum_next;
   logic                         keep;
   logic [6:0]                   trim_decided;
+  logic signed [SUM_BITS-1:0]   sum_below;
+  logic signed [SUM_BITS-1:0]   sum_above;
+  logic signed [SUM_BITS-1:0]   below_last;
+  logic signed [SUM_BITS-1:0]   above_last;
+  logic signed [SUM_BITS:0]     nearer;
+  logic                         round_up;
 
   // Release the reset through two flops
   // EN comes from the host without relation to CLK. EN falling clears every flop at once;
@@ -64,10 +71,19 @@ module fr_cal #(
   end
 
   // Decide the trial bit
-  // The offset rises with the code, so the bit stays while the residual is below half a
-  // step: the search ends on the nearest code.
-  assign keep = sum_next < THRESHOLD;
+  // The offset rises with the code, so the bit stays while the residual is below zero: the
+  // search ends on the last code below zero.
+  assign keep = sum_next < 0;
   assign trim_decided = keep ? trim : (trim & ~trial_bit);
+
+  // Round to the nearer of the two codes about zero
+  // The last kept trial was the code found and the last dropped one the code above it, so
+  // both residuals are already measured. Code 0 is never tried: it counts half a nominal
+  // step below code 1, and code 127 has nothing above it.
+  assign below_last = keep ? sum_next : sum_below;
+  assign above_last = keep ? sum_above : sum_next;
+  assign nearer = (SUM_BITS + 1)'(above_last) + (SUM_BITS + 1)'(below_last);
+  assign round_up = nearer < 0;
 
   // Step through settle, accumulate and decide
   always_ff @(posedge clk or negedge en) begin
@@ -76,6 +92,8 @@ module fr_cal #(
       count     <= '0;
       trial_bit <= 7'b1000000;
       sum       <= '0;
+      sum_below <= BELOW_FIRST;
+      sum_above <= ABOVE_FIRST;
       cal       <= 1'b0;
       trim      <= 7'd64;
       done      <= 1'b0;
@@ -101,10 +119,12 @@ module fr_cal #(
           count <= count + 1'b1;
           sum   <= sum_next;
           if (count == ACCUMULATE_LAST) begin
-            sum <= '0;
+            sum       <= '0;
+            sum_below <= below_last;
+            sum_above <= above_last;
             if (trial_bit[0]) begin
               state <= HOLD;
-              trim  <= trim_decided;
+              trim  <= trim_decided + 7'(round_up);
               cal   <= 1'b0;
               done  <= 1'b1;
             end else begin

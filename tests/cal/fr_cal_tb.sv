@@ -12,7 +12,8 @@ module fr_cal_tb;
   localparam int ENABLE_LATENCY_MAX = 3;
   localparam int HOLD_CHECK_CYCLES = STEP_CYCLES + 100;
   localparam int RESET_CYCLES = 8;
-  localparam real TOLERANCE_MARGIN_MV = 0.03;
+  localparam longint ABOVE_FIRST = 64'd8388607;
+  localparam real TIE_MARGIN_MV = 0.002;
 
   // Apply a DC input, which CAL must keep out of the search
   localparam real VIN_DURING_CAL = 0.1;
@@ -39,6 +40,9 @@ module fr_cal_tb;
   int     pattern_index = 0;
   int     restart_at = -1;
   int     zero_sum_bit = -1;
+  int     listed_miss = 0;
+  string  sums_text = "";
+  int     step_sums[7];
 
   // Sequence monitor
   int     errors = 0;
@@ -49,6 +53,8 @@ module fr_cal_tb;
   int     step_index = 0;
   int     since_step = 0;
   longint reference_sum = 0;
+  longint reference_below = 0;
+  longint reference_above = 0;
   int     done_rises = 0;
   logic [6:0] trim_before;
   logic       done_before;
@@ -83,21 +89,48 @@ module fr_cal_tb;
       fail($sformatf("%s: cal %b trim %0d done %b, not the reset state", when, cal, trim, done));
   endtask
 
+  // Read the weighted sums of the seven steps, bit 6 first
+  // Each sum s is one sample of sign s at the index that weighs |s| (0 for none).
+  function automatic void read_sums(string text);
+    int count, start, value;
+    count = 0;
+    start = 0;
+    for (int k = 0; k <= text.len(); k++) begin
+      if (k == text.len() || text[k] == ",") begin
+        if (count >= 7 || k == start) $fatal(1, "sums: '%s' is not 7 integers", text);
+        value = text.substr(start, k - 1).atoi();
+        if (text.substr(start, k - 1) != $sformatf("%0d", value) || value > SAMPLES / 2 ||
+            value < -SAMPLES / 2)
+          $fatal(1, "sums: '%s' is not 7 integers within +-%0d", text, SAMPLES / 2);
+        step_sums[count] = value;
+        count++;
+        start = k + 1;
+      end
+    end
+    if (count != 7) $fatal(1, "sums: '%s' is not 7 integers", text);
+  endfunction
+
   // Drive the pattern for the next rising edge
   // A settle sample reads +1 and every accumulated zero reads as QH and QL both high, so a
   // window that takes in a settle sample or decodes both-high as anything but 0 shows up.
   always @(negedge clk) begin
-    int index;
+    int index, value, at;
     pattern_qh = 1'b0;
     pattern_ql = 1'b0;
+    value = pattern_value;
+    at = pattern_index;
+    if (pattern == "sums" && step_index < 7) begin
+      value = step_sums[step_index];
+      at = (value < 0 ? -value : value) - 1;
+    end
     if (in_search) begin
       index = since_step - SETTLE_CYCLES;
       if (index < 0) begin
         pattern_qh = 1'b1;
       end else if (index < SAMPLES) begin
-        if ((pattern == "all") || (pattern == "single" && index == pattern_index)) begin
-          pattern_qh = (pattern_value > 0);
-          pattern_ql = (pattern_value < 0);
+        if ((pattern == "all") || (pattern != "all" && value != 0 && index == at)) begin
+          pattern_qh = (value > 0);
+          pattern_ql = (value < 0);
         end else begin
           pattern_qh = 1'b1;
           pattern_ql = 1'b1;
@@ -108,7 +141,7 @@ module fr_cal_tb;
 
   // Follow the search at each rising edge
   always @(posedge clk) begin
-    int index, y, bit_decided;
+    int index, y, bit_decided, code_below, code_expected;
     bit keep_reference, keep_found;
     y = int'(qh) - int'(ql);
     trim_before = trim;
@@ -130,6 +163,8 @@ module fr_cal_tb;
         since_step = 0;
         step_index = 0;
         reference_sum = 0;
+        reference_below = -longint'(HALF_STEP);
+        reference_above = ABOVE_FIRST;
       end else begin
         check_reset_state("before the search");
         if (cycles_since_enable > ENABLE_LATENCY_MAX)
@@ -141,19 +176,28 @@ module fr_cal_tb;
         if (since_step != STEP_CYCLES)
           fail($sformatf("step of bit %0d lasted %0d cycles, not %0d", bit_decided, since_step,
                          STEP_CYCLES));
-        keep_reference = (reference_sum < longint'(HALF_STEP));
+        keep_reference = (reference_sum < 0);
+        if (keep_reference) reference_below = reference_sum;
+        else reference_above = reference_sum;
         keep_found = trim[bit_decided];
         $display("  bit %0d trial %0d weighted_sum %0d %s", bit_decided, trim_before,
                  reference_sum, keep_reference ? "keep" : "drop");
         if (bit_decided == zero_sum_bit && reference_sum != 0)
           fail($sformatf("weighted sum of bit %0d is %0d, not 0", bit_decided, reference_sum));
-        if (keep_found !== keep_reference)
+        if (bit_decided > 0 && keep_found !== keep_reference)
           fail($sformatf("bit %0d %s, the weighted sum %0d says %s", bit_decided,
                          keep_found ? "kept" : "dropped", reference_sum,
                          keep_reference ? "keep" : "drop"));
-        if ((trim >> (bit_decided + 1)) !== (trim_before >> (bit_decided + 1)))
+        if (bit_decided > 0 && (trim >> (bit_decided + 1)) !== (trim_before >> (bit_decided + 1)))
           fail($sformatf("bits above %0d changed from %0d to %0d", bit_decided, trim_before, trim));
         if (bit_decided == 0) begin
+          code_below = keep_reference ? int'(trim_before) : int'(trim_before) - 1;
+          code_expected = (reference_above + reference_below < 0) ? code_below + 1 : code_below;
+          $display("  round: below %0d sum %0d, above sum %0d, code %0d", code_below,
+                   reference_below, reference_above, code_expected);
+          if (int'(trim) != code_expected)
+            fail($sformatf("code %0d after the rounding, the weighted sums say %0d", trim,
+                           code_expected));
           if (done !== 1'b1 || cal !== 1'b0)
             fail($sformatf("after bit 0: cal %b done %b", cal, done));
           in_search = 1'b0;
@@ -200,9 +244,10 @@ module fr_cal_tb;
   endtask
 
   initial begin
-    real residual, tolerance;
-    int  code, limit;
+    real residual, residual_nearest;
+    int  code, limit, nearest;
     bit  within_reach, ok;
+    string verdict;
 
     void'($value$plusargs("case=%s", case_name));
     void'($value$plusargs("mode=%s", mode));
@@ -214,9 +259,12 @@ module fr_cal_tb;
     void'($value$plusargs("index=%d", pattern_index));
     void'($value$plusargs("restart_at=%d", restart_at));
     void'($value$plusargs("zero_sum_bit=%d", zero_sum_bit));
+    void'($value$plusargs("miss=%d", listed_miss));
+    void'($value$plusargs("sums=%s", sums_text));
     if (mode != "model" && mode != "pattern") $fatal(1, "unknown mode %s", mode);
-    if (mode == "pattern" && pattern != "all" && pattern != "single")
+    if (mode == "pattern" && pattern != "all" && pattern != "single" && pattern != "sums")
       $fatal(1, "unknown pattern %s", pattern);
+    if (pattern == "sums") read_sums(sums_text);
     use_pattern = (mode == "pattern");
 
     // Hold EN low, then enable
@@ -240,21 +288,28 @@ module fr_cal_tb;
     // Judge the code
     code = int'(trim);
     ok = 1'b1;
+    // A listed miss may end on another code, never break the sequence
     if (mode == "pattern") begin
       ok = (code == expect_code);
-      $display("case %s pattern %s value %0d index %0d code %0d expected %0d errors %0d %s",
-               case_name, pattern, pattern_value, pattern_index, code, expect_code, errors,
-               (ok && errors == 0) ? "pass" : "fail");
+      verdict = (ok && errors == 0) ? "pass" : (listed_miss != 0 && errors == 0) ? "listed_miss" : "fail";
+      $display("case %s pattern %s value %0d index %0d sums %s code %0d expected %0d errors %0d %s",
+               case_name, pattern, pattern_value, pattern_index, sums_text, code, expect_code,
+               errors, verdict);
     end else begin
+      // Within the reach the code must leave the residual nearest zero, but for a tie
       residual = offset_mv + (code - 64) * step_mv;
-      tolerance = step_mv / 2.0 + TOLERANCE_MARGIN_MV;
+      nearest = nearest_code(offset_mv, step_mv);
+      residual_nearest = offset_mv + (nearest - 64) * step_mv;
       within_reach = (offset_mv >= -63.0 * step_mv) && (offset_mv <= 64.0 * step_mv);
-      if (within_reach) ok = (residual <= tolerance && residual >= -tolerance);
-      else ok = (code == nearest_code(offset_mv, step_mv));
+      if (within_reach)
+        ok = ((residual < 0.0 ? -residual : residual) <=
+              (residual_nearest < 0.0 ? -residual_nearest : residual_nearest) + TIE_MARGIN_MV);
+      else ok = (code == nearest);
       if (expect_code >= 0 && code != expect_code) ok = 1'b0;
+      verdict = (ok && errors == 0) ? "pass" : (listed_miss != 0 && errors == 0) ? "listed_miss" : "fail";
       $display("case %s offset_mv %.3f step_mv %.3f code %0d nearest %0d residual_mv %.4f %s errors %0d %s",
-               case_name, offset_mv, step_mv, code, nearest_code(offset_mv, step_mv), residual,
-               within_reach ? "inside" : "outside", errors, (ok && errors == 0) ? "pass" : "fail");
+               case_name, offset_mv, step_mv, code, nearest, residual,
+               within_reach ? "inside" : "outside", errors, verdict);
     end
     $display("end of case %s", case_name);
     $finish;
