@@ -4,7 +4,7 @@
 *   I(foldp) = c Iu,  I(foldn) = (128 - c) Iu   (one fixed unit always to foldn)
 *   I(foldp) - I(foldn) = 2 (c - 64) Iu: code up -> more current into foldp,
 *   2 Iu more difference per code; 0 at code 64, -128 Iu at 0, +126 Iu at 127.
-*   The sum is 128 Iu (~0.7 uA) at every code: OTA1's folding sinks carry it
+*   The sum is 128 Iu (~0.65 uA) at every code: OTA1's folding sinks carry it
 *   on top of the pair's current.
 *
 * Weights: one current divider, not mirrors. Every divider device is
@@ -25,11 +25,13 @@
 *     steering network (the thermometer of t6..t4); in the 8th the legs go to
 *     t3..t0 and the termination to foldn. BSIM's channel is not an exact
 *     pseudo-resistor, so only identical segments make exact MSB carries.
-*   mirror: the reference is one device, w = 12.3, l = 20 (it only sets Iu):
-*     Iu = 5.32 nA at ss to 5.68 nA at ff, -20 C (simulated), a fixed ratio of
-*     fr_bias's current, which tracks OTA1's bias. Lowest at ss, where the
-*     step was largest: at ss, 85 C the largest step is 0.288 mV (0.307 with
-*     the older block).
+*   mirror: the reference is one device, w = 13.2, l = 20 (it only sets Iu):
+*     Iu = 4.97 nA at ss to 5.31 nA at ff, -20 C (simulated), a fixed ratio of
+*     fr_bias's current, which tracks OTA1's bias. The step is set at ss, 85 C,
+*     where it is largest, for the worst of 20 mismatch seeds: step ~ Iu ~ 1/w,
+*     0.318 mV there at w = 12.3; 0.315 mV (0.35 less 10 %) needs 1 % less and
+*     w = 13.2 takes 7 % (Iu 5.33 -> 4.99 nA): 0.300 mV sampled, 0.273 mV
+*     nominal, reach still over 13 mV at every corner against 10.
 * Matching (DR3): a segment's current is set by its two top units in series
 *   (l = 40 in all, 104 um2) and the ladder's input: a carry errs by
 *   dI_seg(k) - dI_seg(8) + dI_term: sigma 0.093 to 0.128 LSB a carry
@@ -44,13 +46,13 @@
 *   An nfet_01v8 on the foldp side (gate on the pin, no complement, 124
 *   devices) worked at DC but the whole modulator's EN-low operating point
 *   then needed gmin stepping at tt; seven inverters buy that back.
-* Static current: 1 uA (reference) + 0.68 to 0.73 uA (divider); no logic.
+* Static current: 1 uA (reference) + 0.64 to 0.68 uA (divider); no logic.
 * Start-up: fr_bias's 1 uA charges vg's gates; a code change settles in
 *   < 0.1 us.
 
 .subckt fr_trim foldp foldn t6 t5 t4 t3 t2 t1 t0 ibias VDD VSS
 
-* ---- reference diode: sets Iu only, sized for the step at ss, 85 C ----
+* ---- reference diode: sets Iu only, sized for the sampled step at ss, 85 C ----
 XR ibias ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.2 l=20 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
 Cw_ibias ibias VSS 20f $ estimated wire load: vg runs along the whole divider
 

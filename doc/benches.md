@@ -86,7 +86,10 @@ one.  At tt the two benches agree at every code within 0.6 uV once that leak is 
 
 Prints (mV at the modulator input): offset_mid_mv, offset_CODE_mv, span_mv (the smaller
 reach from mid-code), step_max_mv, step_mid_mv (64 -> 65), check127_mv (measured minus
-predicted at 127).  Exits non-zero on a failed simulation, unreadable output or an
+predicted at 127), trim_sense_mv (the measured offset at code 127 less that at code 0,
+signed: positive when the offset rises with the code, as fr_cal expects; the offset bench
+prints the same figure from its DC table, and the rows trim_sense and offset_sense hold
+both above zero).  Exits non-zero on a failed simulation, unreadable output or an
 unsettled code.
 
 ## noise.py
@@ -156,6 +159,16 @@ bench.
 Builds the self-checking bench of fr_cal around fr_model under Verilator and runs the
 cases of `tests/cases/cal_cases.txt`, then the reset test under Icarus. It prints
 failures and reset_unknown_outputs.
+
+A model case gives the offset at mid-code and the step of a linear trim table, and passes
+when the search ends on the code whose residual lies nearest zero (within 2 uV of it, for
+ties); a sweep stands for one model case every by_mv. A pattern case feeds fr_cal outputs
+in place of the model: one output of weight |value| in every step (single), every output
+(all), or one output a step whose weighted sums, bits 6 to 0, are given (sums), and it
+passes on its expect_code. Each step's keep or drop and the final rounding are checked
+against the bench's own weighted sums. A case marked miss=1 is a listed miss: it may end
+on another code without counting as a failure (it still fails on a broken sequence), and
+the bench prints it, and any listed miss that passes, by name, with listed_misses.
 
 ## flow.tcl
 

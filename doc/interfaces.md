@@ -91,9 +91,15 @@ QH and QL change after pc and are read by the host at the rising edge of CLK.
 | trim[6:0] | out | TRIM[6:0], offset binary, mid-code 64 |
 | done | out | rises once the code is held; cal falls on the same edge |
 
+Each step keeps its trial bit when the weighted sum lies below zero. The last kept trial
+is the code found and the last dropped one the code above it, so both residuals are known
+when the last step ends, and the search takes the one whose weighted sum is nearer zero
+(the lower on a tie). It ends on the nearest code at any step, with no extra step.
+
 Parameters: SETTLE_CYCLES (64) before each step's 4096 weighted outputs, HALF_STEP (630,
-half a nominal step in weighted-sum units). The search takes 7 x (64 + 4096) cycles,
-0.23 s at 128 kHz.
+half a nominal 0.24 mV step in weighted-sum units, 5245 a mV). HALF_STEP only stands in for
+code 0's residual, which the search never measures: code 1 is kept over code 0 when its
+sum lies below HALF_STEP. The search takes 7 x (64 + 4096) cycles, 0.23 s at 128 kHz.
 
 ## Model (model/fr_model.sv)
 
