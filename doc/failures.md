@@ -76,6 +76,16 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    flipped across a CLK edge, whatever the blocks around it (fr_clkgen 11); with that
    hold gone the block came back and held every conversion row over 300 cycles at five
    points (run time 7).
+8. The trim step was held to 0.35 mV on the nominal models alone (0.293 mV at ss_hot on
+   the trim bench), while the offset bench's 20 seeds at ss_hot reached 0.318 mV (0.343 mV
+   with the older block): a carry sigma of about 0.12 LSB leaves little of the limit to a
+   larger draw. Cause: the reference diode was sized for the nominal step. Fix: the
+   project's row offset_step on the sampled largest step (offset bench, 20 seeds, tt and
+   ss_hot, at most 0.35 mV) and the diode XR widened from w = 12.3 to 13.2, Iu 6.5 % lower
+   (5.33 to 4.99 nA at ss_hot). The sampled largest step is now 0.300 mV at ss_hot and
+   0.290 mV at tt, under 0.315 mV (10 % of margin); the trim bench reads 0.273 mV at ss_hot
+   and a reach of 13.97 mV at worst (ss_cold), and offset_cover keeps 7.09 mV (tt) and
+   7.66 mV (ss_hot).
 
 ## fr_cmp
 
@@ -521,6 +531,25 @@ and compared QH/QL at every read with the reference run.
    at most twice. Rerun at ss_cold, nominal: the second and the third pass each ran once
    more, twice as wide, and the
    calibration ended at code 64, 0.0005 mV.
+7. fr_cal decided each bit against a fixed half of a 0.24 mV step (630 in the weighted
+   sum), so at larger steps it kept a code up to 0.23 mV below zero where the next code
+   was nearer (0.307 mV a step: +3.191 mV ended at code 53 with -0.186 mV left, the nearest
+   being 54), and at 0.20 mV it kept one 0.11 mV above zero where -0.09 mV was one code
+   away. The case file stopped at 0.29 mV, where the error hid inside its tolerance of half
+   a step plus 0.03 mV. Fix: each bit is decided against zero, and the search ends on the
+   nearer of the last kept trial (the code found) and the last dropped one (the code
+   above), both measured on the way, so the search still takes 7 x 4160 cycles. Cases at
+   0.307 and 0.35 mV, and the bench now asks for the nearest code (within 2 uV, for ties).
+   Over the sweeps at 0.307 and 0.35 mV, 13 and 22 of 118 points missed the nearest code
+   before (worst residual 0.186 and 0.230 mV), none now (0.153 and 0.170 mV, half a step).
+   Code 0 is never tried, so near the top of the reach (offset between 63 and 63.5 steps)
+   the search still compares code 1 with a fixed half step; two listed misses keep it
+   (edge_high_step_035, 0.20 mV left; edge_high_step_020, 0.11 mV).
+8. Nothing compared the direction of the offset bench's table with that of the trim on
+   the integrator: trim_span and trim_step take absolute values. Fix: both benches print
+   trim_sense_mv (offset at code 127 less code 0), held above zero by the rows trim_sense
+   and offset_sense; trim_steer_swap is planted against offset_sense too
+   (trim_steer_swap_sense).
 
 ## Trim bench
 
@@ -540,4 +569,8 @@ and compared QH/QL at every read with the reference run.
    cycle from 64 to 0, where the drift is -8.4 mV a cycle). It settles inside that cycle:
    the two read steps after it differ only by the leak (2.5 uV at code 0). The bench
    fails when they differ by more than 2e-3 of the drift plus 0.5 uV.
+4. The bench judged the trim's size but not its direction: span and step are absolute,
+   so a trim steered the wrong way passed it. Fix: trim_sense_mv, the measured offset at
+   code 127 less that at code 0, signed, and the row trim_sense (above zero at every
+   corner: 28.2 mV at ss_cold to 31.4 mV at ss_hot).
 
