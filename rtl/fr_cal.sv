@@ -78,8 +78,8 @@ module fr_cal #(
 
   // Round to the nearer of the two codes about zero
   // The last kept trial was the code found and the last dropped one the code above it, so
-  // both residuals are already measured. Code 0 is never tried: it counts half a nominal
-  // step below code 1, and code 127 has nothing above it.
+  // both residuals are already measured. Code 0 is never tried, so its residual is taken
+  // as half a nominal step below zero; code 127 has nothing above it.
   assign below_last = keep ? sum_next : sum_below;
   assign above_last = keep ? sum_above : sum_next;
   assign nearer = (SUM_BITS + 1)'(above_last) + (SUM_BITS + 1)'(below_last);
