@@ -163,14 +163,24 @@ the LSB weights, and code 127 checks that prediction within 0.02 mV. `offset_tab
 that file returns the 128-code table, for the calibration bench to run again for each
 seed. The cover margin is the distance from zero to the nearer end of the range between
 the offsets at codes 0 and 127; it is negative when the trim cannot cancel the offset.
-The row offset_cover holds it at or above 0 for 20 seeds at tt and at ss_hot.
+The row offset_cover holds it at or above 0 for 20 seeds at tt and at ss_hot. From the
+same runs, offset_step holds the largest step under mismatch to 0.35 mV, and offset_sense
+holds the trim sense (offset at code 127 less code 0) above zero.
 
-Run: `signoff sim signoff/fanrise.toml offset --corner tt --samples 20`, fr_ota1
-extracted, fr_trim and fr_bias schematic; the figures are from the CI run of commit
-c790ba8. At tt the worst cover margin is 8.48 mV (sample 12), the offsets at mid-code lie
-between -6.12 and +4.10 mV, and the largest step under mismatch is 0.323 mV; at ss_hot
-the worst margin is 9.56 mV (sample 12), offsets -6.18 to +4.15 mV, largest step
-0.343 mV.
+Run: `signoff sim signoff/fanrise.toml offset --corner C --samples 20 -j 2`, fr_ota1 and
+fr_int1 extracted, fr_trim, fr_bias and fr_dac schematic, with the reference diode of
+fr_trim at w = 13.2:
+
+| figure, 20 seeds | tt | ss_hot | ff, 1.62 V, 85 C (crossing) |
+|---|---|---|---|
+| worst cover margin (mV) | 7.09 (sample 12) | 7.66 (sample 12) | 8.53 (sample 12) |
+| largest step (mV) | 0.290 (sample 19) | 0.300 (sample 19) | 0.306 (sample 15) |
+| trim sense (mV) | 26.6 to 29.0 | 27.9 to 30.2 | 29.4 to 31.7 |
+
+The crossing ran as `--corner ff_cold --at vdd=1.62 --at temp=85`. With the diode at
+w = 12.3 the largest step was 0.307 mV at tt and 0.318 mV at ss_hot and the worst margins
+8.00 and 8.62 mV (the same command); the CI run of c790ba8, with the older block, read
+0.323 and 0.343 mV.
 
 The DC bench leaves out the charge injection and clock feedthrough of int1's switches.
 At nominal models the trim bench, a transient of int1 with its switches, agrees with it at

@@ -85,7 +85,8 @@ Each failure met on the way: what failed, its cause, its fix. Newest blocks last
    (5.33 to 4.99 nA at ss_hot). The sampled largest step is now 0.300 mV at ss_hot and
    0.290 mV at tt, under 0.315 mV (10 % of margin); the trim bench reads 0.273 mV at ss_hot
    and a reach of 13.97 mV at worst (ss_cold), and offset_cover keeps 7.09 mV (tt) and
-   7.66 mV (ss_hot).
+   7.66 mV (ss_hot). The step is larger still at the crossing ff, 1.62 V, 85 C: 0.291 mV
+   on the trim bench, 0.306 mV sampled on the offset bench, under 0.315 mV too.
 
 ## fr_cmp
 
