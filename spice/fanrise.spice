@@ -1,11 +1,5 @@
-* fanrise: the whole modulator (top level; only .include'd, its leaf cells are listed
-* in signoff/fanrise.toml).  Second-order CIFF loop, two delaying integrators:
-*   v1[n+1] = v1[n] + a1 (x[n] - y[n])   a1 = Cs/Cint1 = 0.5       (fr_int1 + fr_ota1)
-*   v2[n+1] = v2[n] + a2 v1[n]           a2 = C2s/Cint2 = 0.5      (fr_int2 + fr_ota2)
-*   u[n]    = x[n] + 4 v1[n] + 4 v2[n]                              (fr_sum, twice)
-*   y[n]    = QH - QL: +1 if u > +1/2, -1 if u < -1/2, else 0       (fr_cmp, twice)
-* DAC units: y = +-1 is +-0.8 V differential at the input (VREFP - VREFN, Cdac = Cs).
-* Ports: TRIM6..TRIM0 are TRIM[6:0]; VDD VSS last, as in every cell.
+* fanrise: the whole modulator, top level
+
 .subckt fanrise INP INN VCM VREFP VREFN IBIAS CLK EN CAL
 + TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 QH QL VDD VSS
 * bias: 1 uA in; sinks 1 uA from OTA1, OTA2 and the trim, 0.5 uA from the clock generator

@@ -1,30 +1,5 @@
-* fr_int1: the first integrator's switched capacitors around fr_ota1.
-*
-* Fully differential, bottom-plate sampled, delaying (non-inverting) integrator:
-*   p1 (p1x):  Cs bottom plates (bp/bn) sample INP/INN, top plates (tpp/tpn) at vcmi.
-*   p1 (p1c):  with CAL high the bottom plates sample vcm instead: the input is shorted.
-*   p2:        top plates join the summing nodes sump/sumn.
-*   pdac2:     Cs bottom plates short P to N in the same edge that connects the DAC
-*              references (fr_dac's top plates hang on tpp/tpn), so OTA1 sees x - y in
-*              one step (DR9), and the trim's noise gain is (Cs + Cdac)/Cs = 2 (DR2).
-*   v1 = outp - outn rises by (Cs/Cint1)(x - y): a1 = 2 pF / 4 pF = 0.5.
-* sump is the summing node of the P-side signal: it feeds OTA1's inverting input and
-* Cint1 closes it to outp.
-* SC common-mode feedback (Senderowicz): Cc = 0.5 pF from each output to cmfb holds
-* (out - cmfb); Cr = 0.25 pF a side is refreshed to (vcm - vbcm) in p1 and laid across
-* (out, cmfb) in p2, so the output CM settles to vcm + (V*(cmfb) - vbcm).  Cr/(Cr+Cc) = 1/3
-* of the CM error is removed per cycle.
-* Reset (rst high, EN low), bias on (DR4): outputs at vcm, summing nodes at vcmi (Cint1
-* holds vcm - vcmi), cmfb at vbcm, Cr at its refresh level (p1 is high in reset), Cs at
-* (input - vcmi).  Every node has a DC path.
-*
-* Switch sizing (ss_cold, 1.62 V, -20 C; benches/switch_ron.sp): a T-gate of
-* nfet_01v8_lvt W=10 L=0.5 with pfet_01v8 W=10 L=0.15 is at most 12.4 kohm over
-* 0.5 to 1.1 V (the lvt NMOS at L = 0.5 has the lower threshold).  Signal T-gates
-* W=4: about 31 kohm; with the 10 kohm source and 2.3 pF, tau = 95 ns, p1 (3.9 us)
-* is 41 tau (Ron C <= phase/15 holds over 0.55 to 1.05 V).  Top-plate switches
-* at vcmi (0.45 V) are lvt NMOS alone: Vgs - Vt > 0.5 V at ss_cold.
-* Junction areas: one finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+* fr_int1: the first integrator's switched capacitors around fr_ota1
+
 .subckt fr_int1 inp inn vcm vcmi tpp tpn sump sumn outp outn cmfb vbcm
 + p1 p1b p1d p1db p1x p1xb p1c p1cb p2 p2b pdac2 pdac2b rst rstb VDD VSS
 

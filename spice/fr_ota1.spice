@@ -1,78 +1,5 @@
-* fr_ota1: first OTA of Fanrise.  PMOS-input (pfet_01v8_lvt) folded cascode, fully
-* differential, no CMFB of its own (int1's switched-capacitor CMFB drives cmfb).
-*
-* Ports: inp inn    inputs, common mode at vcmi (0.43 to 0.50 V)
-*        outp outn  outputs, 0.8 V +- 0.25 V a side; outp - outn = A (inp - inn)
-*        cmfb       gates of the CMFB half of the folding sinks: cmfb up pulls the output
-*                   common mode down
-*        foldp foldn  fold nodes: foldp is under outp (drain of the inn device), foldn under
-*                   outn (drain of the inp device).  Current injected into foldp raises outp:
-*                   I into foldp acts as +I/gm1 at (inp - inn) (gm1 = 94 uS tt).  The trim's
-*                   mid-code common-mode current, 0.38 uA a side, is part of the nominal
-*                   operating point (see the replica); the folding sinks carry 7.4 uA a side
-*                   against 2.4 uA in each cascode, so the trim's +-0.76 uA never starves them.
-*        vbcm       replica level: with cmfb = vbcm the output common mode is nominal.  The
-*                   SC CMFB refreshes its capacitors between (vcm, vbcm) and (out, cmfb), so
-*                   the output common mode settles to vcm + (V*(cmfb) - vbcm); the bench
-*                   prints V*(cmfb) - vbcm as cm_offset_mv: -3.4 to +3.6 mV over the corners,
-*                   sigma 3.3 mV under mismatch (tt, 5 seeds).
-*        ibias      1 uA sunk by fr_bias (ib1) from the PMOS diode here
-*        VDD VSS
-*
-* Small-signal gain from cmfb to the output common mode (benches/ota1_ac.sp, cm_gain_db):
-* Acm = d(Vocm)/d(cmfb) = -gm_cm x Rout_cm, gm_cm = 7 x 7.2 uS = 50 uS a side,
-* |Acm| = 72.8 to 75.2 dB over the four corners at 0.1 Hz (-5400 at tt); inverting.
-* The cmfb node carries the gates of the 14 CMFB units, about 5 pF (cgg ~ 0.36 pF a unit):
-* with Cc = 0.5 pF a side the continuous-time CM loop sees cmfb = 2 Cc/(2 Cc + 5 pF) = 1/6
-* of the output CM swing.  Measured by double injection at cmfb (benches/ota1_ac.sp, copies
-* 3 and 4): loop gain 34 to 43 dB, unity gain near 0.7 MHz, PM 84 deg or more at every
-* corner.  vbcm carries 15 units, about 5.4 pF.
-*
-* Currents (tt, 15.9 uA from VDD): reference 1.02 (to fr_bias), tail 9.26, two output
-* branches 2 x 2.38, replica 0.53, vbnc 0.18, vbpc 0.20.
-* Figures (benches/ota1_ac.sp, schematic, four corners): DC gain 69.7 dB (ss, 85 C) to
-* 71.3 dB; PM 65.2 deg (p2 before pdac2, ff, -20 C, extracted) or more; input noise 0.5 to 500 Hz 3.9 uVrms
-* (benches/noise.py); input offset sigma 1.6 mV under mismatch (tt, 5 seeds).
-*
-* Hand calculations (then the kit's figures at tt in brackets):
-* - Input pair: gm1 ~ 100 uS wanted for settling and the trim step.  lvt PMOS in weak
-*   inversion gives gm/Id ~ 1/(n Ut) = 1/(1.6 x 26 mV) = 24 /V at best; 4.6 uA a side at
-*   gm/Id ~ 20 gives 94 uS [93.8 uS, Vsg 0.50 V].  Flicker: about 200 um2 a device by the
-*   kit's card; W = 280, L = 0.7 (196 um2) gives 1.63 uVrms (0.5 to 500 Hz) a device,
-*   2.3 uVrms for the pair.  L = 0.7 rather than 2: same flicker for the area, 16 % more
-*   gm, at the cost of about 4 dB of DC gain (ro of the pair loads the fold node).
-* - Tail: 9 units of the reference (9.26 uA).  Headroom at ss, -20 C, 1.62 V: tail node at
-*   vcmi + Vsg = 0.50 + 0.61 = 1.12 V, Vsd = 0.50 V against Vdsat 0.11 V: 0.40 V into
-*   saturation (at least 0.15 V asked).
-* - Folding sinks: per side 4.6 (pair) + 2.4 (cascode) + 0.38 (trim) = 7.4 uA in 14 units
-*   of nfet_01v8 W = 4, L = 16 (0.53 uA, Vov ~ 0.13 V, Vdsat 0.13 V): 7 on vbcm, 7 on cmfb.
-*   Flicker: a sink's current noise goes as I/L^2 at fixed Vov, so L sets it; at L = 16 the
-*   28 units add 2.9 uVrms at the input (total 3.9 with the pair; budget 6).  Their drain
-*   capacitance (cdd ~ 7 to 20 fF a unit, rising as Vds nears Vdsat) is the fold node's
-*   largest load, which is why the fold is set as high as the cascode allows (next item)
-*   and L stops at 16 (L = 12 gave 2 to 4 deg more PM but 5.0 to 5.2 uVrms).
-* - Fold node: vbnc - Vgs(cascode) = 0.32 V tt (0.30 ss cold, 0.39 ss hot, 0.26 ff cold).
-*   Sinks need Vdsat + 50 mV = 0.18 V; the NMOS cascode at the lowest output (0.55 V)
-*   needs fold <= 0.55 - 0.085 - 0.05 = 0.41 V at ss, 85 C.
-* - NMOS cascodes: W = 8, L = 1.2 at 2.4 uA, weak inversion, gm 50 uS; fold pole
-*   gm/C = 50 uS / (2 pi x ~0.3 pF) ~ 27 MHz against a p1 unity-gain frequency of 7 to
-*   9 MHz (exact loop gain; the bench's L/C break reads 7.4 to 10.7).  L = 1.2, not 1.0:
-*   the L = 1 bin warns of a negative Eta0 at ss.
-* - PMOS top sources: 2.4 units each (W = 24, L = 4, Vdsat 0.13 V), Vsd 0.26 V tt, 0.22 V
-*   ss cold; PMOS cascodes lvt W = 16, L = 1, gm 37 uS.  At the highest output (1.05 V,
-*   ss, 1.62 V) the source has 0.11 V and the cascode 0.21 V into saturation.
-* - Gain: A = gm1 x (Rout,n || Rout,p).  Rout,n = (gm ro)_nc x (ro_sinks || ro_pair)
-*   = 157 x (33 Mohm / 14 || 0.31 Mohm) = 157 x 0.27 Mohm = 43 Mohm; Rout,p = (gm ro)_pc
-*   x ro_top = 60 x 1.8 Mohm = 110 Mohm; together 31 Mohm, A = 94 uS x 31 Mohm = 69 dB
-*   [71 dB tt, 69.7 dB ss hot].  The short pair's ro sets Rout,n.
-* - Unity-gain frequency p1: gm1/(2 pi C) with C = 1.0 pF load + 0.5 pF Cc + Cint1 in series
-*   with the summing node (gate ~0.4 pF) ~ 1.9 pF: 94 uS / (2 pi 1.9 pF) ~ 8 MHz; PM
-*   90 - atan(8/27) - (PMOS cascode node, ~ 100 MHz) ~ 69 deg [79 deg tt, exact loop gain;
-*   75.9 deg by the bench's L/C break].
-*
-* Junction areas: nf fingers, drains inside: ad = ceil(nf/2) (W/nf) 0.29,
-* as = (floor(nf/2) + 1) (W/nf) 0.29, pd and ps likewise 2 (W/nf + 0.29) per region;
-* the PMOS cascodes and top sources (nf = 2) have their drains outside, as drawn.
+* fr_ota1: first OTA of Fanrise, a PMOS-input folded cascode
+
 .subckt fr_ota1 inp inn outp outn cmfb foldp foldn vbcm ibias VDD VSS
 
 * --- PMOS reference and mirrors: unit pfet_01v8_lvt W = 10, L = 4 = 1 uA (Vsg 0.58 V tt,

@@ -1,54 +1,4 @@
 * fr_trim: 7-bit current-steering trim of OTA1's folded-branch currents
-*
-* Transfer: code c = 64 t6 + 32 t5 + ... + t0, offset binary, mid-code 64.
-*   I(foldp) = c Iu,  I(foldn) = (128 - c) Iu   (one fixed unit always to foldn)
-*   I(foldp) - I(foldn) = 2 (c - 64) Iu: code up -> more current into foldp,
-*   2 Iu more difference per code; 0 at code 64, -128 Iu at 0, +126 Iu at 127.
-*   The sum is 128 Iu (~0.65 uA) at every code: OTA1's folding sinks carry it
-*   on top of the pair's current.
-*
-* Weights: one current divider, not mirrors. Every divider device is
-* pfet_01v8_lvt, w = 2.6, gate on vg (= ibias), bulk on VDD: the unit U
-* (l = 20) and the half unit H (l = 9.6, twice U's conductance). With a common
-* gate and bulk a MOS conducts I = g (F(Vs) - F(Vd)) in every region (EKV), so
-* a network of them divides like resistors in the pseudo-voltage F.
-* Only the length differs between U and H: a wider or multi-finger device
-* moves in the kit's models like a device of another threshold (nf = 2,
-* w = 5.2 carried +54 % to -4 % of two units over vsg; w = 1.3 carried 0.58 to
-* 0.50 of a unit), while l = 10 against two units in parallel stayed within
-* -0.6 to +0.9 % at the four corners.
-*   segment (fr_trim_seg): two U in series from VDD (g/2) into an R-2R ladder
-*     with R = H and 2R = U: legs 8, 4, 2, 1 Iu and a 2R termination of 1 Iu.
-*     l = 9.6, not 10: it evens the ladder's splits (largest binary DNL 0.07 to
-*     0.12 LSB over the corners, against 0.10 to 0.15 with the older ladder).
-*   8 identical segments: in the 7 unary MSB segments all five outputs join one
-*     steering network (the thermometer of t6..t4); in the 8th the legs go to
-*     t3..t0 and the termination to foldn. BSIM's channel is not an exact
-*     pseudo-resistor, so only identical segments make exact MSB carries.
-*   mirror: the reference is one device, w = 13.2, l = 20 (it only sets Iu):
-*     Iu = 4.97 nA at ss to 5.31 nA at ff, -20 C (simulated), a fixed ratio of
-*     fr_bias's current, which tracks OTA1's bias. The step is set at ss, 85 C,
-*     where it is largest, for the worst of 20 mismatch seeds: step ~ Iu ~ 1/w,
-*     0.318 mV there at w = 12.3; 0.315 mV (0.35 less 10 %) needs 1 % less and
-*     w = 13.2 takes 7 % (Iu 5.33 -> 4.99 nA): 0.300 mV sampled, 0.273 mV
-*     nominal, reach still over 13 mV at every corner against 10.
-* Matching (DR3): a segment's current is set by its two top units in series
-*   (l = 40 in all, 104 um2) and the ladder's input: a carry errs by
-*   dI_seg(k) - dI_seg(8) + dI_term: sigma 0.093 to 0.128 LSB a carry
-*   (benches/trim_dc.sp, 20 seeds at ss_hot; 0.066 to 0.082 with the older
-*   14-unit segments). One top unit gave up to 0.17.
-* Steering: each output drives one network of pfet_01v8_lvt switches
-*   (w = 1, l = 0.5) on the code's pins, so there is no thermometer decoder:
-*   the network to foldp takes the complements of the pins and conducts when
-*   the segment is on (code >= 16 k), its dual to foldn takes the pins. An on
-*   switch is a cascode with its gate at 0 V: its leg sits at its Vsg, 0.4 to
-*   0.8 V, and holds the leg's last unit saturated whatever the fold voltage.
-*   An nfet_01v8 on the foldp side (gate on the pin, no complement, 124
-*   devices) worked at DC but the whole modulator's EN-low operating point
-*   then needed gmin stepping at tt; seven inverters buy that back.
-* Static current: 1 uA (reference) + 0.64 to 0.68 uA (divider); no logic.
-* Start-up: fr_bias's 1 uA charges vg's gates; a code change settles in
-*   < 0.1 us.
 
 .subckt fr_trim foldp foldn t6 t5 t4 t3 t2 t1 t0 ibias VDD VSS
 

@@ -247,3 +247,164 @@ Device figures used below (kit models, W in um, L = 0.15 unless said):
 ---------------------------------------------------------------------------
 unit inverter: Wn 0.42, Wp 0.84 (about 1.5 fF of gate load)
 ```
+
+## fanrise
+
+The top netlist wires the leaf cells into a second-order loop with two delaying integrators and a 3-level quantizer. These are the loop's equations; you find the wiring estimates between the drawn cells beside their capacitors in the netlist.
+
+```text
+  v1[n+1] = v1[n] + a1 (x[n] - y[n])   a1 = Cs/Cint1 = 0.5       (fr_int1 + fr_ota1)
+  v2[n+1] = v2[n] + a2 v1[n]           a2 = C2s/Cint2 = 0.5      (fr_int2 + fr_ota2)
+  u[n]    = x[n] + 4 v1[n] + 4 v2[n]                              (fr_sum, twice)
+  y[n]    = QH - QL: +1 if u > +1/2, -1 if u < -1/2, else 0       (fr_cmp, twice)
+DAC units: y = +-1 is +-0.8 V differential at the input (VREFP - VREFN, Cdac = Cs).
+```
+
+## fr_ota1
+
+fr_ota1 is the first integrator's amplifier, a PMOS-input folded cascode with no CMFB of its own (fr_int1's switched-capacitor CMFB drives cmfb); the trim steers current into its fold nodes. Its noise, gain and margin set the modulator's, so read this before you change any size.
+
+```text
+Small-signal gain from cmfb to the output common mode (benches/ota1_ac.sp, cm_gain_db):
+Acm = d(Vocm)/d(cmfb) = -gm_cm x Rout_cm, gm_cm = 7 x 7.2 uS = 50 uS a side,
+|Acm| = 72.8 to 75.2 dB over the four corners at 0.1 Hz (-5400 at tt); inverting.
+The cmfb node carries the gates of the 14 CMFB units, about 5 pF (cgg ~ 0.36 pF a unit):
+with Cc = 0.5 pF a side the continuous-time CM loop sees cmfb = 2 Cc/(2 Cc + 5 pF) = 1/6
+of the output CM swing.  Measured by double injection at cmfb (benches/ota1_ac.sp, copies
+3 and 4): loop gain 34 to 43 dB, unity gain near 0.7 MHz, PM 84 deg or more at every
+corner.  vbcm carries 15 units, about 5.4 pF.
+
+Currents (tt, 15.9 uA from VDD): reference 1.02 (to fr_bias), tail 9.26, two output
+branches 2 x 2.38, replica 0.53, vbnc 0.18, vbpc 0.20.
+Figures (benches/ota1_ac.sp, schematic, four corners): DC gain 69.7 dB (ss, 85 C) to
+71.3 dB; PM 65.2 deg (p2 before pdac2, ff, -20 C, extracted) or more; input noise 0.5 to 500 Hz 3.9 uVrms
+(benches/noise.py); input offset sigma 1.6 mV under mismatch (tt, 5 seeds).
+
+Hand calculations (then the kit's figures at tt in brackets):
+- Input pair: gm1 ~ 100 uS wanted for settling and the trim step.  lvt PMOS in weak
+  inversion gives gm/Id ~ 1/(n Ut) = 1/(1.6 x 26 mV) = 24 /V at best; 4.6 uA a side at
+  gm/Id ~ 20 gives 94 uS [93.8 uS, Vsg 0.50 V].  Flicker: about 200 um2 a device by the
+  kit's card; W = 280, L = 0.7 (196 um2) gives 1.63 uVrms (0.5 to 500 Hz) a device,
+  2.3 uVrms for the pair.  L = 0.7 rather than 2: same flicker for the area, 16 % more
+  gm, at the cost of about 4 dB of DC gain (ro of the pair loads the fold node).
+- Tail: 9 units of the reference (9.26 uA).  Headroom at ss, -20 C, 1.62 V: tail node at
+  vcmi + Vsg = 0.50 + 0.61 = 1.12 V, Vsd = 0.50 V against Vdsat 0.11 V: 0.40 V into
+  saturation (at least 0.15 V asked).
+- Folding sinks: per side 4.6 (pair) + 2.4 (cascode) + 0.38 (trim) = 7.4 uA in 14 units
+  of nfet_01v8 W = 4, L = 16 (0.53 uA, Vov ~ 0.13 V, Vdsat 0.13 V): 7 on vbcm, 7 on cmfb.
+  Flicker: a sink's current noise goes as I/L^2 at fixed Vov, so L sets it; at L = 16 the
+  28 units add 2.9 uVrms at the input (total 3.9 with the pair; budget 6).  Their drain
+  capacitance (cdd ~ 7 to 20 fF a unit, rising as Vds nears Vdsat) is the fold node's
+  largest load, which is why the fold is set as high as the cascode allows (next item)
+  and L stops at 16 (L = 12 gave 2 to 4 deg more PM but 5.0 to 5.2 uVrms).
+- Fold node: vbnc - Vgs(cascode) = 0.32 V tt (0.30 ss cold, 0.39 ss hot, 0.26 ff cold).
+  Sinks need Vdsat + 50 mV = 0.18 V; the NMOS cascode at the lowest output (0.55 V)
+  needs fold <= 0.55 - 0.085 - 0.05 = 0.41 V at ss, 85 C.
+- NMOS cascodes: W = 8, L = 1.2 at 2.4 uA, weak inversion, gm 50 uS; fold pole
+  gm/C = 50 uS / (2 pi x ~0.3 pF) ~ 27 MHz against a p1 unity-gain frequency of 7 to
+  9 MHz (exact loop gain; the bench's L/C break reads 7.4 to 10.7).  L = 1.2, not 1.0:
+  the L = 1 bin warns of a negative Eta0 at ss.
+- PMOS top sources: 2.4 units each (W = 24, L = 4, Vdsat 0.13 V), Vsd 0.26 V tt, 0.22 V
+  ss cold; PMOS cascodes lvt W = 16, L = 1, gm 37 uS.  At the highest output (1.05 V,
+  ss, 1.62 V) the source has 0.11 V and the cascode 0.21 V into saturation.
+- Gain: A = gm1 x (Rout,n || Rout,p).  Rout,n = (gm ro)_nc x (ro_sinks || ro_pair)
+  = 157 x (33 Mohm / 14 || 0.31 Mohm) = 157 x 0.27 Mohm = 43 Mohm; Rout,p = (gm ro)_pc
+  x ro_top = 60 x 1.8 Mohm = 110 Mohm; together 31 Mohm, A = 94 uS x 31 Mohm = 69 dB
+  [71 dB tt, 69.7 dB ss hot].  The short pair's ro sets Rout,n.
+- Unity-gain frequency p1: gm1/(2 pi C) with C = 1.0 pF load + 0.5 pF Cc + Cint1 in series
+  with the summing node (gate ~0.4 pF) ~ 1.9 pF: 94 uS / (2 pi 1.9 pF) ~ 8 MHz; PM
+  90 - atan(8/27) - (PMOS cascode node, ~ 100 MHz) ~ 69 deg [79 deg tt, exact loop gain;
+  75.9 deg by the bench's L/C break].
+
+Junction areas: nf fingers, drains inside: ad = ceil(nf/2) (W/nf) 0.29,
+as = (floor(nf/2) + 1) (W/nf) 0.29, pd and ps likewise 2 (W/nf + 0.29) per region;
+the PMOS cascodes and top sources (nf = 2) have their drains outside, as drawn.
+```
+
+## fr_int1
+
+fr_int1 holds the first integrator's switched capacitors around fr_ota1: the input sampling, the summing-node switches and the SC CMFB. Its timing and the noise gain of the trim follow from the phases below.
+
+```text
+Fully differential, bottom-plate sampled, delaying (non-inverting) integrator:
+  p1 (p1x):  Cs bottom plates (bp/bn) sample INP/INN, top plates (tpp/tpn) at vcmi.
+  p1 (p1c):  with CAL high the bottom plates sample vcm instead: the input is shorted.
+  p2:        top plates join the summing nodes sump/sumn.
+  pdac2:     Cs bottom plates short P to N in the same edge that connects the DAC
+             references (fr_dac's top plates hang on tpp/tpn), so OTA1 sees x - y in
+             one step (DR9), and the trim's noise gain is (Cs + Cdac)/Cs = 2 (DR2).
+  v1 = outp - outn rises by (Cs/Cint1)(x - y): a1 = 2 pF / 4 pF = 0.5.
+sump is the summing node of the P-side signal: it feeds OTA1's inverting input and
+Cint1 closes it to outp.
+SC common-mode feedback (Senderowicz): Cc = 0.5 pF from each output to cmfb holds
+(out - cmfb); Cr = 0.25 pF a side is refreshed to (vcm - vbcm) in p1 and laid across
+(out, cmfb) in p2, so the output CM settles to vcm + (V*(cmfb) - vbcm).  Cr/(Cr+Cc) = 1/3
+of the CM error is removed per cycle.
+Reset (rst high, EN low), bias on (DR4): outputs at vcm, summing nodes at vcmi (Cint1
+holds vcm - vcmi), cmfb at vbcm, Cr at its refresh level (p1 is high in reset), Cs at
+(input - vcmi).  Every node has a DC path.
+
+Switch sizing (ss_cold, 1.62 V, -20 C; benches/switch_ron.sp): a T-gate of
+nfet_01v8_lvt W=10 L=0.5 with pfet_01v8 W=10 L=0.15 is at most 12.4 kohm over
+0.5 to 1.1 V (the lvt NMOS at L = 0.5 has the lower threshold).  Signal T-gates
+W=4: about 31 kohm; with the 10 kohm source and 2.3 pF, tau = 95 ns, p1 (3.9 us)
+is 41 tau (Ron C <= phase/15 holds over 0.55 to 1.05 V).  Top-plate switches
+at vcmi (0.45 V) are lvt NMOS alone: Vgs - Vt > 0.5 V at ss_cold.
+Junction areas: one finger, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+```
+
+## fr_trim
+
+fr_trim is the 7-bit current-steering trim of OTA1's fold currents, which the calibration searches at power-up. The divider below sets the step and the span; read it before you change a unit.
+
+```text
+Transfer: code c = 64 t6 + 32 t5 + ... + t0, offset binary, mid-code 64.
+  I(foldp) = c Iu,  I(foldn) = (128 - c) Iu   (one fixed unit always to foldn)
+  I(foldp) - I(foldn) = 2 (c - 64) Iu: code up -> more current into foldp,
+  2 Iu more difference per code; 0 at code 64, -128 Iu at 0, +126 Iu at 127.
+  The sum is 128 Iu (~0.65 uA) at every code: OTA1's folding sinks carry it
+  on top of the pair's current.
+
+Weights: one current divider, not mirrors. Every divider device is
+pfet_01v8_lvt, w = 2.6, gate on vg (= ibias), bulk on VDD: the unit U
+(l = 20) and the half unit H (l = 9.6, twice U's conductance). With a common
+gate and bulk a MOS conducts I = g (F(Vs) - F(Vd)) in every region (EKV), so
+a network of them divides like resistors in the pseudo-voltage F.
+Only the length differs between U and H: a wider or multi-finger device
+moves in the kit's models like a device of another threshold (nf = 2,
+w = 5.2 carried +54 % to -4 % of two units over vsg; w = 1.3 carried 0.58 to
+0.50 of a unit), while l = 10 against two units in parallel stayed within
+-0.6 to +0.9 % at the four corners.
+  segment (fr_trim_seg): two U in series from VDD (g/2) into an R-2R ladder
+    with R = H and 2R = U: legs 8, 4, 2, 1 Iu and a 2R termination of 1 Iu.
+    l = 9.6, not 10: it evens the ladder's splits (largest binary DNL 0.07 to
+    0.12 LSB over the corners, against 0.10 to 0.15 with the older ladder).
+  8 identical segments: in the 7 unary MSB segments all five outputs join one
+    steering network (the thermometer of t6..t4); in the 8th the legs go to
+    t3..t0 and the termination to foldn. BSIM's channel is not an exact
+    pseudo-resistor, so only identical segments make exact MSB carries.
+  mirror: the reference is one device, w = 13.2, l = 20 (it only sets Iu):
+    Iu = 4.97 nA at ss to 5.31 nA at ff, -20 C (simulated), a fixed ratio of
+    fr_bias's current, which tracks OTA1's bias. The step is set at ss, 85 C,
+    where it is largest, for the worst of 20 mismatch seeds: step ~ Iu ~ 1/w,
+    0.318 mV there at w = 12.3; 0.315 mV (0.35 less 10 %) needs 1 % less and
+    w = 13.2 takes 7 % (Iu 5.33 -> 4.99 nA): 0.300 mV sampled, 0.273 mV
+    nominal, reach still over 13 mV at every corner against 10.
+Matching (DR3): a segment's current is set by its two top units in series
+  (l = 40 in all, 104 um2) and the ladder's input: a carry errs by
+  dI_seg(k) - dI_seg(8) + dI_term: sigma 0.093 to 0.128 LSB a carry
+  (benches/trim_dc.sp, 20 seeds at ss_hot; 0.066 to 0.082 with the older
+  14-unit segments). One top unit gave up to 0.17.
+Steering: each output drives one network of pfet_01v8_lvt switches
+  (w = 1, l = 0.5) on the code's pins, so there is no thermometer decoder:
+  the network to foldp takes the complements of the pins and conducts when
+  the segment is on (code >= 16 k), its dual to foldn takes the pins. An on
+  switch is a cascode with its gate at 0 V: its leg sits at its Vsg, 0.4 to
+  0.8 V, and holds the leg's last unit saturated whatever the fold voltage.
+  An nfet_01v8 on the foldp side (gate on the pin, no complement, 124
+  devices) worked at DC but the whole modulator's EN-low operating point
+  then needed gmin stepping at tt; seven inverters buy that back.
+Static current: 1 uA (reference) + 0.64 to 0.68 uA (divider); no logic.
+Start-up: fr_bias's 1 uA charges vg's gates; a code change settles in
+  < 0.1 us.
+```

@@ -96,6 +96,28 @@ Ports: inp inn  the summation's floating top plates (~1 pF a side, reset to
        VDD VSS
 ```
 
+### fr_ota1
+
+```text
+Ports: inp inn    inputs, common mode at vcmi (0.43 to 0.50 V)
+       outp outn  outputs, 0.8 V +- 0.25 V a side; outp - outn = A (inp - inn)
+       cmfb       gates of the CMFB half of the folding sinks: cmfb up pulls the output
+                  common mode down
+       foldp foldn  fold nodes: foldp is under outp (drain of the inn device), foldn under
+                  outn (drain of the inp device).  Current injected into foldp raises outp:
+                  I into foldp acts as +I/gm1 at (inp - inn) (gm1 = 94 uS tt).  The trim's
+                  mid-code common-mode current, 0.38 uA a side, is part of the nominal
+                  operating point (see the replica); the folding sinks carry 7.4 uA a side
+                  against 2.4 uA in each cascode, so the trim's +-0.76 uA never starves them.
+       vbcm       replica level: with cmfb = vbcm the output common mode is nominal.  The
+                  SC CMFB refreshes its capacitors between (vcm, vbcm) and (out, cmfb), so
+                  the output common mode settles to vcm + (V*(cmfb) - vbcm); the bench
+                  prints V*(cmfb) - vbcm as cm_offset_mv: -3.4 to +3.6 mV over the corners,
+                  sigma 3.3 mV under mismatch (tt, 5 seeds).
+       ibias      1 uA sunk by fr_bias (ib1) from the PMOS diode here
+       VDD VSS
+```
+
 ## Signal levels and loads
 
 - OTA1: inputs at vcmi (0.35 to 0.6 V over corners), outputs 0.8 V +- 0.25 V a side.
