@@ -1,56 +1,7 @@
-OTA1 loop gain in the p1 and p2 configurations of int1, DC gain, idle current
-* Three copies, each with its own fr_bias: copy 1 in int1's p1 configuration, copy 2 in p2,
-* copy 5 in p2 before pdac2 (p2float).
-* Loads from cap_mim_m3_1 250 fF units (w = l = 11.03, as fr_int1 and fr_dac):
-*   p1: Cint1 = 16 units (4 pF) from each output to its summing node (only parasitics
-*       there, beta near 1); load = int2's C2s + both fr_sum C1 = 4 units (1.0 pF) a side;
-*       CMFB Cc = 2 units a side from output to cmfb (Cr is on refresh in p1).
-*   p2: Cint1 = 16 units feedback; Cs + Cdac = 16 units (4 pF) from the summing node to
-*       the top-plate side (bottom plates on low-impedance sources: AC ground here);
-*       CMFB Cc 2 units + Cr 1 unit a side to cmfb; no sampling load.
-*   p2float: as p2, but Cs (8 units) and Cdac (8 units) each end on a floating bottom
-*       plate: from p2's start to pdac2 Cs's plates are open (and Cdac's between pdac1
-*       and pdac2 when y is not 0), so the feedback factor is 0.93 to 0.96 with p2's
-*       light load.  Bottom-plate parasitics to ground: Cs 60 fF a side (the drawn
-*       fr_int1 extracts 78 fF to VSS, 33 fF to the other plate and 75 fF to the
-*       outputs: 60 fF is a floor), Cdac 95 fF (fr_dac is not drawn: its array as Cs's
-*       plus its switches).  Fewer fF raise the feedback factor: the figure is a bound.
-* Wiring between the cells (spice/fanrise.spice's estimates, the same in every copy):
-*   s1p 7 fF, s1n 3 fF, foldp and foldn 2 fF each plus fr_trim's own 5 fF, cmfb 15 fF,
-*   vbcm 10 fF.
-* Bench-only ideal elements (never in a cell):
-*   - the host's IBIAS as a current source; the trim's mid-code common-mode current
-*     (64 units a side at code 64, as fr_trim: 0.381 uA into each fold node);
-*   - a DC servo for the output common mode: Bcm drives cmfb through LCM = 1e15 H
-*     (a short at DC, open above a few mHz), so cmfb's small-signal node is the OTA's own;
-*   - a DC servo for the differential operating point: each summing node and each gate
-*     is fed through 1e15 H from vcmi -+ (outp - outn)/2, a unity DC feedback that
-*     keeps the outputs at the DC solution and is open for AC;
-*   - loop break at the OTA gates (large L / large C): each gate is fed for AC through
-*     1 F from vinj (+-1/2), while its summing node stays on the real network.
-*     T = -(v(sump) - v(sumn)) / (v(gate inn) - v(gate inp)).  The summing node misses
-*     the OTA's own gate capacitance (W = 280 pair), so T reads high: against an exact
-*     two-injection (voltage and current) measurement of the same loop, p1 shows a 28 %
-*     higher unity-gain frequency and a PM 3 to 4 deg lower (tt 75.9 vs 79.0 deg, ff cold
-*     72.3 vs 76.3); p2 agrees within 0.3 deg; p2float, with beta near 1 as in p1, should
-*     read low as p1 does (not measured).  The figure printed is the pessimistic one.
-* dc_gain_db: -(v(outp) - v(outn)) / vinj at 0.1 Hz (the loads are open there, the
-* 1e15 H chokes are 6e14 ohm), the worst of the three copies.
-* cm_gain_db, cm_gain: second AC run, vinj off, 1 V AC on cmfb of copy 2 through 1 F:
-* output common mode / cmfb at 0.1 Hz, in dB and as a signed real number (negative:
-* cmfb up pulls the common mode down); documented in fr_ota1.
-* cm_offset_mv: V*(cmfb) - vbcm at the DC solution of copy 2, the output common-mode
-* error that int1's SC CMFB leaves (it settles to vcm + V*(cmfb) - vbcm).
-* vos_mv: input-referred offset of copy 2, read as outp - outn under the unity DC servo.
-* pm_p1_deg, pm_p2_deg, pm_p2float_deg and ugf_*_hz for each copy; pm_deg, the worst of
-* the three.
-* Copies 3 and 4 repeat copies 1 and 2 with the gates on the summing nodes (no
-* differential break) and the common-mode loop broken at cmfb: the OTA's cmfb port on
-* cm3 / cm4, the CMFB capacitors' plates on cc3 / cc4, a series voltage injection
-* between them and a current injection into cc, one run each (double injection,
-* benches/loopgain.py): cm_loop_p1_db and _p2_db at 100 Hz, cm_ugf_*_hz, cm_pm_*_deg
-* and cm_pm_deg, the worse.
-* vcmi_v: fr_bias's vcmi.  i_ota_ua: OTA1's supply current at the operating point.
+OTA1 loop gain in int1's p1, p2 and floating-plate (p2float) configurations, DC gain, idle current
+* Hazards: the loop break leaves OTA1's gate capacitance off the summing node, so T
+* reads high and the p1 margin 3 to 4 deg low (pessimistic); p2float's bottom-plate
+* parasitics (Cs 60 fF, Cdac 95 fF) are a floor, so its margin is a bound.
 VDD vdd 0 {vdd}
 VCMB vcmb 0 {vcm}
 

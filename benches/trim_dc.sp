@@ -1,21 +1,6 @@
 Fanrise fr_trim unit bench: differential fold current at every trim code
-* Unit bench only: voltage sources at 0.3 V stand in for OTA1's fold nodes
-* (drains of its PMOS pair and NMOS folding sinks, 0.2 to 0.45 V). The trim
-* sources its currents into them; I(foldp) and I(foldn) are read in the sources.
-* The code is swept 0..127 as one DC sweep; the host pins t6..t0 follow it at
-* 0 / VDD through 1 kohm (pin driver). fr_bias is a 1 uA sink from ibias.
-* Figures (differential current D = I(foldp) - I(foldn), nA):
-*   i_unit_na      (D(127) - D(0)) / 254: the unit Iu (one code = 2 Iu of D)
-*   step_max_na / step_min_na   largest / smallest D(c+1) - D(c)
-*   span_pos_na = D(127) - D(64), span_neg_na = D(64) - D(0), mid_na = D(64)
-*   dnl_max_lsb, inl_max_lsb     over all codes, LSB = mean step (end points)
-*   dnl_cK_lsb     signed DNL of the MSB carry (16K-1 -> 16K), K = 1..7;
-*   dnl_carry_max_lsb the largest |dnl_cK|; their sigma over seeds is DR3's figure
-*   i_sum_na       I(foldp) + I(foldn) at mid-code (the load on OTA1's sinks)
-*   v_ibias        the reference diode's level (fr_bias's sink compliance)
-*   fold_sens_pct  change of span_pos + span_neg with both fold nodes at
-*                  0.45 V against 0.2 V, in % of the span at 0.3 V
-*   mid_skew_na    D(64) with foldp at 0.2 V and foldn at 0.45 V, less mid_na
+* Hazard: voltage sources at 0.3 V stand in for OTA1's fold nodes (0.2 to 0.45 V in
+* the OTA); fold_sens_pct and mid_skew_na say how far the real nodes move the span.
 
 .param vfold = 0.3
 
