@@ -6,7 +6,9 @@ concrete cases worked by hand and by small loop emulations, without a circuit si
 a second review of the plan added case R2.1, and a review of the landed modulator, by a
 read of its netlists and reruns of its conversion bench, added R3.1 to R3.5. A review of
 the second-release additions added DR10 to DR14; DR14 (run time) is in the table, and the
-others join it with the parts they concern (the decimator and the chopped front end). Each finding
+others join it with the parts they concern (the decimator and the chopped front end). A
+review of the first release (every netlist and both layout scripts read, the benches of
+the binding rows read, the model, logic and flow read and rerun) added R4.1 to R4.11. Each finding
 below was fixed in the plan or in the design, or is listed as open. The last column says
 which test or run covers it and whether it exists in this repository yet.
 
@@ -24,7 +26,8 @@ which test or run covers it and whether it exists in this repository yet.
        to a step: at tt, step 0.22 mV, offset -3.60 mV ends at -0.41 mV.
      - blocker
      - Each search step weights its outputs with a triangle (sinc2) and decides against
-       half a nominal step; rounds to nearest.
+       half a nominal step; rounds to nearest (since R4.5: decides against zero and ends
+       on the nearer of the two codes about zero).
      - The cal_logic bench (``tests/cases/cal_cases.txt``: the two failing cases, residuals
        of +-0.05 and +-0.20 mV, a weighted sum of exactly 0, both ends of the reach, and
        sweeps over +-10 mV at 0.20, 0.24 and 0.29 mV a step; row cal_bench_failures) and
@@ -97,10 +100,10 @@ which test or run covers it and whether it exists in this repository yet.
      - major
      - Signal switches sized for Ron C <= phase/15 over 0.55 to 1.05 V at ss_cold
        (``fr_int1``: worst 31 kohm with W = 4, tau 95 ns in a 3.9 us phase).
-     - ``benches/switch_ron.sp`` over 0 to VDD (exists); ``benches/int1_sampling.sp``, one
-       sample at each full-scale end through the drawn fr_int1 and fr_ota1, row
-       int1_fs_asym in ``signoff/core.toml`` (exists); its error as a term of the SNDR model
-       (not yet: the model comes later; pending).
+     - ``benches/switch_ron.sp`` over 0 to VDD (exists); ``benches/int1_sampling.sp``
+       through the drawn fr_int1 and fr_ota1, rows int1_fs_odd and int1_fs_even in
+       ``signoff/core.toml`` since R4.1 (exist); the sampling error as a term of the SNDR
+       model (exists, even-order only).
    * - R3.1
      - The comparators decided wrongly in the conversion bench: +20.7 mV latched 0,
        -145 mV latched 1, and held decisions left QH and QL at mid-level without a strobe.
@@ -165,3 +168,97 @@ which test or run covers it and whether it exists in this repository yet.
        ms_per_iteration and mosfets; ``.ci/run`` prints its CPU time; the attempts are in
        ``doc/failures.md`` (run time). Unmet targets stay in dr7_run_time in
        signoff/pending with their best figures.
+   * - R4.1
+     - The row int1_fs_asym could not fail: it read an even-order term that is zero by
+       symmetry, and Cs started charged to the input, so the input T-gates never carried
+       a step (4.7 ppm with the four T-gates about 100 times weaker, W 0.42, L 20).
+     - major
+     - ``benches/int1_sampling.sp`` takes +-0.04 V and +-0.4 V on one fr_int1 with fr_ota1,
+       fr_bias and fr_trim at mid-code, each sample stepped from the opposite level, and
+       reads the odd-order gain difference; the even-order term only over mismatch
+       samples. Limits +-150 ppm from the SNDR: HD3 near d/4, -88 dBc at 150 ppm.
+     - Rows int1_fs_odd (four corners) and int1_fs_even (10 mismatch samples at tt) in
+       ``signoff/core.toml`` (exist); the weakened-switch scratch run reads -45,330 ppm
+       against -6.5 ppm drawn (``doc/failures.md``, Benches 7).
+   * - R4.2
+     - OTA1's margin missed its worst configuration: from p2's start to pdac2 the bottom
+       plates of Cs (and of Cdac from pdac1 when y is not 0) float, the feedback factor
+       is 0.93 to 0.96 with p2's light load: 60.2 deg at ff_cold.
+     - major
+     - The floating-plate configuration (p2float) is a copy of ``benches/ota1_ac.sp`` and of
+       ``benches/ota1_alone.sp``; both figures take the worst configuration. One 250 fF
+       MIM unit from each output to VSS in fr_ota1, drawn.
+     - Rows ota1_pm and ota1_alone_pm (exist): 65.2 and 65.0 deg worst (ff_cold,
+       p2float), 66.4 deg or more at the crossings.
+   * - R4.3
+     - The wiring between the drawn cells (s1p/s1n, cmfb1, vbcm1, the fold nodes) was
+       neither drawn nor estimated.
+     - major
+     - Estimates from an abutting placement of fr_ota1 under fr_int1 and fr_trim under
+       fr_ota1 (metal4, about 0.1 fF/um), beside each capacitor in the top netlist; the
+       AC benches carry the same loads.
+     - ota1_ac and ota1_alone, and every bench of the whole modulator (exist).
+   * - R4.4
+     - The trim step was judged at nominal only; the offset bench's 20 seeds reached
+       0.318 mV at ss_hot against the 0.35 mV limit.
+     - moderate
+     - fr_trim's reference diode widened from w 12.3 to 13.2: Iu 6.5 % lower, the
+       sampled largest step 0.300 mV at ss_hot, the span 13.97 mV or more at every corner.
+     - Row offset_step (offset bench, 20 seeds, tt and ss_hot, at most 0.35 mV) beside
+       trim_step and trim_span (exist).
+   * - R4.5
+     - The calibration decided against a fixed half step, so at steps above 0.24 mV it
+       kept a code up to 0.23 mV from zero where the nearest code was one step away.
+     - moderate
+     - fr_cal decides each bit against zero and ends on the nearer of the last kept and
+       the last dropped trial, both already measured: still 7 x 4160 cycles.
+     - cal_logic with sweeps at 0.307 and 0.35 mV, the review's cases and rounding cases
+       in ``tests/cases/cal_cases.txt``, two listed misses at the top of the reach
+       (exist).
+   * - R4.6
+     - The benches standing in for the trim split its current 64/63, a built-in 0.06 mV
+       offset.
+     - minor
+     - Equal currents (0.381 uA a side) in ota1_ac, ota1_alone, ota_swing and noise;
+       fr_trim at mid-code itself in int1_sampling and in the model's sampling deck.
+     - vos_mv of ota1_ac (about 1e-8 mV), noise unchanged at 17.84 uV tt (exist).
+   * - R4.7
+     - fr_ota1's PMOS cascodes and top sources were written with their drains inside,
+       where the layout puts them on the outer strips.
+     - minor
+     - ad/as and pd/ps swapped as drawn.
+     - LVS and extraction of the drawn core (exist).
+   * - R4.8
+     - OTA1's sink array had no dummy rows and 8 foldn against 6 foldp units in its edge
+       rows; fr_int1's CrP and CrN sat in two rows, not in common centroid.
+     - minor
+     - Dummy rows above and below the sink array, edge rows of 4 + 3 and 3 + 4 units
+       (foldp and foldn centroids 0.86 um apart in y: 7 units a row cannot share one);
+       each Cr as two half units stacked P N N P over two rows.
+     - DRC and LVS of the drawn core, the planted via fault (exist).
+   * - R4.9
+     - The trim's direction was checked in one place only: trim_span and trim_step take
+       absolute values.
+     - minor
+     - The offset and trim benches print a signed trim sense (offset at code 127 less
+       code 0).
+     - Rows trim_sense and offset_sense (above 0), the planted fault
+       trim_steer_swap_sense, unit tests (exist).
+   * - R4.10
+     - The model's overload recovery disagreed with the transistors: it clipped at the
+       OTAs' linear ranges, not at their saturated outputs.
+     - moderate
+     - The model saturates each output at its OTA's saturated level (ota_swing's sweep to
+       +-2.4 V) and keeps the charge that the transistors hold past it; an overload bench
+       steps the input to three times full scale and back on transistors and model.
+     - ``make overload`` (outside CI): recovery cycles of both side by side, recorded in
+       the datasheet (exists).
+   * - R4.11
+     - Both comparators' thresholds seemed to move together under mismatch (+0.39 and
+       -0.40 units in sample 1, +-0.55 in sample 2).
+     - minor
+     - Traced over 12 seeds: each summation's own threshold sits at 0.4987 to 0.5012
+       units; the rest is each comparator's own offset, independent between the two
+       (sigma 4.2 mV in circuit; ``doc/failures.md``, model 3). No circuit change.
+     - The sndr bench prints each threshold's two parts (sum_*_th_sum, cmp_*_vos_mv;
+       unit tests of the split) (exists).

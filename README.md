@@ -58,7 +58,7 @@ Netlists: fr_ota1 and fr_int1 drawn and extracted (capacitance only) in every be
 that includes them (read in each run folder's cells.spice: conversion, noise, offset,
 trim, ota1_ac; signoff's values.csv labels every row "schematic" all the same); the other blocks from their hand-written schematics, with junction
 areas and estimated wire loads. The drawn core's own configuration (signoff/core.toml:
-DRC, LVS, extraction, rows ota1_alone_pm and int1_fs_asym) gave SIGNOFF PASS in the
+DRC, LVS, extraction, rows ota1_alone_pm, int1_fs_odd and int1_fs_even) gave SIGNOFF PASS in the
 same run.
 
 ## Commands
