@@ -180,3 +180,10 @@ The model reads its parameters from the file named by `+model_params=FILE`, one 
 value` a line, and its noise seed from `+model_seed=N`; `model/fanrise_model.py` writes
 the file from block simulations at the bench's corner and sample. A missing or repeated
 name stops the run.
+
+Each integrator has three levels, in DAC units at its output: `int1_clip` and `int2_clip`,
+the OTA's linear range (the model counts the cycles past it), `int1_sat` and `int2_sat`,
+the saturated output where the output stops (from ota_swing's sweep to +-2.4 V), and
+`int1_hold` and `int2_hold`, the charge that the integrator keeps past its saturated
+output and must undo before its output moves back (from the transistors' overload run at
+tt). A saturation below its clip or a negative hold stops the run.
