@@ -492,6 +492,15 @@ and compared QH/QL at every read with the reference run.
    fr_trim at code 64, so VCMI (427 mV at ss_hot to 500 mV at ss_cold) and the fold
    currents follow the corner.
 
+9. Open, a find of the overload bench: in the tt run of `make overload` (after R4.2 to
+   R4.9, core extracted) one H decision, 95 cycles after the step back, latched 0 with
+   +2.28 mV at the comparator (the band of decision_errors is 2 mV). The input dipped to
+   0.54 mV within 1 ns of the strobe (the pair's own kickback) while the latch
+   regenerated, and the comparator bench decides +-1 mV right at tt with its tightened
+   tolerances (reltol 1e-5), where the whole modulator runs at the default reltol: the
+   decision sits at the edge of what the modulator's run resolves. Not traced further;
+   the conversion runs of CI check every strobe against the same band.
+
 ## Offset bench
 
 1. A DC sweep of the trim pins fell back to gmin stepping at almost every point and took
@@ -568,6 +577,28 @@ and compared QH/QL at every read with the reference run.
    threshold ramp now prints both parts, each summation's own threshold and each
    comparator's offset (sum_h_th_sum, sum_l_th_sum, cmp_h_vos_mv, cmp_l_vos_mv in the
    sndr run).
+
+4. The model's overload recovery disagreed with the transistors (R4.10): it clipped each
+   integrator at its OTA's linear range (0.86 and 0.97 units at tt), where the
+   transistors' outputs run on to their saturated levels (2.1 units at tt). Stepped from
+   +0.2 V to three times full scale for 50 cycles and back (`make overload`, tt, core
+   extracted, the netlists before R4.2), the transistors were back in their normal
+   pattern 16 cycles after the step back, the clipped model after 6. The transistors'
+   states showed why: int1's output left its limit 0.07 units late on the first cycle
+   back, and int2's output stayed at its limit while the next 0.38 units of steps
+   towards zero came in, so each integrator holds some charge past its saturated output
+   (its summing node moves off) and the way back first undoes it. Fix: the model
+   saturates each output at its OTA's saturated output (ota_swing, now swept to
+   +-2.4 V: 1.94 and 1.95 units at tt) and keeps a charge state that runs on past it
+   by int1_hold = 0.07 and int2_hold = 0.38 units (from that run); the linear range
+   stays as the clip that the model counts cycles past. A model clipped at the
+   transistors' own 2.1 units read 49 cycles at the bench's first band (1.25 times the
+   normal peaks), where its states had settled in 14: one late excursion of v2 past so
+   narrow a band counts as not recovered, so the bench's band is 1.5 times the normal
+   peaks of the stretch before the step and of the run's last 60 cycles. After R4.2 to
+   R4.9 (`make overload`, core extracted): 15 cycles for the transistors and 11 for the
+   model at tt, 12 and 16 at ss_hot; saturated outputs 2.11 and 2.09 units (transistors)
+   against 1.94 and 1.95 (model) at tt, 1.97 and 1.99 against 1.93 and 1.94 at ss_hot.
 
 ## Calibration bench and planted faults
 
