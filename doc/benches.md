@@ -210,6 +210,20 @@ Runs `flow/run.tcl` (the stock OpenROAD flow on sky130hd), then reads the routed
 with one corner loaded at a time, slow and then fast, with the 5 % derate. It prints
 route_violations and the setup and hold slack at each corner.
 
+## overload.py
+
+Outside CI (`make overload`, crossings configuration, tt and ss_hot, fr_ota1 and fr_int1
+extracted). The whole modulator takes +0.2 V for 30 cycles, three times full scale
+(1.2 V) for 50 cycles, then +0.2 V for 120 cycles; each step comes in the p2 before a
+cycle's sampling. The transistor run uses the conversion bench's deck, breakpoint windows
+and decision check; the model, with its parameters from block simulations at the same
+corner, takes the same input a cycle. For each it prints the recovery in cycles and
+microseconds: the cycles after the step back until v1 and v2 (at the end of p1, in DAC
+units) stay within 1.5 times their normal peaks, taken over cycles 10 to 29 and the run's
+last 60 cycles; the normal and overload peaks of v1 and v2, and the mean code's error over
+the last 60 cycles (one code in 60 is 1.7 %). The per-cycle states go to
+transistor_states.txt and model_states.txt in the run folder.
+
 ## The block decks
 
 Each block has a plain ngspice deck in `benches/` that `make blocks` and `make crossings`

@@ -86,6 +86,23 @@ restarts the sequence.
 The EN-low operating point needs gmin stepping at ss_hot and ff_cold (signoff/pending), and
 a 300-cycle transistor run takes 34 minutes rather than the planned 15.
 
+## Overload recovery
+
+An electrode artifact or a lead-off can drive the input far past full scale. Fanrise
+saturates its integrators there and needs no reset: once the input is back within full
+scale, the loop returns to its normal pattern by itself within 12 to 15 clock cycles
+(94 to 117 us) on the transistors, after 50 cycles at three times full scale (1.2 V).
+During the overload the output reads +1 in every cycle. Run: `make overload` (tt and
+ss_hot, fr_ota1 and fr_int1 extracted, the rest schematic; the bench is in How the
+benches measure, overload.py):
+
+| corner | transistors: cycles (us) | model: cycles (us) | saturated v1 / v2, transistors (DAC units) | model |
+|---|---|---|---|---|
+| tt | 15 (117) | 11 (86) | 2.11 / 2.09 | 1.94 / 1.95 |
+| ss_hot | 12 (94) | 16 (125) | 1.97 / 1.99 | 1.93 / 1.94 |
+
+Leave a margin: plan on 20 cycles (0.16 ms) of codes to discard after an overload.
+
 ## Curves
 
 The curves come from one run, `signoff run -j 3 crossings/plots.toml --only spec -v`
