@@ -59,7 +59,8 @@ Hold EN low until the supplies, IBIAS and the references are up: every integrato
 latch then sits in a defined reset state. Raise EN. The calibration logic raises CAL
 two clock edges later and searches TRIM from the MSB: for each of the 7 bits it waits 64
 cycles, weights 4096 outputs with a triangle and keeps the trial bit when the weighted
-sum lies below half a nominal trim step. After 7 x 4160 cycles (0.23 s) it drops CAL,
+sum lies below zero; after the last bit it takes the nearer to zero of the last kept and
+the last dropped trial, both already measured. After 7 x 4160 cycles (0.23 s) it drops CAL,
 holds the code and raises done; from then on the codes are the input's. Pulling EN low
 restarts the sequence.
 
