@@ -142,7 +142,7 @@ proc read_cases {path} {
 
 # Write the model's parameters
 # The loop is nominal (a1 = a2 = 0.5, c1 = c2 = 4, thresholds +-1/2), without leak, noise
-# or sampling error; the clips sit far beyond any swing. Only the trim table differs from
+# or sampling error; the clips and saturations sit far beyond any swing. Only the trim table differs from
 # case to case.
 proc write_parameters {path offset step} {
     set channel [open $path w]
@@ -153,6 +153,7 @@ proc write_parameters {path offset step} {
         sum_h_c1 4  sum_h_c2 4  sum_h_th 0.5
         sum_l_c1 4  sum_l_c2 4  sum_l_th -0.5
         sample_gain_error 0  sample_quad 0  noise_sigma 0
+        int1_sat 1e6  int1_hold 0  int2_sat 1e6  int2_hold 0
     } {
         puts $channel "$name $value"
     }
