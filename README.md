@@ -26,40 +26,47 @@ summation, so the integrators carry almost only quantization noise.
 | row (limit) | figure | bench, corner |
 |---|---|---|
 | Mean conversion error at -0.3 V, tt (<= 1.5 % of span) | 0.17 % | conversion, tt |
-| Power, tt, 1.8 V, 27 C (<= 150 uW) | 47.0 uW | conversion, tt |
-| Mean conversion error at +0.2 V, every corner (<= 1.5 %) | 0.33 % worst (ss_cold), 0 % at the other three | conversion, 4 corners |
-| OTA1 CM settling from EN (<= 20 cycles) | 0 cycles at all four corners (largest deviation once settled 19.3 mV at ss_cold, 4.2 mV at tt) | conversion, 4 corners |
+| Power, tt, 1.8 V, 27 C (<= 150 uW) | 46.9 uW | conversion, tt |
+| Mean conversion error at +0.2 V, every corner (<= 1.5 %) | 0 % at all four corners | conversion, 4 corners |
+| OTA1 CM settling from EN (<= 20 cycles) | 1 cycle worst (ss_cold), largest deviation once settled 15.8 mV (ss_cold), 6.2 mV at tt | conversion, 4 corners |
 | OTA2 CM settling from EN (<= 20 cycles) | 0 cycles at all four corners | conversion, 4 corners |
 | Decisions wrong, unresolved or lost (project's row, 0) | 0 at all four corners (+0.2 V) and at tt (-0.3 V) | conversion, 4 corners |
 | EN-low operating point found directly (project's row, DR4) | met at tt, ss_hot and ss_cold; unmet at ff_cold (gmin stepping), pending | conversion, 4 corners |
 | First OTA DC gain, ss_hot (>= 60 dB) | 69.7 dB | ota1_ac, ss_hot |
-| First OTA phase margin, worse of p1 and p2 (>= 60 deg) | 69.1 deg worst (ff_cold) | ota1_ac, 4 corners |
+| First OTA phase margin, worst of p1, p2 and p2 with floating bottom plates (>= 60 deg) | 65.2 deg worst (ff_cold, floating plates) | ota1_ac, 4 corners |
 | Second OTA phase margin (>= 60 deg) | 79.1 deg worst (ff_cold) | ota2_ac, 4 corners |
-| OTA1 / OTA2 CM loop phase margin (project's rows, >= 60 deg) | 84.6 / 75.3 deg worst (ff_cold) | ota1_ac, ota2_ac, 4 corners |
-| In-band input noise, estimate (<= 30 uVrms) | 18.4 uVrms worst (ss_hot) | noise, 4 corners |
-| Trim reach from mid-code (>= 10 mV) | 14.9 mV worst (ss_cold) | trim, 4 corners |
-| Largest trim step (<= 0.35 mV) | 0.293 mV worst (ss_hot) | trim, 4 corners |
-| Trim cover margin under mismatch (project's row, >= 0) | 8.00 mV worst (tt, sample 12 of 20) | offset, tt and ss_hot, 20 samples each |
-| Model against transistors on the 300-cycle mean code, +0.2 V (<= 0.8 % of span) | 0.33 % worst (ss_cold), 0 % at the other three (0.33 % at -0.3 V, tt, printed) | conversion, transistors and model |
-| Peak SNDR, 0.5 to 500 Hz (>= 72 dB; stretch 78) | 82.4 dB worst (ss_hot, sample 1 of 3); 82.4 to 83.4 dB | sndr, model, 3 samples at every corner |
-| Offset after calibration (<= 0.4 mV; stretch 0.25) | 0.140 mV worst (ss_hot, sample 11) | calibration, transistor offset table and model, 20 seeds at every corner |
+| OTA1 / OTA2 CM loop phase margin (project's rows, >= 60 deg) | 85.0 / 75.3 deg worst (ff_cold) | ota1_ac, ota2_ac, 4 corners |
+| In-band input noise, estimate (<= 30 uVrms) | 18.0 uVrms worst (ss_hot) | noise, 4 corners |
+| Trim reach from mid-code (>= 10 mV) | 13.97 mV worst (ss_cold) | trim, 4 corners |
+| Largest trim step (<= 0.35 mV) | 0.273 mV worst (ss_hot) | trim, 4 corners |
+| Largest trim step under mismatch (project's row, <= 0.35 mV) | 0.298 mV worst (ss_hot, sample 2 of 20) | offset, tt and ss_hot, 20 samples each |
+| Trim sense, code 127 less code 0 (project's rows, > 0) | 28.2 mV least on the integrator (ss_cold), 27.5 mV least in the offset table (tt, sample 20) | trim, 4 corners; offset, 20 samples |
+| Trim cover margin under mismatch (project's row, >= 0) | 7.41 mV worst (tt, sample 14 of 20) | offset, tt and ss_hot, 20 samples each |
+| Model against transistors on the 300-cycle mean code, +0.2 V (<= 0.8 % of span) | 0 % at all four corners (0 % at -0.3 V, tt, printed) | conversion, transistors and model |
+| Peak SNDR, 0.5 to 500 Hz (>= 72 dB; stretch 78) | 82.5 dB worst (ss_hot, sample 3 of 3); 82.5 to 83.5 dB | sndr, model, 3 samples at every corner |
+| Offset after calibration (<= 0.4 mV; stretch 0.25) | 0.118 mV worst (tt, sample 5) | calibration, transistor offset table and model, 20 seeds at every corner |
 | Offset after calibration, nominal sample (project's row, <= 0.4 mV) | 0.00062 mV worst (ff_cold) | calibration, model, no mismatch, 4 corners |
-| Whole-modulator run time (DR14; 1,500 iterations a period, 650 MOSFETs) | 2,371 to 2,897 iterations a period, 1.58 to 1.66 ms an iteration, 658 MOSFETs; unmet, pending | conversion, 300 cycles, five points |
-| Calibration logic: self-checking bench failures, unknown outputs after reset (0, 0) | 0 of 383 cases, 0 | cal_logic, Verilator and Icarus |
-| Flow of the calibration logic: route violations; setup / hold slack (5 % derate) | 0; 8.42 / 0.633 ns slow, 9.37 / 0.159 ns fast | flow, sky130hd, 521 cells |
+| Whole-modulator run time (DR14; 1,500 iterations a period, 650 MOSFETs) | 2,384 to 2,873 iterations a period, 1.76 to 2.06 ms an iteration, 676 MOSFETs; unmet, pending | conversion, 300 cycles, five points |
+| Calibration logic: self-checking bench failures, unknown outputs after reset (0, 0) | 0 of 639 cases (2 listed misses at the top of the reach), 0 | cal_logic, Verilator and Icarus |
+| Flow of the calibration logic: route violations; setup / hold slack (5 % derate) | 0; 8.424 / 0.638 ns slow, 9.379 / 0.162 ns fast | flow, sky130hd |
+| Drawn core: int1 sampling, odd-order gain difference, +-0.4 V against +-0.04 V (project's row, +-150 ppm) | -2.4 to -10.7 ppm over the four corners (ss_hot worst); ota1_alone_pm 65.0 deg (ff_cold) | int1_sampling, ota1_alone, core extracted |
+| Recovery from three times full scale (outside CI) | 12 to 15 cycles (transistors), 11 to 16 (model), tt and ss_hot | overload (`make overload`) |
 
-Run: `.ci/run` in a fresh clone of commit 661b475 (`signoff run` on signoff/fanrise.toml:
-spec 27 of 28 items passed, op_direct missed at ff_cold and listed in `signoff/pending`,
-SIGNOFF OPEN; faults 3 of 3 caught, trim_steer_swap moving offset_cal_nominal to 14.2 to
-15.8 mV). Every row above is from that run. Its blocks: fr_trim of 138 and fr_clkgen of
-142 MOSFETs, with pc falling as pdac1 rises so that the comparators precharge before the
-CLK edges (doc/failures.md, fr_clkgen 11 and run time 7).
+Run: `.ci/run` in a fresh clone of commit 9d71c8a (`signoff run` on signoff/core.toml:
+SIGNOFF PASS; on signoff/fanrise.toml: every row above from that run except the two
+calibration-logic rows, which its cal_logic bench could not give: the bench's own
+parameter file lacked the model's new saturation levels; with that mended (commit
+4e2a720 and after) `signoff sim signoff/fanrise.toml cal_logic` gave the figures above,
+and the planted cal_window_sawtooth still failed 365 cases in a patched copy). op_direct
+stays missed at ff_cold and listed in `signoff/pending`. The overload row is
+`make overload` on commit 9d71c8a's netlists.
 Netlists: fr_ota1 and fr_int1 drawn and extracted (capacitance only) in every bench
 that includes them (read in each run folder's cells.spice: conversion, noise, offset,
-trim, ota1_ac; signoff's values.csv labels every row "schematic" all the same); the other blocks from their hand-written schematics, with junction
-areas and estimated wire loads. The drawn core's own configuration (signoff/core.toml:
-DRC, LVS, extraction, rows ota1_alone_pm, int1_fs_odd and int1_fs_even) gave SIGNOFF PASS in the
-same run.
+trim, ota1_ac; signoff's values.csv labels every row "schematic" all the same); the
+other blocks from their hand-written schematics, with junction areas and estimated wire
+loads, and the wiring between the drawn cells estimated in the top netlist. The drawn
+core's own configuration (signoff/core.toml: DRC, LVS, extraction, rows ota1_alone_pm,
+int1_fs_odd and int1_fs_even) gave SIGNOFF PASS in the same run.
 
 ## Commands
 
@@ -68,18 +75,12 @@ same run.
                   # configuration in signoff/ and the pending list
 
 `make test` is what CI (`.ci/run`) calls; `.ci/run` prints its wall time and the CPU time of
-all its processes at the end. The CI run of 661b475 above took 25 minutes wall and 185
+all its processes at the end. The CI run of 9d71c8a above took 33 minutes wall and 237
 CPU-minutes on the 8 cores (targets 30 minutes and 180 CPU-minutes, dr7_run_time in
-signoff/pending). By its run folders the five conversions took 111 of those minutes, the
-84 calibration runs 41, the sndr runs 12, the trim runs 11, the offset runs 4 and the flow
-3. On a 2-core machine the same CPU time needs at least 93 minutes. The machine's speed
-varies: the CI run of 8058e79 (the same netlists and benches; only this README, the
-pending list and make's message changed) gave the same figures and iterations but took
-35 minutes wall and 245 CPU-minutes, at 2.20 to 2.30 ms an iteration in the conversions
-against 1.58 to 1.66, and the CI run of a51022b (comments and bench read-through mends;
-every figure above repeated) 38 minutes and 268 CPU-minutes at 2.39 to 2.55 ms. Count on
-185 to 268 CPU-minutes, 93 to 134 minutes on 2 cores: over the 120 minutes at the slow
-end.
+signoff/pending); earlier runs of the same benches took 25 to 38 minutes and 185 to 268
+CPU-minutes as the machine's speed varied (1.58 to 2.55 ms an iteration in the
+conversions). On a 2-core machine 237 CPU-minutes need at least 119 minutes: at the
+edge of the 120 minutes.
 
 `make` (the conversion at tt, two 300-cycle runs side by side, then the model on each)
 says at its start how long it takes (about 25 minutes) and where each run's progress is

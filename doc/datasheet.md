@@ -68,24 +68,26 @@ restarts the sequence.
 
 | row (limit) | figure | bench, corner, netlist | run |
 |---|---|---|---|
-| mean conversion error at +0.2 V (<= 1.5 % of span) | 0.33 % worst (ss_cold), 0 % at the other three | conversion, 300 cycles, transistors, int1 and OTA1 extracted | CI run of a51022b |
-| mean conversion error at -0.3 V, tt (<= 1.5 %) | 0.17 % | conversion, tt, transistors | CI run of a51022b |
-| power, tt (<= 150 uW) | 47.0 uW | conversion, tt, transistors | CI run of a51022b |
-| int1 / int2 CM settling from EN (<= 20 cycles) | 0 / 0 cycles at all four corners | conversion, transistors | CI run of a51022b |
-| decisions wrong, unresolved or lost (project row, 0) | 0 at every point | conversion, transistors | CI run of a51022b |
-| model against transistors, mean code at +0.2 V (<= 0.8 % of span) | 0.33 % worst (ss_cold), 0 % at the other three (0.33 % at -0.3 V, tt) | conversion, 300 cycles, transistors and model | CI run of a51022b |
-| peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.4 dB worst (ss_hot, sample 1), 82.4 to 83.4 dB, at -1 dBFS | sndr, 3 samples at every corner, model | CI run of a51022b |
-| offset after calibration (<= 0.4 mV) | 0.140 mV worst (ss_hot, sample 11) | calibration, 20 seeds at every corner, transistor offset table and model | CI run of a51022b |
-| OTA1 DC gain, ss_hot (>= 60 dB) | 69.7 dB | ota1_ac, extracted | CI run of a51022b |
-| OTA1 phase margin (>= 60 deg) | 69.1 deg worst (ff_cold) | ota1_ac, extracted | CI run of a51022b |
-| OTA2 phase margin (>= 60 deg) | 79.1 deg worst (ff_cold) | ota2_ac, schematic | CI run of a51022b |
-| in-band input noise, estimate (<= 30 uVrms) | 18.4 uVrms worst (ss_hot) | noise, estimate from .noise plus kT/C | CI run of a51022b |
-| trim reach (>= 10 mV) / largest step (<= 0.35 mV) | 14.9 mV (ss_cold) / 0.293 mV (ss_hot) | trim, transistors, int1 and OTA1 extracted | CI run of a51022b |
-| calibration logic: bench failures / unknown outputs after reset | 0 of 383 cases / 0 | cal_logic, Verilator and Icarus | CI run of a51022b |
-| calibration logic through the flow: violations; slack slow, fast | 0; setup 8.42 / hold 0.633 ns slow, 9.37 / 0.159 ns fast | flow, sky130hd, 5 % derate | CI run of a51022b |
+| mean conversion error at +0.2 V (<= 1.5 % of span) | 0 % at all four corners | conversion, 300 cycles, transistors, int1 and OTA1 extracted | CI run of 9d71c8a |
+| mean conversion error at -0.3 V, tt (<= 1.5 %) | 0.17 % | conversion, tt, transistors | CI run of 9d71c8a |
+| power, tt (<= 150 uW) | 46.9 uW | conversion, tt, transistors | CI run of 9d71c8a |
+| int1 / int2 CM settling from EN (<= 20 cycles) | 1 / 0 cycles worst (ss_cold) | conversion, transistors | CI run of 9d71c8a |
+| decisions wrong, unresolved or lost (project row, 0) | 0 at every point | conversion, transistors | CI run of 9d71c8a |
+| model against transistors, mean code at +0.2 V (<= 0.8 % of span) | 0 % at all four corners (0 % at -0.3 V, tt) | conversion, 300 cycles, transistors and model | CI run of 9d71c8a |
+| peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.5 dB worst (ss_hot, sample 3), 82.5 to 83.5 dB, at -1 dBFS | sndr, 3 samples at every corner, model | CI run of 9d71c8a |
+| offset after calibration (<= 0.4 mV) | 0.118 mV worst (tt, sample 5) | calibration, 20 seeds at every corner, transistor offset table and model | CI run of 9d71c8a |
+| OTA1 DC gain, ss_hot (>= 60 dB) | 69.7 dB | ota1_ac, extracted | CI run of 9d71c8a |
+| OTA1 phase margin, worst of p1, p2 and p2 with floating bottom plates (>= 60 deg) | 65.2 deg worst (ff_cold, floating plates) | ota1_ac, extracted | CI run of 9d71c8a |
+| OTA2 phase margin (>= 60 deg) | 79.1 deg worst (ff_cold) | ota2_ac, schematic | CI run of 9d71c8a |
+| in-band input noise, estimate (<= 30 uVrms) | 18.0 uVrms worst (ss_hot) | noise, estimate from .noise plus kT/C | CI run of 9d71c8a |
+| trim reach (>= 10 mV) / largest step (<= 0.35 mV) | 13.97 mV (ss_cold) / 0.273 mV (ss_hot) | trim, transistors, int1 and OTA1 extracted | CI run of 9d71c8a |
+| largest step under mismatch (project row, <= 0.35 mV) | 0.298 mV (ss_hot, sample 2 of 20) | offset, DC, 20 seeds at tt and ss_hot | CI run of 9d71c8a |
+| calibration logic: bench failures / unknown outputs after reset | 0 of 639 cases (2 listed misses) / 0 | cal_logic, Verilator and Icarus | `signoff sim signoff/fanrise.toml cal_logic`, commit 4e2a720 |
+| calibration logic through the flow: violations; slack slow, fast | 0; setup 8.424 / hold 0.638 ns slow, 9.379 / 0.162 ns fast | flow, sky130hd, 5 % derate | CI run of 9d71c8a |
 
-The EN-low operating point needs gmin stepping at ss_hot and ff_cold (signoff/pending), and
-a 300-cycle transistor run takes 34 minutes rather than the planned 15.
+The EN-low operating point needs gmin stepping at ff_cold (signoff/pending), and a
+300-cycle transistor run takes 2,384 to 2,873 Newton iterations a clock period rather than
+the planned 1,500 (Simulation time, below).
 
 ## Overload recovery
 
@@ -108,16 +110,20 @@ Leave a margin: plan on 20 cycles (0.16 ms) of codes to discard after an overloa
 
 The curves come from one run, `signoff run -j 3 crossings/plots.toml --only spec -v`
 (`make plots`, outside CI), with fr_ota1 and fr_int1 extracted and the other blocks
-schematic. It held sndr_peak at 82.4 dB worst (ss_hot, sample 1; 82.4 to 83.4 dB over
-the four corners, 2 samples each), offset_cover at 8.48 mV worst and offset_cal at
-0.119 mV worst (tt, 20 seeds).
+schematic, before the review repairs R4.1 to R4.11 (the plots have not been redrawn since).
+It held sndr_peak at 82.4 dB worst (ss_hot, sample 1; 82.4 to 83.4 dB over the four
+corners, 2 samples each), offset_cover at 8.48 mV worst and offset_cal at 0.119 mV worst
+(tt, 20 seeds).
 
 ![SNDR against amplitude](plots/sndr_ss_hot.png)
 
 SNDR against input amplitude at ss_hot, the worst corner, on the model with its noise
 and capacitor mismatch from block simulations, beside the same loop with noise and
-mismatch off. The peak lies at -1 dBFS, the top of the sweep. The ideal loop reaches
-90.7 dB there, 2.5 dB below the textbook SQNR of a second-order loop with a 3-level
+mismatch off. The peak lies at -1 dBFS, the top of the sweep. In the plots' run the
+nominal loop (nominal capacitors and thresholds, no noise or offsets) reached 90.7 dB
+there for sample 1; in the CI run of 9d71c8a, with the sampling error also off in the
+nominal loop, it reached 91.26 to 91.38 dB at ss_hot over the 3 samples, 1.9 dB below
+the textbook SQNR of a second-order loop with a 3-level
 quantizer at OSR 128 (93.2 dB), because the textbook formula takes the quantization error
 as white within half a step while near full scale the quantizer overloads. With noise the
 SNDR is about 8 dB lower again, set by the 18 uVrms of in-band noise.
@@ -168,7 +174,7 @@ schematic.
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | OTA1 DC gain (dB) | 70.9 | 69.7 | 70.7 | 71.3 | >= 60 at ss_hot (extracted) |
-| OTA1 PM, worse of p1 and p2 (deg) | 75.9 | 78.0 | 77.6 | 72.3 | >= 60 (extracted) |
+| OTA1 PM, worse of p1 and p2 (deg; since R4.2 the Results table's worst of three configurations, 65.2 at ff_cold) | 75.9 | 78.0 | 77.6 | 72.3 | >= 60 (extracted) |
 | OTA1 current (uA) | 15.9 | 15.9 | 15.6 | 16.1 | budget 16 |
 | OTA2 PM, worse of p1 and p2 (deg) | 78.3 | 80.4 | 79.8 | 74.1 | >= 60 |
 | OTA2 current (uA) | 5.02 | 4.98 | 4.89 | 5.08 | budget 5 |
@@ -188,19 +194,24 @@ Command: `signoff sim signoff/fanrise.toml trim --corner C`; netlists: fr_ota1 a
 OTA1, the trim and the DAC at zero, inputs shorted; the offset is the drift of v1 a cycle
 over a1.
 
-Run: `signoff sim signoff/fanrise.toml trim --corner tt,ss_hot,ss_cold,ff_cold`, commit
-8a89b87 (fr_trim with 138 MOSFETs), fr_ota1 and fr_int1 extracted, the rest schematic.
+Run: the CI run of 9d71c8a (fr_trim with its reference diode at w = 13.2, R4.4), fr_ota1
+and fr_int1 extracted, the rest schematic.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| reach from mid-code, the smaller side (mV) | 16.06 | 16.63 | 14.94 | 15.87 | >= 10 |
-| largest step, from the weights (mV) | 0.279 | 0.293 | 0.257 | 0.277 | <= 0.35 |
-| step 64 -> 65 (mV) | 0.264 | 0.273 | 0.248 | 0.257 | |
-| measured minus predicted offset at code 127 (mV) | 0.018 | 0.023 | 0.013 | 0.013 | |
+| reach from mid-code, the smaller side (mV) | 15.03 | 15.55 | 13.97 | 14.86 | >= 10 |
+| largest step, from the weights (mV) | 0.259 | 0.273 | 0.239 | 0.255 | <= 0.35 |
+| step 64 -> 65 (mV) | 0.248 | 0.256 | 0.233 | 0.241 | |
+| measured minus predicted offset at code 127 (mV) | 0.015 | 0.020 | 0.010 | 0.009 | |
+| trim sense, code 127 less code 0 (mV) | 30.3 | 31.4 | 28.2 | 30.0 | > 0 |
 
-Nominal models: the offset at mid-code is about 0 and the steps are the design's; the
-mismatch run of the trim (20 seeds) is the block bench's (benches/trim_dc.sp, carry DNL
-sigma 0.09 to 0.13 LSB a carry at ss_hot); the trim bench has no sampled row yet.
+Nominal models: the offset at mid-code is about 0 and the steps are the design's. Under
+mismatch the offset bench (DC, 20 seeds at tt and ss_hot, same run) finds a largest step
+of 0.298 mV (ss_hot, sample 2), 15 % under the limit; the carry DNL sigma of the block
+bench (benches/trim_dc.sp, 20 seeds at ss_hot) is 0.09 to 0.13 LSB a carry. At the ff,
+1.62 V, 85 C crossing the nominal step is 0.291 mV and the sampled one 0.306 mV
+(`signoff sim` of the trim and offset benches at ff_cold with `--at vdd=1.62 --at
+temp=85`, commit c654912).
 
 ## Switches (DR5, review case R2.1)
 
@@ -249,7 +260,12 @@ Empty cells were not run.
 
 ## Simulation time (DR7)
 
-A 300-cycle transistor run (658 MOSFETs) takes 2,371 to 2,897 Newton iterations a clock period at the five points. The time an iteration moved with the machine's speed between CI runs on the same netlists: 1.58 to 1.66 ms (CI run of 661b475, 4.0 to 4.6 s a period, 22 minutes at tt), 2.39 to 2.55 ms (CI run of a51022b). The whole CI took 25, 35 and 38 minutes wall and 185, 245 and 268 CPU-minutes in the runs of 661b475, 8058e79 and a51022b; the iteration and CPU targets stay in dr7_run_time in signoff/pending.
+A 300-cycle transistor run (676 MOSFETs, 658 before R4.8; the extracted fr_ota1 now
+holds its sink array's dummies, 26 devices with every terminal on VSS) takes 2,384 to 2,873 Newton iterations a clock
+period at the five points, at 1.76 to 2.06 ms an iteration in the CI run of 9d71c8a (33
+minutes wall, 237 CPU-minutes). Earlier CI runs on the netlists before R4.1 to R4.11 took
+25 to 38 minutes and 185 to 268 CPU-minutes as the machine's speed varied (1.58 to 2.55
+ms an iteration); the iteration and CPU targets stay in dr7_run_time in signoff/pending.
 The model's
 parameters take about 40 s of block simulations a run, and the model itself runs 2^18
 cycles in about 1.5 s under Verilator.
