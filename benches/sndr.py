@@ -25,10 +25,10 @@ OVERLOAD_U = 1.5
 SEED = 1
 
 # The nominal loop's peak (peak_sndr_ideal_db) is printed beside the textbook SQNR at the
-# same amplitude (sqnr_textbook_db); How the benches measure (sndr.py) gives both
-# from a named run. The
-# formula takes the quantization error as white and uniform within +-1/2 step, while
-# near full scale the 3-level quantizer overloads and its error grows with the input.
+# same amplitude (sqnr_textbook_db); How the benches measure (sndr.py) gives both from a
+# named run. The formula takes the quantization error as white and uniform within +-1/2
+# step, while near full scale the 3-level quantizer overloads and its error grows with
+# the input.
 
 
 # ---------------------------------------------------------------- spectrum
