@@ -1,6 +1,7 @@
 * fr_clkgen: Fanrise two-phase non-overlapping clock generator with p2 delays
 
 .subckt fr_clkgen_inv a y VDD VSS
+* unit inverter: Wn 0.42, Wp 0.84, about 1.5 fF of gate load
 XMN y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends fr_clkgen_inv

@@ -1,6 +1,8 @@
 * fr_dac: Fanrise 3-level feedback DAC, Cdac = 2 pF a side
 
 .subckt fr_dac_tgm a b g gb VDD VSS
+* mid-rail T-gate (short, vcm): lvt NMOS L 0.5 is 3 to 11 kohm at 0.8 to 0.9 V (2 pF: 6 to
+* 22 ns); the PMOS carries at the fast corners and above 1 V
 XMN a g b VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP a gb b VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends fr_dac_tgm
