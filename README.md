@@ -52,14 +52,13 @@ summation, so the integrators carry almost only quantization noise.
 | Drawn core: int1 sampling, odd-order gain difference, +-0.4 V against +-0.04 V (project's row, +-150 ppm) | -2.4 to -10.7 ppm over the four corners (ss_hot worst); ota1_alone_pm 65.0 deg (ff_cold) | int1_sampling, ota1_alone, core extracted |
 | Recovery from three times full scale (outside CI) | 12 to 15 cycles (transistors), 11 to 16 (model), tt and ss_hot | overload (`make overload`) |
 
-Run: `.ci/run` in a fresh clone of commit 9d71c8a (`signoff run` on signoff/core.toml:
-SIGNOFF PASS; on signoff/fanrise.toml: every row above from that run except the two
-calibration-logic rows, which its cal_logic bench could not give: the bench's own
-parameter file lacked the model's new saturation levels; with that mended (commit
-4e2a720 and after) `signoff sim signoff/fanrise.toml cal_logic` gave the figures above,
-and the planted cal_window_sawtooth still failed 365 cases in a patched copy). op_direct
-stays missed at ff_cold and listed in `signoff/pending`. The overload row is
-`make overload` on commit 9d71c8a's netlists.
+Run: `.ci/run` in a fresh clone of commit 27f01ab (`signoff run` on signoff/core.toml:
+SIGNOFF PASS; on signoff/fanrise.toml: spec 30 of 31 items passed, op_direct missed at
+ff_cold and listed in `signoff/pending`, SIGNOFF OPEN; faults 4 of 4 caught). Every row
+above is from that run, except the overload row, which is `make overload` on the
+netlists of commit 9d71c8a (the same circuits). The CI run of 9d71c8a before it gave the
+same figure in every row, but its calibration-logic bench stopped on a parameter file
+without the model's new saturation levels (mended in 4e2a720).
 Netlists: fr_ota1 and fr_int1 drawn and extracted (capacitance only) in every bench
 that includes them (read in each run folder's cells.spice: conversion, noise, offset,
 trim, ota1_ac; signoff's values.csv labels every row "schematic" all the same); the
@@ -75,12 +74,12 @@ int1_fs_odd and int1_fs_even) gave SIGNOFF PASS in the same run.
                   # configuration in signoff/ and the pending list
 
 `make test` is what CI (`.ci/run`) calls; `.ci/run` prints its wall time and the CPU time of
-all its processes at the end. The CI run of 9d71c8a above took 33 minutes wall and 237
-CPU-minutes on the 8 cores (targets 30 minutes and 180 CPU-minutes, dr7_run_time in
-signoff/pending); earlier runs of the same benches took 25 to 38 minutes and 185 to 268
-CPU-minutes as the machine's speed varied (1.58 to 2.55 ms an iteration in the
-conversions). On a 2-core machine 237 CPU-minutes need at least 119 minutes: at the
-edge of the 120 minutes.
+all its processes at the end. The CI run of 27f01ab above took 27 minutes wall and 199
+CPU-minutes on the 8 cores, at 1.56 to 1.64 ms an iteration in the conversions (targets
+30 minutes and 180 CPU-minutes, dr7_run_time in signoff/pending); that of 9d71c8a on the
+same netlists took 33 minutes and 237 CPU-minutes at 1.76 to 2.06 ms, and earlier runs
+25 to 38 minutes and 185 to 268 CPU-minutes as the machine's speed varied. On a 2-core
+machine 199 to 237 CPU-minutes need at least 100 to 119 minutes: close to the 120.
 
 `make` (the conversion at tt, two 300-cycle runs side by side, then the model on each)
 says at its start how long it takes (about 25 minutes) and where each run's progress is

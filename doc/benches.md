@@ -164,7 +164,7 @@ of overloads (DR8); and each quantizer threshold split into its two parts (R4.11
 summation's own threshold (sum_h_th_sum, sum_l_th_sum, in DAC units at x) and the
 comparator's offset at its own input (cmp_h_vos_mv, cmp_l_vos_mv), from the first and
 widest threshold ramp, where the summation's output is a straight line in x. In the CI
-run of 9d71c8a the nominal loop peaked at -1 dBFS with 91.24 to 92.01 dB over the four
+run of 27f01ab the nominal loop peaked at -1 dBFS with 91.24 to 92.01 dB over the four
 corners and three samples, against a textbook SQNR of 93.2 dB at that amplitude.
 
 ## calibration.py

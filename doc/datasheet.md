@@ -68,22 +68,22 @@ restarts the sequence.
 
 | row (limit) | figure | bench, corner, netlist | run |
 |---|---|---|---|
-| mean conversion error at +0.2 V (<= 1.5 % of span) | 0 % at all four corners | conversion, 300 cycles, transistors, int1 and OTA1 extracted | CI run of 9d71c8a |
-| mean conversion error at -0.3 V, tt (<= 1.5 %) | 0.17 % | conversion, tt, transistors | CI run of 9d71c8a |
-| power, tt (<= 150 uW) | 46.9 uW | conversion, tt, transistors | CI run of 9d71c8a |
-| int1 / int2 CM settling from EN (<= 20 cycles) | 1 / 0 cycles worst (ss_cold) | conversion, transistors | CI run of 9d71c8a |
-| decisions wrong, unresolved or lost (project row, 0) | 0 at every point | conversion, transistors | CI run of 9d71c8a |
-| model against transistors, mean code at +0.2 V (<= 0.8 % of span) | 0 % at all four corners (0 % at -0.3 V, tt) | conversion, 300 cycles, transistors and model | CI run of 9d71c8a |
-| peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.5 dB worst (ss_hot, sample 3), 82.5 to 83.5 dB, at -1 dBFS | sndr, 3 samples at every corner, model | CI run of 9d71c8a |
-| offset after calibration (<= 0.4 mV) | 0.118 mV worst (tt, sample 5) | calibration, 20 seeds at every corner, transistor offset table and model | CI run of 9d71c8a |
-| OTA1 DC gain, ss_hot (>= 60 dB) | 69.7 dB | ota1_ac, extracted | CI run of 9d71c8a |
-| OTA1 phase margin, worst of p1, p2 and p2 with floating bottom plates (>= 60 deg) | 65.2 deg worst (ff_cold, floating plates) | ota1_ac, extracted | CI run of 9d71c8a |
-| OTA2 phase margin (>= 60 deg) | 79.1 deg worst (ff_cold) | ota2_ac, schematic | CI run of 9d71c8a |
-| in-band input noise, estimate (<= 30 uVrms) | 18.0 uVrms worst (ss_hot) | noise, estimate from .noise plus kT/C | CI run of 9d71c8a |
-| trim reach (>= 10 mV) / largest step (<= 0.35 mV) | 13.97 mV (ss_cold) / 0.273 mV (ss_hot) | trim, transistors, int1 and OTA1 extracted | CI run of 9d71c8a |
-| largest step under mismatch (project row, <= 0.35 mV) | 0.298 mV (ss_hot, sample 2 of 20) | offset, DC, 20 seeds at tt and ss_hot | CI run of 9d71c8a |
-| calibration logic: bench failures / unknown outputs after reset | 0 of 639 cases (2 listed misses) / 0 | cal_logic, Verilator and Icarus | `signoff sim signoff/fanrise.toml cal_logic`, commit 4e2a720 |
-| calibration logic through the flow: violations; slack slow, fast | 0; setup 8.424 / hold 0.638 ns slow, 9.379 / 0.162 ns fast | flow, sky130hd, 5 % derate | CI run of 9d71c8a |
+| mean conversion error at +0.2 V (<= 1.5 % of span) | 0 % at all four corners | conversion, 300 cycles, transistors, int1 and OTA1 extracted | CI run of 27f01ab |
+| mean conversion error at -0.3 V, tt (<= 1.5 %) | 0.17 % | conversion, tt, transistors | CI run of 27f01ab |
+| power, tt (<= 150 uW) | 46.9 uW | conversion, tt, transistors | CI run of 27f01ab |
+| int1 / int2 CM settling from EN (<= 20 cycles) | 1 / 0 cycles worst (ss_cold) | conversion, transistors | CI run of 27f01ab |
+| decisions wrong, unresolved or lost (project row, 0) | 0 at every point | conversion, transistors | CI run of 27f01ab |
+| model against transistors, mean code at +0.2 V (<= 0.8 % of span) | 0 % at all four corners (0 % at -0.3 V, tt) | conversion, 300 cycles, transistors and model | CI run of 27f01ab |
+| peak SNDR, 0.5 to 500 Hz (>= 72 dB) | 82.5 dB worst (ss_hot, sample 3), 82.5 to 83.5 dB, at -1 dBFS | sndr, 3 samples at every corner, model | CI run of 27f01ab |
+| offset after calibration (<= 0.4 mV) | 0.118 mV worst (tt, sample 5) | calibration, 20 seeds at every corner, transistor offset table and model | CI run of 27f01ab |
+| OTA1 DC gain, ss_hot (>= 60 dB) | 69.7 dB | ota1_ac, extracted | CI run of 27f01ab |
+| OTA1 phase margin, worst of p1, p2 and p2 with floating bottom plates (>= 60 deg) | 65.2 deg worst (ff_cold, floating plates) | ota1_ac, extracted | CI run of 27f01ab |
+| OTA2 phase margin (>= 60 deg) | 79.1 deg worst (ff_cold) | ota2_ac, schematic | CI run of 27f01ab |
+| in-band input noise, estimate (<= 30 uVrms) | 18.0 uVrms worst (ss_hot) | noise, estimate from .noise plus kT/C | CI run of 27f01ab |
+| trim reach (>= 10 mV) / largest step (<= 0.35 mV) | 13.97 mV (ss_cold) / 0.273 mV (ss_hot) | trim, transistors, int1 and OTA1 extracted | CI run of 27f01ab |
+| largest step under mismatch (project row, <= 0.35 mV) | 0.298 mV (ss_hot, sample 2 of 20) | offset, DC, 20 seeds at tt and ss_hot | CI run of 27f01ab |
+| calibration logic: bench failures / unknown outputs after reset | 0 of 639 cases (2 listed misses) / 0 | cal_logic, Verilator and Icarus | CI run of 27f01ab |
+| calibration logic through the flow: violations; slack slow, fast | 0; setup 8.424 / hold 0.638 ns slow, 9.379 / 0.162 ns fast | flow, sky130hd, 5 % derate | CI run of 27f01ab |
 
 The EN-low operating point needs gmin stepping at ff_cold (signoff/pending), and a
 300-cycle transistor run takes 2,384 to 2,873 Newton iterations a clock period rather than
@@ -121,7 +121,7 @@ SNDR against input amplitude at ss_hot, the worst corner, on the model with its 
 and capacitor mismatch from block simulations, beside the same loop with noise and
 mismatch off. The peak lies at -1 dBFS, the top of the sweep. In the plots' run the
 nominal loop (nominal capacitors and thresholds, no noise or offsets) reached 90.7 dB
-there for sample 1; in the CI run of 9d71c8a, with the sampling error also off in the
+there for sample 1; in the CI run of 27f01ab, with the sampling error also off in the
 nominal loop, it reached 91.26 to 91.38 dB at ss_hot over the 3 samples, 1.9 dB below
 the textbook SQNR of a second-order loop with a 3-level
 quantizer at OSR 128 (93.2 dB), because the textbook formula takes the quantization error
@@ -194,7 +194,7 @@ Command: `signoff sim signoff/fanrise.toml trim --corner C`; netlists: fr_ota1 a
 OTA1, the trim and the DAC at zero, inputs shorted; the offset is the drift of v1 a cycle
 over a1.
 
-Run: the CI run of 9d71c8a (fr_trim with its reference diode at w = 13.2, R4.4), fr_ota1
+Run: the CI run of 27f01ab (fr_trim with its reference diode at w = 13.2, R4.4), fr_ota1
 and fr_int1 extracted, the rest schematic.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
@@ -262,8 +262,9 @@ Empty cells were not run.
 
 A 300-cycle transistor run (676 MOSFETs, 658 before R4.8; the extracted fr_ota1 now
 holds its sink array's dummies, 26 devices with every terminal on VSS) takes 2,384 to 2,873 Newton iterations a clock
-period at the five points, at 1.76 to 2.06 ms an iteration in the CI run of 9d71c8a (33
-minutes wall, 237 CPU-minutes). Earlier CI runs on the netlists before R4.1 to R4.11 took
+period at the five points, at 1.56 to 1.64 ms an iteration in the CI run of 27f01ab (27
+minutes wall, 199 CPU-minutes; 1.76 to 2.06 ms, 33 minutes and 237 CPU-minutes in that of
+9d71c8a on the same netlists). Earlier CI runs on the netlists before R4.1 to R4.11 took
 25 to 38 minutes and 185 to 268 CPU-minutes as the machine's speed varied (1.58 to 2.55
 ms an iteration); the iteration and CPU targets stay in dr7_run_time in signoff/pending.
 The model's

@@ -659,6 +659,14 @@ and compared QH/QL at every read with the reference run.
    and offset_sense; trim_steer_swap is planted against offset_sense too
    (trim_steer_swap_sense).
 
+9. The CI run of 9d71c8a stopped in the calibration-logic bench: `benches/cal_logic.tcl`
+   writes its own parameter file for fr_model, and it lacked the four saturation and
+   hold levels that R4.10 added, so fr_model refused the file (int1_sat missing); the
+   two calibration-logic rows gave no value and the planted cal_window_sawtooth could
+   catch nothing. The unit tests write parameters through model/fanrise_model.py, which
+   had them. Fix: the bench writes the new levels (far beyond any swing, no hold); the
+   CI run of 27f01ab gave 0 failures in 639 cases and caught the fault.
+
 ## Trim bench
 
 1. The trim bench took about 13.8 CPU-minutes a corner (829 s at tt): 13 runs of 8.85
