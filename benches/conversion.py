@@ -169,6 +169,22 @@ def measure(data, p, cycles):
                  (f"v2_cycle_{n}_mv", 1e3 * v2[n])]
     # comparator decisions against their inputs at each strobe (R3.1): H reads shn - shp,
     # L reads slp - sln; and the time that QH or QL spend between logic levels
+    figs.append(("decision_errors", decision_check(data, vdd, "conversion")))
+    figs.append(("latch_mid_ns", 1e9 * sum(
+        fm.mid_level_time(t, fm.column(data, q), vdd, MID_MIN) for q in ("v(qh)", "v(ql)"))))
+    # reference charge per cycle from VREFP (source current is negative when delivering)
+    m = (t >= t0) & (t <= t1)
+    q = float(np.trapezoid(-fm.column(data, "i(VVREFP)")[m], t[m]))
+    figs.append(("ref_charge_pc", 1e12 * q / cycles))
+    return figs
+
+
+
+def decision_check(data, vdd, bench):
+    """Strobes of both comparators whose decision disagrees with the input beyond
+    DEC_BAND, has not resolved DEC_RESOLVE after the strobe or is lost (R3.1): H reads
+    shn - shp, L reads slp - sln. Prints each bad strobe; returns their count."""
+    t = fm.column(data, "time")
     pc = fm.column(data, "v(xfr.pc)")
     n_bad = 0
     for q, qb, a, b in (("v(qh)", "v(xfr.qhb)", "v(xfr.shn)", "v(xfr.shp)"),
@@ -178,17 +194,39 @@ def measure(data, p, cycles):
                                     vdd, DEC_BAND, DEC_RESOLVE)
         n_bad += n
         for te, vi, qa in bad:
-            print(f"conversion: {q} at {te * 1e6:.4f} us: input {vi * 1e3:+.2f} mV, "
+            print(f"{bench}: {q} at {te * 1e6:.4f} us: input {vi * 1e3:+.2f} mV, "
                   f"latched {qa:.2f} V", file=sys.stderr)
-    figs.append(("decision_errors", n_bad))
-    figs.append(("latch_mid_ns", 1e9 * sum(
-        fm.mid_level_time(t, fm.column(data, q), vdd, MID_MIN) for q in ("v(qh)", "v(ql)"))))
-    # reference charge per cycle from VREFP (source current is negative when delivering)
-    m = (t >= t0) & (t <= t1)
-    q = float(np.trapezoid(-fm.column(data, "i(VVREFP)")[m], t[m]))
-    figs.append(("ref_charge_pc", 1e12 * q / cycles))
-    return figs
+    return n_bad
 
+
+def bench_parameters(vin):
+    """The bench's parameters from signoff's environment, with the input vin (V)."""
+    return {
+        "corner": fm.env("SIGNOFF_CORNER"),
+        "header": fm.env("SIGNOFF_HEADER"),
+        "netlist": fm.env("SIGNOFF_NETLIST"),
+        "vdd": float(fm.env("SIGNOFF_VDD")),
+        "vcm": float(fm.env("SIGNOFF_VCM")),
+        "vrefp": float(fm.env("SIGNOFF_VREFP")),
+        "vrefn": float(fm.env("SIGNOFF_VREFN")),
+        "ibias": float(fm.env("SIGNOFF_IBIAS")),
+        "vin": vin,
+        "root": os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+        "tail_node": "xfr.xota1.tail",
+    }
+
+
+def event_breakpoints(work, p):
+    """The short run at p's corner that finds pc, pdac1 and pdac2: (their times, the
+    breakpoint lines of the windows about them)."""
+    simulate(work, "events", deck(p, N_EVENT_CYCLES, breakpoints=fd.strobe_breakpoints(),
+                                  saved=EVENTS, out="events.txt"))
+    times = event_times(event_delays(fm.read_wrdata(os.path.join(work, "events.txt")),
+                                     p["vdd"], N_EVENT_CYCLES))
+    try:
+        return times, fd.breakpoint_source(fd.event_windows(*times), WINDOW_STEP, EDGE_STEP)
+    except ValueError as e:
+        raise fm.MeasError(str(e))
 
 
 def cycle_falls(cycles):
@@ -261,34 +299,14 @@ def main():
         cycles = int(os.environ.get("FANRISE_CYCLES", "300"))
         if cycles < 10:
             raise fm.MeasError("FANRISE_CYCLES must be at least 10")
-        p = {
-            "corner": fm.env("SIGNOFF_CORNER"),
-            "header": fm.env("SIGNOFF_HEADER"),
-            "netlist": fm.env("SIGNOFF_NETLIST"),
-            "vdd": float(fm.env("SIGNOFF_VDD")),
-            "vcm": float(fm.env("SIGNOFF_VCM")),
-            "vrefp": float(fm.env("SIGNOFF_VREFP")),
-            "vrefn": float(fm.env("SIGNOFF_VREFN")),
-            "ibias": float(fm.env("SIGNOFF_IBIAS")),
-            "vin": float(fm.env("SIGNOFF_VIN")),
-            "root": os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-            "tail_node": "xfr.xota1.tail",
-        }
+        p = bench_parameters(float(fm.env("SIGNOFF_VIN")))
         work = fm.env("SIGNOFF_DIR")
         log = simulate(work, "conversion_op", deck(p, cycles, "op"))
         op_direct = fm.op_direct(log)
 
         # find the strobe and DAC edges at this corner
         print("conversion: short run for the event times", file=sys.stderr)
-        simulate(work, "events", deck(p, N_EVENT_CYCLES, breakpoints=fd.strobe_breakpoints(),
-                                      saved=EVENTS, out="events.txt"))
-        times = event_times(event_delays(fm.read_wrdata(os.path.join(work, "events.txt")),
-                                         p["vdd"], N_EVENT_CYCLES))
-        try:
-            windows = fd.event_windows(*times)
-            breakpoints = fd.breakpoint_source(windows, WINDOW_STEP, EDGE_STEP)
-        except ValueError as e:
-            raise fm.MeasError(str(e))
+        times, breakpoints = event_breakpoints(work, p)
 
         print(f"conversion: {cycles} cycles, log in {work}/conversion.log", file=sys.stderr)
         wall = time.time()

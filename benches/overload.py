@@ -54,34 +54,16 @@ def figures(kind, y, v1, v2, back):
 
 def main():
     try:
-        p = {
-            "corner": fm.env("SIGNOFF_CORNER"),
-            "header": fm.env("SIGNOFF_HEADER"),
-            "netlist": fm.env("SIGNOFF_NETLIST"),
-            "vdd": float(fm.env("SIGNOFF_VDD")),
-            "vcm": float(fm.env("SIGNOFF_VCM")),
-            "vrefp": float(fm.env("SIGNOFF_VREFP")),
-            "vrefn": float(fm.env("SIGNOFF_VREFN")),
-            "ibias": float(fm.env("SIGNOFF_IBIAS")),
-            "vin": VIN_NORMAL,
-            "root": os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-            "tail_node": "xfr.xota1.tail",
-        }
+        p = cv.bench_parameters(VIN_NORMAL)
         work = fm.env("SIGNOFF_DIR")
+        if N_AFTER < 2 * TAIL:
+            # the normal stretch at the end must not hold the recovery itself
+            raise fm.MeasError(f"FANRISE_OVERLOAD_AFTER must be at least {2 * TAIL} cycles")
         vin, steps = stimulus()
         cycles, back = vin.size, N_BEFORE + N_OVER
 
         # transistors: the conversion bench's deck, windows and checks
-        cv.simulate(work, "events", cv.deck(p, cv.N_EVENT_CYCLES,
-                                            breakpoints=fd.strobe_breakpoints(),
-                                            saved=cv.EVENTS, out="events.txt"))
-        times = cv.event_times(cv.event_delays(fm.read_wrdata(os.path.join(work, "events.txt")),
-                                               p["vdd"], cv.N_EVENT_CYCLES))
-        try:
-            breakpoints = fd.breakpoint_source(fd.event_windows(*times), cv.WINDOW_STEP,
-                                               cv.EDGE_STEP)
-        except ValueError as e:
-            raise fm.MeasError(str(e))
+        times, breakpoints = cv.event_breakpoints(work, p)
         print(f"overload: {cycles} cycles, log in {work}/overload.log", file=sys.stderr)
         cv.simulate(work, "overload", cv.deck(p, cycles, breakpoints=breakpoints, saved=SAVED,
                                               out="overload.txt", steps=steps))
@@ -99,15 +81,7 @@ def main():
                  - fm.sample_at(t, fm.column(data, f"v(xfr.{k}n)"), t_p1)) / model.UNIT_V
              for k in ("v1", "v2")}
         figs = figures("transistor", y, v["v1"], v["v2"], back)
-        pc = fm.column(data, "v(xfr.pc)")
-        n_bad = 0
-        for q, qb, a, b in (("v(qh)", "v(xfr.qhb)", "v(xfr.shn)", "v(xfr.shp)"),
-                            ("v(ql)", "v(xfr.qlb)", "v(xfr.slp)", "v(xfr.sln)")):
-            n, _ = fm.decision_errors(t, pc, fm.column(data, a) - fm.column(data, b),
-                                      fm.column(data, q), fm.column(data, qb), p["vdd"],
-                                      cv.DEC_BAND, cv.DEC_RESOLVE)
-            n_bad += n
-        figs.append(("decision_errors", n_bad))
+        figs.append(("decision_errors", cv.decision_check(data, p["vdd"], "overload")))
         np.savetxt(os.path.join(work, "transistor_states.txt"),
                    np.column_stack((vin, y, v["v1"], v["v2"])), fmt="%.6e",
                    header="vin_v y v1_units v2_units, one row a cycle (end of p1)")
