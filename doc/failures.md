@@ -501,6 +501,12 @@ and compared QH/QL at every read with the reference run.
    decision sits at the edge of what the modulator's run resolves. Not traced further;
    the conversion runs of CI check every strobe against the same band.
 
+10. The overload bench read a recovery of 0 cycles in a shortened check run
+    (FANRISE_OVERLOAD_AFTER=61, tt, core extracted): its normal stretch at the run's end
+    (the last 60 cycles) then began one cycle after the step back and took the
+    recovering states as normal. Fix: the bench refuses fewer than 120 cycles after the
+    step back, so that stretch starts 60 cycles or more after it.
+
 ## Offset bench
 
 1. A DC sweep of the trim pins fell back to gmin stepping at almost every point and took
