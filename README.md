@@ -58,7 +58,9 @@ ff_cold and listed in `signoff/pending`, SIGNOFF OPEN; faults 4 of 4 caught). Ev
 above is from that run, except the overload row, which is `make overload` on the
 netlists of commit 9d71c8a (the same circuits). The CI run of 9d71c8a before it gave the
 same figure in every row, but its calibration-logic bench stopped on a parameter file
-without the model's new saturation levels (mended in 4e2a720).
+without the model's new saturation levels (mended in 4e2a720). The CI run of ae0b139
+(the conversion and overload benches sharing their event run and decision check)
+repeated every figure above in 30 minutes wall and 217 CPU-minutes.
 Netlists: fr_ota1 and fr_int1 drawn and extracted (capacitance only) in every bench
 that includes them (read in each run folder's cells.spice: conversion, noise, offset,
 trim, ota1_ac; signoff's values.csv labels every row "schematic" all the same); the
